@@ -1,0 +1,108 @@
+Arrimap sensor: +20 ps skew of one cell against an unskewed run, cell to counter on transistors
+.include ../cells/arrimap.spice
+.include common/supply.inc
+.include common/logic.inc
+
+* MEASUREMENT REQUESTS
+* Two measurements of unary cell 0 against the reference, each started from the idle state. Between
+* them cell 0's latch clock moves 20 ps later, while both clocks are low.
+.param t_start1=200n t_start2=4.4u t_switch=4.2u t_stop=8.5u
+vstart start 0 pwl(0 0 {t_start1} 0 {t_start1+0.1n} {vddd} {t_start1+20n} {vddd} {t_start1+20.1n} 0
++ {t_start2} 0 {t_start2+0.1n} {vddd} {t_start2+20n} {vddd} {t_start2+20.1n} 0)
+vcell0 cell0 0 0
+vcell1 cell1 0 0
+vcell2 cell2 0 0
+vcell3 cell3 0 0
+vharmonic harmonic 0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 0
+vcode6 code6 0 0
+vcode7 code7 {vddd}
+
+* SKEWED LATCH CLOCK
+vclk_early clk_early 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
+vclk_late clk_late 0 pulse(0 {vddd} 10.02n 100p 100p 4.9n 10n)
+bclkt clkt_src 0 v=(time < {t_switch}) ? v(clk_early) : v(clk_late)
+rclkt clkt_src CLKT 100
+
+* LO AND SYNC
+* 4-phase 25% LO at 25 MHz. LO0 rises 0.4 ns after the logic clock edge that first sees lo_sync, so the
+* drive edges of the cell under test fall in the middle of the LO90 and LO270 windows.
+vlo0 lo0_src 0 pulse(0 {vddd} 5.4n 100p 100p 9.8n 40n)
+vlo90 lo90_src 0 pulse(0 {vddd} 15.4n 100p 100p 9.8n 40n)
+vlo180 lo180_src 0 pulse(0 {vddd} 25.4n 100p 100p 9.8n 40n)
+vlo270 lo270_src 0 pulse(0 {vddd} 35.4n 100p 100p 9.8n 40n)
+rlo0 lo0_src LO0 100
+rlo90 lo90_src LO90 100
+rlo180 lo180_src LO180 100
+rlo270 lo270_src LO270 100
+vsync sync_src 0 pulse(0 {vddd} 3n 100p 100p 19.9n 40n)
+rsync sync_src lo_sync 1k
+csync lo_sync 0 5f
+vcmp_clk cmp_clk_src 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
+rcmp_clk cmp_clk_src CMP_CLK 100
+
+* MACRO
+xmacro VDDA VDDD 0 IREF CLK CLKT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17
++ SEL18 SEL19 LO0 LO90 LO180 LO270 SENSE_EN RAMP_RST CMP_CLK OUTP OUTN cmp_ip cmp_in cmp_qp cmp_qn
++ VIP VIN VQP VQN arrimap
+
+* COUNTS
+* The counters come out of the logic as bits and are summed here for the measures.
+acounts [l_cqp0 l_cqp1 l_cqp2 l_cqp3 l_cqp4 l_cqp5 l_cqp6 l_cqp7 l_cqn0 l_cqn1 l_cqn2 l_cqn3 l_cqn4 l_cqn5
++ l_cqn6 l_cqn7 l_cip0 l_cip1 l_cip2 l_cip3 l_cip4 l_cip5 l_cip6 l_cip7 l_cin0 l_cin1 l_cin2 l_cin3 l_cin4
++ l_cin5 l_cin6 l_cin7 l_done l_saturated] [qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7
++ ip0 ip1 ip2 ip3 ip4 ip5 ip6 ip7 in0 in1 in2 in3 in4 in5 in6 in7 done saturated] count_bits
+.model count_bits dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+bcount_qp count_qp 0 v=v(qp0)+2*v(qp1)+4*v(qp2)+8*v(qp3)+16*v(qp4)+32*v(qp5)+64*v(qp6)+128*v(qp7)
+bcount_qn count_qn 0 v=v(qn0)+2*v(qn1)+4*v(qn2)+8*v(qn3)+16*v(qn4)+32*v(qn5)+64*v(qn6)+128*v(qn7)
+bcount_ip count_ip 0 v=v(ip0)+2*v(ip1)+4*v(ip2)+8*v(ip3)+16*v(ip4)+32*v(ip5)+64*v(ip6)+128*v(ip7)
+bcount_in count_in 0 v=v(in0)+2*v(in1)+4*v(in2)+8*v(in3)+16*v(in4)+32*v(in5)+64*v(in6)+128*v(in7)
+
+.tran 50p {t_stop}
+.control
+save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(SENSE_EN) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated)
+run
+
+* TIA outputs over the last four LO periods before each conversion
+meas tran t_convert1 when v(RAMP_RST)=0.8 fall=1
+meas tran t_convert2 when v(RAMP_RST)=0.8 fall=2
+let vq = v(VQP) - v(VQN)
+let vi = v(VIP) - v(VIN)
+let from1 = t_convert1 - 160e-9
+let from2 = t_convert2 - 160e-9
+meas tran vq1 avg vq from=$&from1 to=$&t_convert1
+meas tran vq2 avg vq from=$&from2 to=$&t_convert2
+meas tran vi1 avg vi from=$&from1 to=$&t_convert1
+meas tran vi2 avg vi from=$&from2 to=$&t_convert2
+
+* Counts once each conversion is done
+meas tran t_done1 when v(done)=0.5 rise=1
+meas tran t_done2 when v(done)=0.5 rise=2
+let read1 = t_done1 + 5e-9
+let read2 = t_done2 + 5e-9
+meas tran qp1 find v(count_qp) at=$&read1
+meas tran qn1 find v(count_qn) at=$&read1
+meas tran qp2 find v(count_qp) at=$&read2
+meas tran qn2 find v(count_qn) at=$&read2
+meas tran ip1 find v(count_ip) at=$&read1
+meas tran in1 find v(count_in) at=$&read1
+meas tran sat1 find v(saturated) at=$&read1
+meas tran sat2 find v(saturated) at=$&read2
+
+* FIGURES
+* S is the skew scale of the tt run of this bench (see the datasheet), used at every corner.
+let s_mv_per_ps = 0.55
+let dvq_mv = (vq2 - vq1) * 1000
+let skew_ps = dvq_mv / s_mv_per_ps
+let code_dq = (qp2 - qn2) - (qp1 - qn1)
+let vq_idle_mv = vq1 * 1000
+let vi_idle_mv = vi1 * 1000
+print dvq_mv skew_ps code_dq vq_idle_mv vi_idle_mv qp1 qn1 ip1 in1 sat1 sat2
+.endc
+.end

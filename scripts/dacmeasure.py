@@ -1,0 +1,179 @@
+"""Settling, linearity and spectrum figures of the DAC from ngspice waveforms."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT FILES
+
+def read_parameters(path):
+    """Read the bench's 'name = value' file, every line of which must parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            values[name.strip()] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    return values
+
+
+def read_waveform(path, columns):
+    """Read a wrdata file (time, value pairs per vector) into time and the value columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(numbers) != 2 * columns or not all(map(math.isfinite, numbers)):
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} finite numbers, found {len(numbers)}")
+        rows.append(numbers)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, [table[:, 2 * column + 1] for column in range(columns)]
+
+
+def value_at(time, values, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, values)
+
+
+# STATIC LINEARITY
+
+def endpoint_linearity(levels):
+    """INL and DNL in LSB of the endpoint line through the first and last level."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 3:
+        raise MeasureError("linearity needs at least three codes")
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if lsb == 0 or not math.isfinite(lsb):
+        raise MeasureError("the endpoints are equal, so the output does not move")
+    inl = (levels - levels[0]) / lsb - np.arange(levels.size)
+    dnl = np.diff(levels) / lsb - 1
+    return lsb, inl, dnl
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+# SETTLING
+
+def settling_error(early, static, lsb):
+    """Error of each step at the settling instant against the static level of its code, in LSB."""
+    early, static = np.asarray(early, dtype=float), np.asarray(static, dtype=float)
+    if early.shape != static.shape:
+        raise MeasureError("settled and static levels differ in count")
+    return (early - static) / abs(lsb)
+
+
+# SPECTRUM
+
+def period_averages(time, values, start, period, count):
+    """Mean of the waveform over each sample period, the held value plus the glitch area."""
+    edges = start + period * np.arange(count + 1)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the record runs outside the simulated time")
+    fine = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
+    waveform = np.interp(fine, time, values)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(fine) * (waveform[1:] + waveform[:-1]) / 2)])
+    at_edges = np.interp(edges, fine, area)
+    return np.diff(at_edges) / period
+
+
+def sfdr(samples, bin_index):
+    """Fundamental over the largest other bin from 1 to N/2, in dB, for a coherent record."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 8 or not 0 < bin_index < count // 2:
+        raise MeasureError(f"bin {bin_index} is not inside a record of {count} samples")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    fundamental = power[bin_index]
+    others = np.delete(power[1:count // 2 + 1], bin_index - 1)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    spur = max(others.max(), fundamental * 1e-30)
+    return 10 * math.log10(fundamental / spur)
+
+
+# BENCH POST STEPS
+
+def ramp_figures(data, timing):
+    """settle_lsb, inl_lsb and dnl_lsb from the ramp bench's waveform and timing files."""
+    par = read_parameters(timing)
+    for name in ("first_edge", "period", "codes", "settle", "hold_start", "hold_period"):
+        if name not in par:
+            raise MeasureError(f"{timing} has no {name}")
+    time, (positive, negative) = read_waveform(data, 2)
+    output = positive - negative
+    codes = int(par["codes"])
+    steps = par["first_edge"] + par["period"] * np.arange(codes)
+    early = value_at(time, output, steps + par["settle"])
+    hold = par["hold_start"] + par["hold_period"] * np.arange(1, codes + 1) - 0.05 * par["hold_period"]
+    static = value_at(time, output, hold)
+    lsb, inl, dnl = endpoint_linearity(static)
+    error = settling_error(early, static, lsb)
+    return {"settle_lsb": float(np.max(np.abs(error[1:]))), "settle_code": int(np.argmax(np.abs(error[1:])) + 1),
+            "inl_lsb": float(np.max(np.abs(inl))), "dnl_lsb": worst(dnl), "lsb_mv": lsb * 1e3}
+
+
+def tone_figures(data, timing):
+    """sfdr_dbc of a coherent tone record from the tone or nyquist bench's waveform and timing files."""
+    par = read_parameters(timing)
+    for key in ("first_edge", "period", "samples", "bin", "skip"):
+        if key not in par:
+            raise MeasureError(f"{timing} has no {key}")
+    time, (positive, negative) = read_waveform(data, 2)
+    start = par["first_edge"] + par["skip"] * par["period"]
+    averages = period_averages(time, positive - negative, start, par["period"], int(par["samples"]))
+    return {"sfdr_dbc": sfdr(averages, int(par["bin"]))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["ramp", "tone"])
+    parser.add_argument("data", help="wrdata file with v(outp) and v(outn)")
+    parser.add_argument("timing", help="the stimulus timing file written by scripts/stimulus.py")
+    args = parser.parse_args(argv)
+    try:
+        figures = (ramp_figures if args.kind == "ramp" else tone_figures)(args.data, args.timing)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import dacmeasure as dm  # noqa: E402
+
+
+# LINEARITY
+
+def test_endpoint_inl_of_a_known_bow():
+    codes = np.arange(256)
+    levels = 0.5e-3 * (codes + 0.3 * np.sin(math.pi * codes / 255))
+    lsb, inl, dnl = dm.endpoint_linearity(levels)
+    assert lsb == pytest.approx(0.5e-3, rel=1e-9)
+    assert np.max(np.abs(inl)) == pytest.approx(0.3, abs=1e-3)
+    assert inl[128] > 0
+
+
+def test_dnl_sign_and_size():
+    levels = np.arange(16, dtype=float)
+    levels[8:] += 0.5
+    levels[12:] -= 0.5
+    lsb, inl, dnl = dm.endpoint_linearity(levels)
+    assert lsb == pytest.approx(1.0)
+    assert dnl[7] == pytest.approx(0.5)
+    assert dnl[11] == pytest.approx(-0.5)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert dm.worst([0.2, -0.5, 0.1]) == -0.5
+    assert dm.worst([-0.2, 0.5, 0.1]) == 0.5
+
+
+def test_flat_output_fails():
+    with pytest.raises(dm.MeasureError):
+        dm.endpoint_linearity(np.ones(10))
+
+
+# SETTLING
+
+def write_ramp(folder, tau_of_code, codes=16, period=10e-9, hold_period=40e-9, lsb=1e-3):
+    """A ramp whose step into code k settles exponentially with tau_of_code(k), then a long-hold pass."""
+    first, hold_start = 20e-9, 20e-9 + codes * period + 20e-9
+    time = np.arange(0, hold_start + codes * hold_period + 10e-9, 20e-12)
+    output = np.zeros_like(time)
+    for code in range(1, codes):
+        start, end = first + code * period, first + (code + 1) * period
+        inside = (time >= start) & (time < end)
+        output[inside] = lsb * (code - np.exp(-(time[inside] - start) / tau_of_code(code)))
+    output[time >= first + codes * period] = lsb * (codes - 1)
+    for code in range(codes):
+        inside = (time >= hold_start + code * hold_period) & (time < hold_start + (code + 1) * hold_period)
+        output[inside] = lsb * code
+    columns = np.column_stack([time, output / 2 + 1.7, time, -output / 2 + 1.7])
+    np.savetxt(folder / "ramp.dat", columns)
+    (folder / "ramp.par").write_text(
+        f"first_edge = {first}\nperiod = {period}\ncodes = {codes}\nsettle = 8e-9\n"
+        f"hold_start = {hold_start}\nhold_period = {hold_period}\n")
+
+
+def test_settling_known_answer(tmp_path):
+    write_ramp(tmp_path, lambda code: 2e-9)
+    figures = dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+    assert figures["settle_lsb"] == pytest.approx(math.exp(-4), rel=0.02)
+    assert figures["inl_lsb"] < 1e-6
+    assert figures["lsb_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_settling_picks_the_slow_step_in_both_orders(tmp_path):
+    write_ramp(tmp_path, lambda code: 4e-9 if code == 3 else 1e-9)
+    first = dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+    write_ramp(tmp_path, lambda code: 4e-9 if code == 12 else 1e-9)
+    second = dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+    assert first["settle_lsb"] == pytest.approx(math.exp(-2), rel=0.02)
+    assert second["settle_lsb"] == pytest.approx(math.exp(-2), rel=0.02)
+    assert (first["settle_code"], second["settle_code"]) == (3, 12)
+
+
+def test_settling_is_judged_against_the_static_level():
+    early = np.array([1.0, 2.0, 3.8])
+    static = np.array([1.0, 2.0, 3.0])
+    assert dm.settling_error(early, static, 1.0)[2] == pytest.approx(0.8)
+    assert dm.settling_error(early, static, 2.0)[2] == pytest.approx(0.4)
+
+
+# SPECTRUM
+
+def test_sfdr_of_a_known_spur():
+    count, fundamental = 256, 13
+    n = np.arange(count)
+    tone = np.sin(2 * math.pi * fundamental * n / count)
+    assert dm.sfdr(tone + 1e-3 * np.sin(2 * math.pi * 39 * n / count), fundamental) == pytest.approx(60, abs=0.01)
+    assert dm.sfdr(tone + 2e-3 * np.sin(2 * math.pi * 39 * n / count), fundamental) == pytest.approx(53.98, abs=0.01)
+
+
+def test_sfdr_picks_the_larger_spur_in_both_orders():
+    count, fundamental = 256, 103
+    n = np.arange(count)
+    tone = np.sin(2 * math.pi * fundamental * n / count)
+    low, high = 2 * math.pi * 50 * n / count, 2 * math.pi * 77 * n / count
+    one = dm.sfdr(tone + 1e-3 * np.sin(low) + 1e-2 * np.sin(high), fundamental)
+    two = dm.sfdr(tone + 1e-2 * np.sin(low) + 1e-3 * np.sin(high), fundamental)
+    assert one == pytest.approx(40, abs=0.01)
+    assert two == pytest.approx(40, abs=0.01)
+
+
+def test_sfdr_rejects_a_bin_outside_the_record():
+    with pytest.raises(dm.MeasureError):
+        dm.sfdr(np.zeros(256), 200)
+
+
+def test_period_averages_include_glitch_area():
+    time = np.linspace(0, 40e-9, 4001)
+    values = np.floor(time / 10e-9)
+    glitch = (time > 12e-9) & (time < 13e-9)
+    values[glitch] += 2.0
+    averages = dm.period_averages(time, values, 0.0, 10e-9, 3)
+    assert averages[0] == pytest.approx(0, abs=1e-3)
+    assert averages[1] == pytest.approx(1 + 2.0 * 1e-9 / 10e-9, rel=2e-3)
+    assert averages[2] == pytest.approx(2, rel=1e-3)
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(dm.MeasureError):
+        dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+    assert dm.main(["ramp", str(tmp_path / "ramp.dat"), str(tmp_path / "ramp.par")]) == 1
+
+
+def test_garbled_waveform_fails(tmp_path):
+    write_ramp(tmp_path, lambda code: 1e-9)
+    with open(tmp_path / "ramp.dat", "a") as handle:
+        handle.write("1e-6 nan 1e-6\n")
+    with pytest.raises(dm.MeasureError):
+        dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+
+
+def test_garbled_parameters_fail(tmp_path):
+    write_ramp(tmp_path, lambda code: 1e-9)
+    (tmp_path / "ramp.par").write_text("first_edge = 2e-8\nperiod 1e-8\n")
+    with pytest.raises(dm.MeasureError):
+        dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+
+
+def test_tone_cli_prints_the_figure(tmp_path, capsys):
+    period, count, fundamental = 10e-9, 256, 13
+    time = np.arange(0, (count + 4) * period, 0.5e-9)
+    sample = np.floor(time / period)
+    values = 1e-3 * np.sin(2 * math.pi * fundamental * sample / count)
+    np.savetxt(tmp_path / "tone.dat", np.column_stack([time, values, time, -values]))
+    (tmp_path / "tone.par").write_text(f"first_edge = 0\nperiod = {period}\nsamples = {count}\nbin = {fundamental}\nskip = 1\n")
+    assert dm.main(["tone", str(tmp_path / "tone.dat"), str(tmp_path / "tone.par")]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("sfdr_dbc = ")
+    assert float(printed.split("=")[1]) > 100
