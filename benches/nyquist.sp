@@ -1,6 +1,7 @@
 Arrimap full-scale tone near 40 MHz with the sensor idle, whole macro on transistors
 .include ../cells/arrimap.spice
 .include common/supply.inc
+.include common/clocks.inc
 .include common/logic.inc
 .include common/idle.inc
 .include stim/nyquist.inc
@@ -21,7 +22,8 @@ bpower power 0 v=-v(VDDA)*i(vdda)-v(VDDD)*i(vddd)-v(clk_src)*i(vclk)-v(clkt_src)
 .meas tran power_w avg v(power) from={t_record_start} to={t_record_stop}
 .meas tran power_mw param='power_w*1000'
 
-.tran 50p {t_stop}
+.option klu
+.tran 0.5n {t_stop}
 .control
 save v(outp) v(outn) v(power)
 run

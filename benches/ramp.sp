@@ -11,7 +11,8 @@ xdac VDDA VDDD 0 IREF CLK CLKT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17
 + SEL18 SEL19 LO0 LO90 LO180 LO270 SENSE_EN OUTP OUTN IIP IIN IQP IQN VBT VBF VBR VCM VRST arrimap_dac
 
-.tran 50p {t_stop}
+.option klu
+.tran 0.5n {t_stop}
 .control
 save v(outp) v(outn)
 run

@@ -5,8 +5,10 @@ Arrimap sensor: +20 ps skew of one cell against an unskewed run, cell to counter
 
 * MEASUREMENT REQUESTS
 * Two measurements of unary cell 0 against the reference, each started from the idle state. Between
-* them cell 0's latch clock moves 20 ps later, while both clocks are low.
-.param t_start1=200n t_start2=4.4u t_switch=4.2u t_stop=8.5u
+* them cell 0's latch clock moves 20 ps later, while both clocks are low. A measurement takes 1.25 us
+* before its conversion, which stops once all four comparators have flipped. A conversion longer than
+* 196 counts overruns the second start, and the missing second result then fails the run.
+.param t_start1=200n t_switch=3.457u t_start2=3.5u t_stop=6.8u
 vstart start 0 pwl(0 0 {t_start1} 0 {t_start1+0.1n} {vddd} {t_start1+20n} {vddd} {t_start1+20.1n} 0
 + {t_start2} 0 {t_start2+0.1n} {vddd} {t_start2+20n} {vddd} {t_start2+20.1n} 0)
 vcell0 cell0 0 0
@@ -21,7 +23,12 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 vcode6 code6 0 0
-vcode7 code7 {vddd}
+vcode7 code7 0 {vddd}
+
+* CLOCKS
+vclk clk_src 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
+rclk clk_src CLK 100
+vlclk lclk 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 
 * SKEWED LATCH CLOCK
 vclk_early clk_early 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
@@ -30,12 +37,13 @@ bclkt clkt_src 0 v=(time < {t_switch}) ? v(clk_early) : v(clk_late)
 rclkt clkt_src CLKT 100
 
 * LO AND SYNC
-* 4-phase 25% LO at 25 MHz. LO0 rises 0.4 ns after the logic clock edge that first sees lo_sync, so the
-* drive edges of the cell under test fall in the middle of the LO90 and LO270 windows.
-vlo0 lo0_src 0 pulse(0 {vddd} 5.4n 100p 100p 9.8n 40n)
-vlo90 lo90_src 0 pulse(0 {vddd} 15.4n 100p 100p 9.8n 40n)
-vlo180 lo180_src 0 pulse(0 {vddd} 25.4n 100p 100p 9.8n 40n)
-vlo270 lo270_src 0 pulse(0 {vddd} 35.4n 100p 100p 9.8n 40n)
+* 4-phase 25% LO at 25 MHz, locked to lo_sync. The logic raises the cell's data 32 ns after a lo_sync
+* edge and the DAC latch passes it at the next CLK edge, so the cell switches 0.4 ns after a CLK edge,
+* rising in the middle of the LO90 window and falling in the middle of the LO270 window.
+vlo0 lo0_src 0 pulse(0 {vddd} 25.4n 100p 100p 9.8n 40n)
+vlo90 lo90_src 0 pulse(0 {vddd} 35.4n 100p 100p 9.8n 40n)
+vlo180 lo180_src 0 pulse(0 {vddd} 5.4n 100p 100p 9.8n 40n)
+vlo270 lo270_src 0 pulse(0 {vddd} 15.4n 100p 100p 9.8n 40n)
 rlo0 lo0_src LO0 100
 rlo90 lo90_src LO90 100
 rlo180 lo180_src LO180 100
@@ -64,7 +72,8 @@ bcount_qn count_qn 0 v=v(qn0)+2*v(qn1)+4*v(qn2)+8*v(qn3)+16*v(qn4)+32*v(qn5)+64*
 bcount_ip count_ip 0 v=v(ip0)+2*v(ip1)+4*v(ip2)+8*v(ip3)+16*v(ip4)+32*v(ip5)+64*v(ip6)+128*v(ip7)
 bcount_in count_in 0 v=v(in0)+2*v(in1)+4*v(in2)+8*v(in3)+16*v(in4)+32*v(in5)+64*v(in6)+128*v(in7)
 
-.tran 50p {t_stop}
+.option klu
+.tran 0.5n {t_stop}
 .control
 save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(SENSE_EN) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated)
 run

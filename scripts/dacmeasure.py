@@ -131,7 +131,7 @@ def sfdr(samples, bin_index):
 def ramp_figures(data, timing):
     """settle_lsb, inl_lsb and dnl_lsb from the ramp bench's waveform and timing files."""
     par = read_parameters(timing)
-    for name in ("first_edge", "period", "codes", "settle", "hold_start", "hold_period"):
+    for name in ("first_edge", "period", "codes", "settle", "hold_start", "hold_period", "static_at"):
         if name not in par:
             raise MeasureError(f"{timing} has no {name}")
     time, (positive, negative) = read_waveform(data, 2)
@@ -139,7 +139,7 @@ def ramp_figures(data, timing):
     codes = int(par["codes"])
     steps = par["first_edge"] + par["period"] * np.arange(codes)
     early = value_at(time, output, steps + par["settle"])
-    hold = par["hold_start"] + par["hold_period"] * np.arange(1, codes + 1) - 0.05 * par["hold_period"]
+    hold = par["hold_start"] + par["hold_period"] * np.arange(codes) + par["static_at"]
     static = value_at(time, output, hold)
     lsb, inl, dnl = endpoint_linearity(static)
     error = settling_error(early, static, lsb)

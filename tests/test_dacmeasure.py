@@ -59,7 +59,7 @@ def write_ramp(folder, tau_of_code, codes=16, period=10e-9, hold_period=40e-9, l
     np.savetxt(folder / "ramp.dat", columns)
     (folder / "ramp.par").write_text(
         f"first_edge = {first}\nperiod = {period}\ncodes = {codes}\nsettle = 8e-9\n"
-        f"hold_start = {hold_start}\nhold_period = {hold_period}\n")
+        f"hold_start = {hold_start}\nhold_period = {hold_period}\nstatic_at = {hold_period - 10e-9}\n")
 
 
 def test_settling_known_answer(tmp_path):

@@ -1,8 +1,4 @@
 * SENSOR IDLE
-* Cell 0's latch clock has the same edges as CLK.
-vclkt clkt_src 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
-rclkt clkt_src CLKT 100
-
 * No measurement is started, the LO is stopped low and the comparators read 0.
 vstart start 0 0
 vcell0 cell0 0 0

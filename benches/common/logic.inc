@@ -2,28 +2,30 @@
 * The RTL runs in Icarus. Every bridge output reaches its pin through 1 kOhm, so the latches and
 * switches see a real source impedance and 100 ps edges.
 ain [lclk rst_n code0 code1 code2 code3 code4 code5 code6 code7 start cell0 cell1 cell2 cell3 lo_sync
-+ harmonic cmp_ip cmp_in cmp_qp cmp_qn] [l_clk l_rst_n l_code0 l_code1 l_code2 l_code3 l_code4 l_code5
-+ l_code6 l_code7 l_start l_cell0 l_cell1 l_cell2 l_cell3 l_lo_sync l_harmonic l_cmp0 l_cmp1 l_cmp2 l_cmp3]
-+ to_logic
++ harmonic cmp_ip cmp_in cmp_qp cmp_qn] [l_lclk l_rst_n l_code0 l_code1 l_code2 l_code3 l_code4 l_code5
++ l_code6 l_code7 l_start l_cell0 l_cell1 l_cell2 l_cell3 l_lo_sync l_harmonic l_cmp_ip l_cmp_in
++ l_cmp_qp l_cmp_qn] to_logic
 .model to_logic adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=10p fall_delay=10p)
 
-alogic [l_clk l_rst_n l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_start l_cell0
-+ l_cell1 l_cell2 l_cell3 l_lo_sync l_harmonic l_cmp0 l_cmp1 l_cmp2 l_cmp3]
-+ [l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_d6 l_d7 l_d8 l_d9 l_d10 l_d11 l_d12 l_d13 l_d14 l_d15 l_d16 l_d17 l_d18
-+ l_d19 l_sel0 l_sel1 l_sel2 l_sel3 l_sel4 l_sel5 l_sel6 l_sel7 l_sel8 l_sel9 l_sel10 l_sel11 l_sel12
-+ l_sel13 l_sel14 l_sel15 l_sel16 l_sel17 l_sel18 l_sel19 l_sense_en l_ramp_rst l_busy l_done l_saturated
-+ l_error l_cip0 l_cip1 l_cip2 l_cip3 l_cip4 l_cip5 l_cip6 l_cip7 l_cin0 l_cin1 l_cin2 l_cin3 l_cin4 l_cin5
-+ l_cin6 l_cin7 l_cqp0 l_cqp1 l_cqp2 l_cqp3 l_cqp4 l_cqp5 l_cqp6 l_cqp7 l_cqn0 l_cqn1 l_cqn2 l_cqn3 l_cqn4
-+ l_cqn5 l_cqn6 l_cqn7 l_lo_sel] arrimap_logic
+* The Icarus shim maps nodes to the module's ports most significant bit first, and keeps 32 bits
+* a port, so the outputs come in three ports (out[78:64], out[63:32], out[31:0]) listed from out[78].
+alogic [l_cmp_qn l_cmp_qp l_cmp_in l_cmp_ip l_harmonic l_lo_sync l_cell3 l_cell2 l_cell1 l_cell0 l_start
++ l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_rst_n l_lclk] [l_lo_sel l_cqn7
++ l_cqn6 l_cqn5 l_cqn4 l_cqn3 l_cqn2 l_cqn1 l_cqn0 l_cqp7 l_cqp6 l_cqp5 l_cqp4 l_cqp3 l_cqp2 l_cqp1
++ l_cqp0 l_cin7 l_cin6 l_cin5 l_cin4 l_cin3 l_cin2 l_cin1 l_cin0 l_cip7 l_cip6 l_cip5 l_cip4 l_cip3
++ l_cip2 l_cip1 l_cip0 l_error l_saturated l_done l_busy l_ramp_rst l_sense_en l_sel19 l_sel18 l_sel17
++ l_sel16 l_sel15 l_sel14 l_sel13 l_sel12 l_sel11 l_sel10 l_sel9 l_sel8 l_sel7 l_sel6 l_sel5 l_sel4
++ l_sel3 l_sel2 l_sel1 l_sel0 l_d19 l_d18 l_d17 l_d16 l_d15 l_d14 l_d13 l_d12 l_d11 l_d10 l_d9 l_d8 l_d7
++ l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0] arrimap_logic
 .model arrimap_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrimap_cosim.vvp"]
 
 aout [l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_d6 l_d7 l_d8 l_d9 l_d10 l_d11 l_d12 l_d13 l_d14 l_d15 l_d16 l_d17
-+ l_d18 l_d19 l_sel0 l_sel1 l_sel2 l_sel3 l_sel4 l_sel5 l_sel6 l_sel7 l_sel8 l_sel9 l_sel10 l_sel11 l_sel12
-+ l_sel13 l_sel14 l_sel15 l_sel16 l_sel17 l_sel18 l_sel19 l_sense_en l_ramp_rst]
-+ [d0_drv d1_drv d2_drv d3_drv d4_drv d5_drv d6_drv d7_drv d8_drv d9_drv d10_drv d11_drv d12_drv d13_drv
-+ d14_drv d15_drv d16_drv d17_drv d18_drv d19_drv sel0_drv sel1_drv sel2_drv sel3_drv sel4_drv sel5_drv
-+ sel6_drv sel7_drv sel8_drv sel9_drv sel10_drv sel11_drv sel12_drv sel13_drv sel14_drv sel15_drv
-+ sel16_drv sel17_drv sel18_drv sel19_drv sense_en_drv ramp_rst_drv] from_logic
++ l_d18 l_d19 l_sel0 l_sel1 l_sel2 l_sel3 l_sel4 l_sel5 l_sel6 l_sel7 l_sel8 l_sel9 l_sel10 l_sel11
++ l_sel12 l_sel13 l_sel14 l_sel15 l_sel16 l_sel17 l_sel18 l_sel19 l_sense_en l_ramp_rst] [d0_drv d1_drv
++ d2_drv d3_drv d4_drv d5_drv d6_drv d7_drv d8_drv d9_drv d10_drv d11_drv d12_drv d13_drv d14_drv
++ d15_drv d16_drv d17_drv d18_drv d19_drv sel0_drv sel1_drv sel2_drv sel3_drv sel4_drv sel5_drv sel6_drv
++ sel7_drv sel8_drv sel9_drv sel10_drv sel11_drv sel12_drv sel13_drv sel14_drv sel15_drv sel16_drv
++ sel17_drv sel18_drv sel19_drv sense_en_drv ramp_rst_drv] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p)
 
 * SERIES RESISTORS

@@ -1,0 +1,278 @@
+Design notes
+============
+
+These notes keep the design choices of each block and every design failure met so far, with its
+cause and fix. Figures are from the schematic unless a line says otherwise, and each names the run
+that made it.
+
+Bias
+----
+
+IREF (62.75 uA, 8 LSB) enters a cascoded diode of 8 unit devices (nfet_01v8 W=0.45 L=0.7) through
+a res_high_po resistor (Rcas). The diode gate is VBN and the top of Rcas is the source-cascode gate
+VBC, about 0.37 V above VBN. The diode's cascodes are the array's own cascode units, so the diode and
+every array source sit at the same drain voltage (about 0.42 V at tt). Every other bias is mirrored
+from this branch, so the block needs no start-up circuit.
+
+- A 2 LSB cascoded sink feeds a pfet_01v8_lvt diode (W=8 L=2 per LSB). It gives 16 LSB to the
+  VCM string and 2 LSB to the sensor branch, which makes VBT and VBF with its own cascoded diode.
+- VBR is the gate of 8 ramp devices (pfet_01v8 W=1 L=4) fed by one unit sink, with no cascode
+  because VBR is only 0.35 V at ss_cold.
+- VBO is VDDA through an on PMOS, because the output cascode's source sets the switch headroom.
+- VCM is 0.6 V and VRST sits 192 mV below it on the same res_high_po string. Both follow the
+  resistor corner (about +9% at ss_cold and -9% at ff_hot), because the string current comes from
+  IREF.
+- MIM decoupling is 50 pF on VRST (the ramp reset dumps about 2.5 pC there), 20 pF on VCM and 0.8 pF
+  on each of VBN, VBC and VBO.
+
+Array
+-----
+
+Each cell is a source, a source cascode, a differential switch pair, an output cascode pair to
+OUTP/OUTN and a measurement cascode pair to MEASP/MEASN. A gate mux per cell, supplied from VBO, puts
+VBO on one cascode pair and ground on the other (SEL high selects MEAS). Every device in a cell is a
+count of one unit, so the switches and cascodes scale with the weight and the delays match.
+
+============================  ===================  ==========================
+Device (per LSB unit)         Size (um)            Reason
+============================  ===================  ==========================
+Source, nfet_01v8             W=0.45 L=0.7         unit, sigma(I)/I target
+Source cascode, nfet_01v8     W=0.9 L=0.5          low Vdsat under the tail
+Switch, nfet_01v8_lvt         W=0.9 L=0.15         stays in triode at ss_cold
+Output and measurement        W=0.9 L=0.15         lvt lifts the switch drains
+cascode, nfet_01v8_lvt
+============================  ===================  ==========================
+
+Each cell's units are one instance with m=k and mult=k. The kit divides the threshold mismatch by
+sqrt(w*l*mult), and mult is a subcircuit parameter apart from m.
+
+Saturation margins (Vds minus the model's vdsat, smallest over the 20 cells, DC operating point with
+the gates driven from sources) are the same at code 255 and code 0.
+
+=========  ========  ==============  ======================  =========
+Corner     Source    Source cascode  Output cascode (on)     Tail
+=========  ========  ==============  ======================  =========
+tt         128 mV    353 mV          438 mV                  0.95 V
+ss_cold    173 mV    180 mV          501 mV                  0.79 V
+ff_hot     71 mV     532 mV          not run                 1.12 V
+=========  ========  ==============  ======================  =========
+
+The mismatch run (``make sigma``, tt_mm, seed 20240, four arrays, 64 unary cells) gives
+sigma(I)/I = 1.20%, inside the 0.75% to 1.3% window. It was not run at ss_cold, where it will be
+higher.
+
+Latch
+-----
+
+The latch is a static master-slave flip-flop with local clock phases, followed by two cross-coupled
+NANDs that drive G and GB. The NAND pull-ups are strong (W=4) and the pull-downs weak (W=0.6
+stacked), so the falling gate starts only once the rising one is high, and G and GB cross near the
+top rail. From a cold supply ramp with CLK low the slave comes up low (G low) at any D.
+
+One latch driving a 16-unit cell with 10 fF on each gate, CLK and D through 1 kOhm with 100 ps edges
+(scratch testbench on the schematic), from CLK at half VDDD to the G/GB crossing:
+
+=========  ===================  ==============
+Corner     Delay (rise, fall)   Crossing
+=========  ===================  ==============
+tt         0.34 ns, 0.33 ns     1.69 V (94%)
+ss_cold    0.45 ns, 0.43 ns     1.61 V (94%)
+ff_hot     0.27 ns, 0.28 ns     1.77 V (93%)
+=========  ===================  ==============
+
+Mixer
+-----
+
+- Loads are 2 kOhm res_high_po from MEASP and MEASN to VDDA, with 25 pF MIM coupling caps to the
+  plates.
+- Each commutating switch is nfet_01v8_lvt 40/0.35, about 60 Ohm at every corner with the plates at
+  0.6 V. The TIA input is a gate, so this is the whole series resistance.
+- Each LO is buffered by two inverters from VDDD.
+- While SENSE_EN is low, nfet_01v8_lvt 4/0.35 switches hold both plates at VCM.
+
+TIA common mode and input pair
+------------------------------
+
+The TIA input common mode equals its output common mode and the mixer plate level, all set by VCM.
+We fixed the input pair and VCM with a DC sweep at ss_cold (``benches/tia_sweep.sp``). The sweep holds
+each candidate pair at its TIA bias (94 uA over 12 fingers) above its own tail, and one mixer switch
+finger with both ends at VCM and its gate at VDDD. It needs at least 0.15 V of tail margin and 0.25 V
+of switch overdrive.
+
+=====================================  ==============  ==============
+Figure at ss_cold (schematic)          VCM = 1.00 V    VCM = 0.60 V
+=====================================  ==============  ==============
+nfet_01v8_lvt pair, tail margin        245 mV          -72 mV
+pfet_01v8_lvt pair, tail margin        -73 mV          287 mV
+Mixer switch overdrive                 -33 mV          415 mV
+Mixer switch Ron (40/0.35)             1.7 kOhm        61 Ohm
+=====================================  ==============  ==============
+
+An NMOS pair at 1.0 V has tail margin, but the mixer switch does not turn on at ss_cold, because its
+threshold with the source at 1.0 V is 0.74 V against 0.71 V of gate drive. Both limits hold at ss_cold
+only for VCM between 0.40 V and 0.75 V with an lvt PMOS pair in its own well. We chose VCM = 0.6 V.
+The ramp window (VRST to VRST + 384 mV) then sits at 0.41 V to 0.79 V, so the comparators have a PMOS
+input pair.
+
+TIA
+---
+
+- Folded cascode with a pfet_01v8_lvt input pair (6 fingers of 8/0.5 per side, well tied to the
+  tail), PMOS tail of 12 units (94 uA), NMOS sinks of 11 units per side and PMOS output sources of 5
+  units per side.
+- All currents come from VBT/VBF unit sinks and are mirrored in counts of one pfet_01v8 8/1 unit.
+  Each sink has an enable switch in series, and the bias nodes are parked at VDDA or VSS while
+  SENSE_EN is low.
+- Rf = 50 kOhm res_high_po (0.69/105) and Cf = 2 pF MIM on each side, and 1 pF MIM on each output.
+- The output common mode is sensed at the inputs, which follow it through Rf, by a differential
+  difference pair against VCM. It steers two of the eleven sink units on each side.
+
+The tia testbench measures the loop gain by Tian's double injection at the I outputs, differential
+and common mode. Rf and Cf sit inside the cell, so the testbench opens them with ``alter`` and closes
+the loop through a copy of the same devices behind the injection sources. The copy must be kept equal
+to the cell. The noise figure is the differential output noise from .noise referred to the input
+through the 1 kHz transimpedance. It is an estimate, because ngspice has no periodic noise analysis,
+and it leaves out the load noise near the LO harmonics that the commutation folds to baseband.
+
+Ramp
+----
+
+The ramp is a 5.7 pF MIM capacitor (cap_mim_m3_1, 53.6 x 53.6 um) charged by one pfet_01v8 W=1
+L=4 at VBR (0.98 uA). An nfet_01v8 switch (W=4 L=0.15) holds RAMP at VRST while RAMP_RST is high.
+At L = 4 um the source current moves only 0.35% over the window (0.45% at ss_cold), so it has no
+cascode. The capacitor follows the cap corner while the current does not, so the slope moves with
+the corner. The first cut used 6.4 pF and spanned only 341 mV at ss_cold. The capacitor was cut to
+5.7 pF so that 256 counts cover the 384 mV window at ss_cold too.
+
+Ramp slope with four comparators on the node (schematic, comparator ramp bench with the 5.7 pF
+ramp):
+
+=========  ============  ====================
+Corner     Slope (V/us)  Span in 256 counts
+=========  ============  ====================
+tt         0.168         430 mV
+ss_cold    0.150         384 mV
+ff_hot     0.189         484 mV
+=========  ============  ====================
+
+Comparator
+----------
+
+The comparator is a StrongARM latch with a pfet_01v8_lvt input pair (W=1.5 L=0.35), a PMOS tail
+(W=4) on the inverted clock and four NMOS reset devices, followed by two inverters per side into a
+NOR SR latch. The inputs sit between 0.35 V and 0.9 V over the corners, where an NMOS pair cannot
+work at ss_cold and a pfet_01v8 pair is off at 0.9 V. A ``.nodeset`` inside the cell starts the SR
+latch with OUT low.
+
+Decisions at +-1 mV (schematic, scratch bench, each input through 1 kOhm and 1 pF, 0.1 ns maximum
+step):
+
+=========  ================================  =========================  ==================
+Corner     Decisions at 0.35, 0.6, 0.9 V     Slowest CLK to OUT (ns)    Kick on INN (mV)
+=========  ================================  =========================  ==================
+tt         30 of 30 correct                  0.75                       -3.0
+ss_cold    30 of 30 correct                  1.53                       -2.2
+ff_hot     30 of 30 correct                  0.52                       -4.0
+=========  ================================  =========================  ==================
+
+Against the ramp with four comparators, every comparator flips at the crossing count or one count
+later. At ss_cold the threshold lies between +0.11 and +0.67 mV (ramp above INN), because the
+shared ramp node is kicked less than a single TIA output. This is common to every cell's
+measurement and cancels in the difference between cells.
+
+Once the latch regenerates, its growing mode has a time constant of about 30 ps. The trapezoidal
+rule reverses such a mode when the step exceeds twice that, so decisions within 1 mV depend on the
+simulator step. With a 0.1 ns maximum step a band of wrong decisions up to 0.5 mV wide remains, and
+a 20 ps step removes it. The sense testbench does not limit the step, to keep its run time, so its
+counts can be off by a fraction of a count. code_dq is a difference of counts, so a common error
+cancels.
+
+Logic
+-----
+
+arrimap_decoder registers the code. Unary cell j is on when code[7:4] > rank[j], and the binary
+cells take code[3:0]. A rank table is accepted when its 15 entries cover every value 0 to 14. Any
+other table is refused, the natural order is restored and rank_error is set.
+
+arrimap_sense runs one measurement:
+
+#. On start with a cell from 0 to 14, SENSE_EN and SEL of the cell and the reference are asserted.
+#. After 16 clocks it waits for a rising edge of lo_sync, resynchronised by two flops. Without one
+   in 64 clocks it stops with error.
+#. The edge clears a 2-bit phase counter, so every cell's drive starts at the same LO phase. The
+   cell is driven high in phases 1 and 2 and the reference is its complement.
+#. After 100 clocks of toggling RAMP_RST falls while the toggling goes on. Each counter latches the
+   count at which its comparator first reads 1. The conversion ends once all four have flipped, or
+   after 256 counts.
+#. A count of 0 or 255 sets saturated. done is held until the next start.
+
+The logic runs in ngspice through d_cosim with Icarus (``build/rtl/arrimap_cosim.vvp``). The
+wrapper has one 21-bit input port and three output ports.
+
+========  ==========================  ========  ====================================
+In bits   Signal                      Out bits  Signal
+========  ==========================  ========  ====================================
+0         clk                         19:0      d (0..14 unary, 15 reference, 16..19)
+1         rst_n                       39:20     sel
+9:2       code                        40..43    sense_en, ramp_rst, busy, done
+10        start                       44, 45    saturated, error
+14:11     cell                        53:46     count_ip
+15        lo_sync                     61:54     count_in
+16        harmonic                    69:62     count_qp
+20:17     cmp (VIP, VIN, VQP, VQN)    77:70     count_qn
+                                      78        lo_sel
+========  ==========================  ========  ====================================
+
+Design failures
+---------------
+
+- Switch headroom at ss_cold (array). With nfet_01v8 switches and cascodes the switch threshold was
+  0.97 V, the switches dropped 0.15 V and the tail sat at 0.61 V, leaving the source under its vdsat.
+  The switches and both cascode pairs became nfet_01v8_lvt, the switch width was doubled and Rcas
+  was lengthened.
+- Mismatch four times too large (array). The first mismatch run gave 4.7%, because each cell was
+  one instance with m=16 and the kit scales mismatch by mult, not m. Adding mult equal to m gave
+  1.20%.
+- PMOS mirror headroom (bias). pfet_01v8 put the mirror gate at 0.33 V at ss_cold, too low for a
+  cascoded sink. The mirror uses pfet_01v8_lvt W=8 L=2 per LSB.
+- Sensor copy out of contract (bias). With the sensor cascode source at 0.29 V a test sink sank 7%
+  low at ss_cold. Rsens was shortened, and the shortfall is now 4.4%.
+- Slow slave (latch). A slave written from both sides through pass gates took 0.71 ns at ss_cold,
+  because the pass gates fought the keepers. The clocked-keeper slave was kept, at 0.45 ns.
+- Mixer switch off at ss_cold with VCM = 1.0 V. VCM moved to 0.6 V with an lvt PMOS TIA pair, and the
+  bias string was shortened to match.
+- TIA tail out of saturation with the lvt PMOS pair's body at VDDA. The pair now sits in its own well
+  tied to the tail.
+- TIA DC gain of 49 dB with resistive CM sensing, which loaded the outputs. The common mode is now
+  sensed at the inputs and the cascodes are 1 um long.
+- CMFB pair in triode at ss_cold, with an NMOS pair on the tail node. A PMOS differential difference
+  pair on the inputs replaced it.
+- CM phase margin of 38 degrees with the mixer open, when the CMFB drove every top source. Steering
+  two sink units per side gives 86 degrees.
+- TIA top sources at 0.19 V Vds, with the PMOS cascode bias diode too wide. It is now 1/2.
+- First comparator (NMOS input) decided 1 mV wrong, because the NAND SR latch loaded the two
+  StrongARM outputs differently depending on its state. Inverters now buffer both outputs into a
+  NOR latch.
+- Kickback of a W=2 input pair through 2 kOhm reached 37 mV and flipped 1 mV decisions. The pair
+  was made smaller, and the checks drive the inputs through 1 kOhm and 1 pF like a TIA output.
+- The NMOS-input comparator could not work once VCM moved to 0.6 V. It was rebuilt with a
+  pfet_01v8_lvt pair. A W=1 pair there made 1 mV decisions depend on the simulator step, so the pair
+  is W=1.5.
+- The cosim hung with no output. The Icarus shim keeps 32 bits a port, and the 79-bit output
+  overran it. ngspice also lower-cases the sim_args path, so a path with capitals is not found. The
+  output is split into three ports, and signoff links the image into each run folder.
+- The sense testbench first had the LO a half period off, which put the cell's rising edge in the
+  LO270 window. The LO phases follow from the logic's fixed latency after lo_sync and are written
+  beside the sources.
+- Simulation time. ``.tran 50p`` caps ngspice's internal step at 50 ps, so the 10 us ramp took more
+  than 15 CPU minutes without finishing. The benches use a 0.5 ns step and leave the edges to the
+  breakpoints and the truncation error control.
+
+Open items
+----------
+
+- After a cell turns off, its switch drain charges up through the off cascode's subthreshold
+  current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns
+  later at tt. The ramp bench judges every step against its static level, including this tail.
+- The sensor sink is 2.5% to 4.4% low and the ramp current within +5.4% and -3.9% of its nominal
+  value. Both are scale errors common to every cell's measurement.
