@@ -17,16 +17,20 @@ xmacro VDDA VDDD 0 IREF CLK CLKT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D
 
 * POWER
 * Both supplies, with the output loads and IREF, plus what the bench clock sources deliver to the
-* latches. The logic's own share is not included here.
+* latches. The logic's own share is not included here. Every measure sits in the control block,
+* because a dot .meas beside a control-block run makes ngspice simulate twice.
 bpower power 0 v=-v(VDDA)*i(vdda)-v(VDDD)*i(vddd)-v(clk_src)*i(vclk)-v(clkt_src)*i(vclkt)
-.meas tran power_w avg v(power) from={t_record_start} to={t_record_stop}
-.meas tran power_mw param='power_w*1000'
+.csparam record_start={t_record_start}
+.csparam record_stop={t_record_stop}
 
 .option klu
 .tran 0.5n {t_stop}
 .control
 save v(outp) v(outn) v(power)
 run
+meas tran power_w avg v(power) from=$&record_start to=$&record_stop
+let power_mw = power_w * 1000
+print power_mw
 wrdata nyquist.dat v(outp) v(outn)
 .endc
 .end

@@ -75,7 +75,7 @@ bcount_in count_in 0 v=v(in0)+2*v(in1)+4*v(in2)+8*v(in3)+16*v(in4)+32*v(in5)+64*
 .option klu
 .tran 0.5n {t_stop}
 .control
-save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(SENSE_EN) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated)
+save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(SENSE_EN) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated) v(xmacro.ramp)
 run
 
 * TIA outputs over the last four LO periods before each conversion
@@ -104,6 +104,13 @@ meas tran in1 find v(count_in) at=$&read1
 meas tran sat1 find v(saturated) at=$&read1
 meas tran sat2 find v(saturated) at=$&read2
 
+* Ramp slope from counts 5 to 85 of the first conversion, scaled to 256 counts
+let ramp_from = t_convert1 + 50e-9
+let ramp_to = t_convert1 + 850e-9
+meas tran ramp_a find v(xmacro.ramp) at=$&ramp_from
+meas tran ramp_b find v(xmacro.ramp) at=$&ramp_to
+let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
+
 * FIGURES
 * S is the skew scale of the tt run of this bench (see the datasheet), used at every corner.
 let s_mv_per_ps = 0.55
@@ -112,6 +119,6 @@ let skew_ps = dvq_mv / s_mv_per_ps
 let code_dq = (qp2 - qn2) - (qp1 - qn1)
 let vq_idle_mv = vq1 * 1000
 let vi_idle_mv = vi1 * 1000
-print dvq_mv skew_ps code_dq vq_idle_mv vi_idle_mv qp1 qn1 ip1 in1 sat1 sat2
+print dvq_mv skew_ps code_dq ramp_span_mv vq_idle_mv vi_idle_mv qp1 qn1 ip1 in1 sat1 sat2
 .endc
 .end

@@ -57,9 +57,9 @@ ss_cold    173 mV    180 mV          501 mV                  0.79 V
 ff_hot     71 mV     532 mV          not run                 1.12 V
 =========  ========  ==============  ======================  =========
 
-The mismatch run (``make sigma``, tt_mm, seed 20240, four arrays, 64 unary cells) gives
-sigma(I)/I = 1.20%, inside the 0.75% to 1.3% window. It was not run at ss_cold, where it will be
-higher.
+The mismatch run (``make sigma``, recorded in doc/array_sigma.txt: tt_mm, seed 20240, four arrays,
+64 unary cells) gives sigma(I)/I = 1.13%, inside the 0.75% to 1.3% window. It was not run at ss_cold,
+where it will be higher.
 
 Latch
 -----
@@ -267,6 +267,16 @@ Design failures
 - Simulation time. ``.tran 50p`` caps ngspice's internal step at 50 ps, so the 10 us ramp took more
   than 15 CPU minutes without finishing. The benches use a 0.5 ns step and leave the edges to the
   breakpoints and the truncation error control.
+- Simulation time, continued. With XSPICE bridges in the deck ngspice cuts trtol from 7 to 1, which
+  nearly doubled the timesteps. ``set xtrtol=7`` restores it. On a 400 ns slice of the ramp testbench
+  it cut the steps from 7947 to 4759, and the output agreed within 0.1 uV (0.0001 LSB).
+- Every clock edge costs about 200 timesteps, because all 20 latches switch. Three clock periods
+  per code in the static pass of the ramp testbench would have doubled its run. The static pass now
+  latches each code with a single clock edge and holds it 40 ns with the clocks stopped.
+- The nyquist testbench simulated twice. A dot ``.meas`` beside a ``run`` in the control block makes
+  ngspice run the analysis again after the control block, and a measure with ``param`` failed on the
+  second pass. Every measure of a testbench with a control block now sits in that block, with the
+  window times passed by ``.csparam``.
 
 Open items
 ----------

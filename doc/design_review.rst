@@ -78,8 +78,8 @@ Second review
      - serious
      - arrimap_sense waits for a rising edge of lo_sync, a bench marker locked to the LO, and resets its
        drive phase there. The bench places the drive edges in the middle of the LO90 and LO270 windows.
-     - tests/rtl/tb_sense.sv (two measurements started at different phases give the same drive phase);
-       sense bench.
+     - row rtl_unit_benches (tests/rtl/tb_sense.sv: measurements started in each LO clock period give
+       the same drive phase); sense bench.
    * - Nothing sequences the 2fm measurements, and no output tells the LO source to change frequency.
      - serious
      - arrimap_sense has a harmonic input and a lo_sel output. The sequencer that runs 15 cells at each
@@ -96,4 +96,5 @@ Second review
      - serious
      - The ramp now covers VCM +- 192 mV at 1.5 mV per count. TIA and comparator offsets per die and the
        corner's ramp slope go into the sensor model when it is built.
-     - sense bench (counts at every corner); pending (sensor_model_offsets).
+     - row ramp_window (ramp rise over 256 counts at every corner, from the sense bench); pending
+       (sensor_model_offsets).

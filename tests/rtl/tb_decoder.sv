@@ -105,6 +105,7 @@ module tb_decoder;
     sweep(natural, "natural after reset");
 
     $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
     $finish;
   end
 

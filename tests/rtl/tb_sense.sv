@@ -231,6 +231,7 @@ module tb_sense;
     check(done && !error && count_in == 129 && count_qp == 127, "measurement after an error");
 
     $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
     $finish;
   end
 
