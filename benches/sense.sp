@@ -9,6 +9,8 @@ Arrimap sensor: +20 ps skew of one cell against an unskewed run, cell to counter
 * before its conversion, which stops once all four comparators have flipped. A conversion longer than
 * 196 counts overruns the second start, and the missing second result then fails the run.
 .param t_start1=200n t_switch=3.457u t_start2=3.5u t_stop=6.8u
+.csparam start1={t_start1}
+.csparam start2={t_start2}
 vstart start 0 pwl(0 0 {t_start1} 0 {t_start1+0.1n} {vddd} {t_start1+20n} {vddd} {t_start1+20.1n} 0
 + {t_start2} 0 {t_start2+0.1n} {vddd} {t_start2+20n} {vddd} {t_start2+20.1n} 0)
 vcell0 cell0 0 0
@@ -51,7 +53,10 @@ rlo270 lo270_src LO270 100
 vsync sync_src 0 pulse(0 {vddd} 3n 100p 100p 19.9n 40n)
 rsync sync_src lo_sync 1k
 csync lo_sync 0 5f
-vcmp_clk cmp_clk_src 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
+* The comparators are clocked only while RAMP_RST is low, as a clock enable from the logic would do.
+* RAMP_RST moves 5 ns after a CLK edge, while the comparator clock is low, so the gate never cuts a pulse.
+vcmp_free cmp_free 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
+bcmp_clk cmp_clk_src 0 v=v(cmp_free) * (v(RAMP_RST) < {0.5*vddd} ? 1 : 0)
 rcmp_clk cmp_clk_src CMP_CLK 100
 
 * MACRO
@@ -79,8 +84,8 @@ save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(SENSE_EN) v(count_qp) v(count_qn)
 run
 
 * TIA outputs over the last four LO periods before each conversion
-meas tran t_convert1 when v(RAMP_RST)=0.8 fall=1
-meas tran t_convert2 when v(RAMP_RST)=0.8 fall=2
+meas tran t_convert1 when v(RAMP_RST)=0.8 fall=1 td=$&start1
+meas tran t_convert2 when v(RAMP_RST)=0.8 fall=1 td=$&start2
 let vq = v(VQP) - v(VQN)
 let vi = v(VIP) - v(VIN)
 let from1 = t_convert1 - 160e-9
@@ -91,8 +96,8 @@ meas tran vi1 avg vi from=$&from1 to=$&t_convert1
 meas tran vi2 avg vi from=$&from2 to=$&t_convert2
 
 * Counts once each conversion is done
-meas tran t_done1 when v(done)=0.5 rise=1
-meas tran t_done2 when v(done)=0.5 rise=2
+meas tran t_done1 when v(done)=0.75 rise=1 td=$&start1
+meas tran t_done2 when v(done)=0.75 rise=1 td=$&start2
 let read1 = t_done1 + 5e-9
 let read2 = t_done2 + 5e-9
 meas tran qp1 find v(count_qp) at=$&read1

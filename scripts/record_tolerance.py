@@ -28,7 +28,7 @@ def main(paths):
     lines = ["Ramp bench at tt, schematic, run by 'make tolerance'", "",
              f"{'figure':<12}{'reltol 1e-4':>14}{'reltol 1e-5':>14}{'change':>12}"]
     for name in FIGURES:
-        lines.append(f"{name:<12}{coarse[name]:>14.4f}{fine[name]:>14.4f}{fine[name] - coarse[name]:>+12.4f}")
+        lines.append(f"{name:<12}{coarse[name]:>14.6f}{fine[name]:>14.6f}{fine[name] - coarse[name]:>+12.1e}")
     print("\n".join(lines))
 
 

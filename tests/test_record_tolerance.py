@@ -16,8 +16,8 @@ def test_known_change_with_sign(tmp_path):
                "noise\nramp tt: settle_lsb=0.25, inl_lsb=0.12, dnl_lsb=-0.05\n")
     assert done.returncode == 0
     rows = {line.split()[0]: line.split() for line in done.stdout.splitlines() if line[:1].isalpha()}
-    assert rows["settle_lsb"][3] == "-0.0500"
-    assert rows["inl_lsb"][3] == "+0.0200"
+    assert float(rows["settle_lsb"][3]) == -0.05
+    assert float(rows["inl_lsb"][3]) == 0.02
 
 
 def test_missing_figure_fails(tmp_path):

@@ -5,7 +5,9 @@ ain [lclk rst_n code0 code1 code2 code3 code4 code5 code6 code7 start cell0 cell
 + harmonic cmp_ip cmp_in cmp_qp cmp_qn] [l_lclk l_rst_n l_code0 l_code1 l_code2 l_code3 l_code4 l_code5
 + l_code6 l_code7 l_start l_cell0 l_cell1 l_cell2 l_cell3 l_lo_sync l_harmonic l_cmp_ip l_cmp_in
 + l_cmp_qp l_cmp_qn] to_logic
-.model to_logic adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=10p fall_delay=10p)
+* One threshold, so an edge never passes through an unknown state. Verilog counts 0 to x and x to 1
+* as two rising edges, which clocked the logic twice a period.
+.model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 
 * The Icarus shim maps nodes to the module's ports most significant bit first, and keeps 32 bits
 * a port, so the outputs come in three ports (out[78:64], out[63:32], out[31:0]) listed from out[78].
