@@ -261,6 +261,17 @@ Design failures
 - The cosim hung with no output. The Icarus shim keeps 32 bits a port, and the 79-bit output
   overran it. ngspice also lower-cases the sim_args path, so a path with capitals is not found. The
   output is split into three ports, and signoff links the image into each run folder.
+- The sensing logic ran at twice the clock rate in ngspice, so the first sense run converted 60
+  clocks after start instead of 118 and drove the cell at 50 MHz. The adc_bridge had an unknown band
+  between its two thresholds, and Verilog counts 0 to x and x to 1 as two rising edges. The bridge
+  now has one threshold at half VDDD. The decoder registered the same code on both edges, so the
+  ramp and tone results were not affected, and the ramp at tt gave the same figures afterwards.
+- The first sense run read its counts at 6 ns, where the count bridges still sat at their unknown
+  level, because the done measure found the power-up crossing. Every sense measure now starts its
+  search at the start of its own measurement.
+- The sense run took 82 minutes at tt. The four StrongARM comparators regenerate at every clock
+  edge and force picosecond steps even while nothing is converted, so the testbench clocks them only
+  while RAMP_RST is low, as a clock enable from the logic would.
 - The sense testbench first had the LO a half period off, which put the cell's rising edge in the
   LO270 window. The LO phases follow from the logic's fixed latency after lo_sync and are written
   beside the sources.
@@ -269,7 +280,8 @@ Design failures
   breakpoints and the truncation error control.
 - Simulation time, continued. With XSPICE bridges in the deck ngspice cuts trtol from 7 to 1, which
   nearly doubled the timesteps. ``set xtrtol=7`` restores it. On a 400 ns slice of the ramp testbench
-  it cut the steps from 7947 to 4759, and the output agreed within 0.1 uV (0.0001 LSB).
+  it cut the steps from 7947 to 4759, and the output agreed within 0.1 uV (0.0001 LSB). The whole
+  ramp at tt gave settle_lsb = 0.015808 with it and 0.015809 without it.
 - Every clock edge costs about 200 timesteps, because all 20 latches switch. Three clock periods
   per code in the static pass of the ramp testbench would have doubled its run. The static pass now
   latches each code with a single clock edge and holds it 40 ns with the clocks stopped.

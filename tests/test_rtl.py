@@ -21,7 +21,7 @@ def run_bench(sources, top, workdir):
     tools()
     image = workdir / f"{top}.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(s) for s in sources],
+        ["iverilog", "-g2012", "-I", str(BENCHES), "-s", top, "-o", str(image)] + [str(s) for s in sources],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)

@@ -10,20 +10,11 @@ module tb_decoder;
   logic [3:0]  binary;
   logic        rank_error;
 
-  int passed = 0;
-  int failed = 0;
+  `include "checks.svh"
 
   arrimap_decoder dut (.*);
 
   always #5 clk = ~clk;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   task automatic load(input logic [59:0] ranks);
     @(negedge clk);

@@ -13,8 +13,7 @@ module tb_sense;
   logic        sense_en, ramp_rst, busy, done, saturated, error, lo_sel;
   logic [7:0]  count_ip, count_in, count_qp, count_qn;
 
-  int passed = 0;
-  int failed = 0;
+  `include "checks.svh"
 
   arrimap_sense dut (.*);
 
@@ -77,14 +76,6 @@ module tb_sense;
 
   int       start_phase;        // LO clock period in which start was asserted
   bit [3:0] start_phases_seen;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // Starts a measurement and returns when done rises, or after a clock limit.
   task automatic measure(input int target, input int ip, input int in_, input int qp, input int qn,

@@ -37,7 +37,42 @@ open items is `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim
+signoff/arrimap.toml BENCH --corner C` on 2026-12-19 with the cells of this revision. The same
+benches run in CI through `signoff run`. tt is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with
+resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Full-scale differential current (mA) | 1.8 to 2.2 | 2.013 | 2.006 | 2.020 | fullscale |
+| Ramp settling at 8 ns, every step (LSB) | at most 0.5 | 0.016 | 0.015 | 0.017 | ramp |
+| Ramp INL, endpoint (LSB) | at most 0.5 | 0.026 | 0.025 | 0.027 | ramp |
+| Ramp DNL, endpoint (LSB) | printed | -0.016 | -0.016 | -0.014 | ramp |
+| Skew estimate for +20 ps (ps) | 15 to 25 | SENSE_SKEW | sense |
+| TIA quadrature difference for +20 ps (mV) | at least 3 | SENSE_DVQ | sense |
+| Digitised quadrature difference (counts) | at least 4 | SENSE_CODE | sense |
+| Ramp rise over 256 counts (mV) | at least 384 | SENSE_RAMP | sense |
+| TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 83.0 | 83.2 | 82.7 | tia |
+| TIA common-mode phase margin (deg) | at least 60 | 86.2 | 86.6 | 86.1 | tia |
+| TIA input tail margin (mV) | printed | 490 | 206 | 789 | tia |
+| Power, full-scale 40 MHz tone, sensor idle (mW) | at most 12 | 4.54 | | | nyquist |
+| SFDR, 256-sample full-scale tone at 40.2 MHz (dBc) | at least 55 | 58.0 | | | nyquist |
+| SFDR, 256-sample tone at 5.08 MHz (dBc) | printed | 60.5 | | | tone |
+| Model against transistor SFDR (dB) | at most 3 | model not built | | | tone |
+| Median mapping gain over 200 seeds (dB) | at least 3 | model not built | | | mapping |
+| RTL unit testbenches, reset test (failures, unknown bits) | 0 | 0, 0 | | | rtl, reset |
+
+The power figure holds both supplies, the output loads, IREF and the clock sources, but not the
+logic, whose share comes from OpenSTA once the logic has its flow. The 256-sample tones sit at the
+quantization floor of their own code records (58.9 dBc from the ideal codes). The TIA's input noise
+is an estimate from .noise (2.4 nA rms at tt, against a 10 nA budget), because ngspice has no
+periodic noise analysis. Two recorded runs: the ramp at reltol 1e-5 changes no figure by more than
+4e-6 LSB (`doc/tolerance.txt`), and the array's unary cells have sigma(I)/I = 1.13% over 64 cells at
+tt (`doc/array_sigma.txt`).
+
+![Spectrum of the whole DAC at 40.2 MHz](doc/nyquist_spectrum.png)
+
+The spectrum is from the nyquist bench at tt on the schematic (`make demo`).
 
 ## Using it
 
