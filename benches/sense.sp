@@ -117,8 +117,9 @@ meas tran ramp_b find v(xmacro.ramp) at=$&ramp_to
 let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
 
 * FIGURES
-* S is the skew scale of the tt run of this bench (see the datasheet), used at every corner.
-let s_mv_per_ps = 0.55
+* S is the skew scale from this testbench's tt run (schematic, dvq_mv = 5.444 for +20 ps), and it is
+* used unchanged at every corner.
+let s_mv_per_ps = 0.272
 let dvq_mv = (vq2 - vq1) * 1000
 let skew_ps = dvq_mv / s_mv_per_ps
 let code_dq = (qp2 - qn2) - (qp1 - qn1)

@@ -144,8 +144,9 @@ cascode. The capacitor follows the cap corner while the current does not, so the
 the corner. The first cut used 6.4 pF and spanned only 341 mV at ss_cold. The capacitor was cut to
 5.7 pF so that 256 counts cover the 384 mV window at ss_cold too.
 
-Ramp slope with four comparators on the node (schematic, comparator ramp bench with the 5.7 pF
-ramp):
+Ramp slope with four comparators on the node (schematic, comparator scratch bench with the 5.7 pF
+ramp and an ideal 0.98 uA bias; in the whole macro the sense testbench measures 439 mV at tt, 372 mV
+at ss_cold and 515 mV at ff_hot, because the real VBR current moves with the corner):
 
 =========  ============  ====================
 Corner     Slope (V/us)  Span in 256 counts
@@ -292,6 +293,21 @@ Design failures
 
 Open items
 ----------
+
+- The sensor's gain at ff_hot is 28% below tt (dvq_mv 3.92 against 5.44 for +20 ps), so the skew
+  estimate with the tt scale reads 14.4 ps there, under the specification's 15 ps. Rf explains
+  only about 9% of it. The mixer, coupling network and cell edges at ff_hot have not been examined.
+- At ff_hot the digitizer reads the same count on VQP and VQN in both sense runs, although their
+  difference moves by 3.9 mV (about 2 counts). At tt and ss_cold the quadrature difference is exactly
+  the 4 counts that the specification asks for. A larger sensor gain or a finer ramp is needed, and
+  the comparators' kickback on the TIA outputs (3 to 4 mV at ff_hot) must be checked as the cause of
+  the lost counts.
+- The ramp rises 372 mV over 256 counts at ss_cold in the whole macro, against the 384 mV window,
+  because the real VBR current is 3.9% low there. A 5.4 pF ramp capacitor would give about 392 mV.
+- In the unskewed sense run the quadrature output already reads -4.3 mV at tt. Cell 0's latch clock
+  comes from its own bench source with a lighter net than CLK, so its edge leads by a few ps. Only the
+  difference between the two runs is used.
+- The TIA's DC gain is 59.6 dB at ff_hot, just under the 60 dB of the plan (tia testbench).
 
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
   current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns

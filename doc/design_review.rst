@@ -94,7 +94,8 @@ Second review
    * - The digitizer window left out the amplified TIA offset and the slower ramp at ss_cold, so a die
        with a few mV of TIA offset saturates a count.
      - serious
-     - The ramp now covers VCM +- 192 mV at 1.5 mV per count. TIA and comparator offsets per die and the
-       corner's ramp slope go into the sensor model when it is built.
+     - The ramp is sized to cover VCM +- 192 mV at every corner (5.7 pF, 1.7 mV per count at tt). In the
+       whole macro it still falls short at ss_cold (372 mV against 384 mV), which is pending. TIA and
+       comparator offsets per die and the corner's ramp slope go into the sensor model when it is built.
      - row ramp_window (ramp rise over 256 counts at every corner, from the sense bench); pending
        (sensor_model_offsets).

@@ -48,10 +48,10 @@ resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
 | Ramp settling at 8 ns, every step (LSB) | at most 0.5 | 0.016 | 0.015 | 0.017 | ramp |
 | Ramp INL, endpoint (LSB) | at most 0.5 | 0.026 | 0.025 | 0.027 | ramp |
 | Ramp DNL, endpoint (LSB) | printed | -0.016 | -0.016 | -0.014 | ramp |
-| Skew estimate for +20 ps (ps) | 15 to 25 | SENSE_SKEW | sense |
-| TIA quadrature difference for +20 ps (mV) | at least 3 | SENSE_DVQ | sense |
-| Digitised quadrature difference (counts) | at least 4 | SENSE_CODE | sense |
-| Ramp rise over 256 counts (mV) | at least 384 | SENSE_RAMP | sense |
+| Skew estimate for +20 ps (ps) | 15 to 25 | 20.0 | 23.7 | 14.4 (missed) | sense |
+| TIA quadrature difference for +20 ps (mV) | at least 3 | 5.44 | 6.43 | 3.92 | sense |
+| Digitised quadrature difference (counts) | at least 4 | 4 | 4 | 0 (missed) | sense |
+| Ramp rise over 256 counts (mV), own row | at least 384 | 439 | 372 (missed) | 515 | sense |
 | TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 83.0 | 83.2 | 82.7 | tia |
 | TIA common-mode phase margin (deg) | at least 60 | 86.2 | 86.6 | 86.1 | tia |
 | TIA input tail margin (mV) | printed | 490 | 206 | 789 | tia |
@@ -61,6 +61,10 @@ resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
 | Model against transistor SFDR (dB) | at most 3 | model not built | | | tone |
 | Median mapping gain over 200 seeds (dB) | at least 3 | model not built | | | mapping |
 | RTL unit testbenches, reset test (failures, unknown bits) | 0 | 0, 0 | | | rtl, reset |
+
+The skew estimate divides the TIA quadrature difference by one scale, S = 0.272 mV/ps, taken from
+the tt run of the sense bench (dvq_mv = 5.444 for +20 ps, schematic). The three missed figures stand
+on the pending list with their causes as far as they are known.
 
 The power figure holds both supplies, the output loads, IREF and the clock sources, but not the
 logic, whose share comes from OpenSTA once the logic has its flow. The 256-sample tones sit at the
