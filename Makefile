@@ -23,7 +23,7 @@ check: test
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config | tee build/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
-	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

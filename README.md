@@ -86,7 +86,8 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
     make demo
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`:
+configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
+or SIGNOFF OPEN, and takes about 30 minutes on eight cores, most of it in the sense testbench:
 
     make check
 
