@@ -16,6 +16,12 @@ def tone_codes(samples, bin_index):
             for n in range(samples)]
 
 
+def pwl_source(name, node, points):
+    """A PWL source between 0 and VDDD through (time, level) points."""
+    body = " ".join(f"{time * 1e9:.4f}n {'{vddd}' if value else '0'}" for time, value in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
 def pwl_sources(slots):
     """One PWL source per code bit. slots holds (start time, code), in time order."""
     lines = []
@@ -26,8 +32,7 @@ def pwl_sources(slots):
             if new != level:
                 points += [(start, level), (start + EDGE, new)]
                 level = new
-        body = " ".join(f"{time * 1e9:.4f}n {'{vddd}' if value else '0'}" for time, value in points)
-        lines.append(f"vcode{bit} code{bit} 0 pwl({body})")
+        lines.append(pwl_source(f"vcode{bit}", f"code{bit}", points))
     return lines
 
 
@@ -36,8 +41,7 @@ def clock_source(name, node, rising_edges):
     points = [(0.0, 0)]
     for edge in rising_edges:
         points += [(edge, 0), (edge + EDGE, 1), (edge + PERIOD / 2, 1), (edge + PERIOD / 2 + EDGE, 0)]
-    body = " ".join(f"{time * 1e9:.4f}n {'{vddd}' if value else '0'}" for time, value in points)
-    return f"{name} {node} 0 pwl({body})"
+    return pwl_source(name, node, points)
 
 
 def write(folder, name, slots, parameters, about, clocks=()):
