@@ -30,8 +30,9 @@ First review
    * - A standard PMOS TIA input at a 0.65 V common mode leaves no tail headroom at ss_cold, because the
        pfet_01v8 threshold is near -1.0 V.
      - serious
-     - The input pair and VCM were fixed by a DC sweep at ss_cold (benches/tia_sweep.sp): an NMOS pair at
-       VCM = 1.0 V with nfet_01v8_lvt mixer switches.
+     - The input pair and VCM were fixed by a DC sweep at ss_cold (benches/tia_sweep.sp). An NMOS pair at
+       VCM = 1.0 V leaves the nfet_01v8_lvt mixer switches off at ss_cold, so the TIA has a pfet_01v8_lvt
+       pair in its own well, tied to the tail, at VCM = 0.6 V.
      - tia bench at every corner (tail_margin_mv beside pm_deg and cm_pm_deg).
    * - The ramp had no start level. From VSS it reaches only about 0.2 V, no comparator flips and no
        count is produced.
