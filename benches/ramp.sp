@@ -3,9 +3,10 @@ Arrimap code ramp at 100 MS/s, whole DAC on transistors
 .include common/supply.inc
 .include common/logic.inc
 .include common/idle.inc
-.include stim/ramp.inc
 
 * DAC
+* scripts/spice_parts.py runs this testbench once for each stimulus part (benches/stim/ramp_*.inc and
+* hold_*.inc), side by side, and scripts/dacmeasure.py joins the parts by code.
 * The TIAs and the digitizer are idle here and are left out, so the mixer outputs see only their wires.
 xdac VDDA VDDD 0 IREF CLK CLKT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17

@@ -128,19 +128,41 @@ def sfdr(samples, bin_index):
 
 # BENCH POST STEPS
 
-def ramp_figures(data, timing):
-    """settle_lsb, inl_lsb and dnl_lsb from the ramp bench's waveform and timing files."""
+def ramp_part(data, timing):
+    """The codes of one part of the ramp bench and the output sampled after each of their edges."""
     par = read_parameters(timing)
-    for name in ("first_edge", "period", "codes", "settle", "hold_start", "hold_period", "static_at"):
+    for name in ("first_code", "codes", "first_edge", "period", "at", "static"):
         if name not in par:
             raise MeasureError(f"{timing} has no {name}")
+    if par["static"] not in (0, 1) or par["codes"] < 1:
+        raise MeasureError(f"{timing}: static must be 0 or 1 and codes at least 1")
     time, (positive, negative) = read_waveform(data, 2)
-    output = positive - negative
-    codes = int(par["codes"])
-    steps = par["first_edge"] + par["period"] * np.arange(codes)
-    early = value_at(time, output, steps + par["settle"])
-    hold = par["hold_start"] + par["hold_period"] * np.arange(codes) + par["static_at"]
-    static = value_at(time, output, hold)
+    count = int(par["codes"])
+    instants = par["first_edge"] + par["period"] * np.arange(count) + par["at"]
+    return bool(par["static"]), int(par["first_code"]) + np.arange(count), value_at(time, positive - negative, instants)
+
+
+def ramp_figures(parts):
+    """settle_lsb, inl_lsb and dnl_lsb from the ramp bench's parts, each a (waveform, timing) pair.
+
+    The step parts give every code's value 8 ns after its edge, the static parts its static level.
+    Together each kind must cover the codes from 0 up exactly once.
+    """
+    measured = {False: {}, True: {}}
+    for data, timing in parts:
+        static, codes, values = ramp_part(data, timing)
+        for code, value in zip(codes, values):
+            if code in measured[static]:
+                raise MeasureError(f"{timing}: code {code} is measured twice")
+            measured[static][code] = value
+    for static, kind in ((False, "step"), (True, "static")):
+        if sorted(measured[static]) != list(range(len(measured[static]))) or len(measured[static]) < 3:
+            raise MeasureError(f"the {kind} parts do not cover the codes from 0 up without a gap")
+    if len(measured[False]) != len(measured[True]):
+        raise MeasureError("the step and static parts cover different codes")
+    codes = range(len(measured[False]))
+    early = np.array([measured[False][code] for code in codes])
+    static = np.array([measured[True][code] for code in codes])
     lsb, inl, dnl = endpoint_linearity(static)
     error = settling_error(early, static, lsb)
     return {"settle_lsb": float(np.max(np.abs(error[1:]))), "settle_code": int(np.argmax(np.abs(error[1:])) + 1),
@@ -162,11 +184,15 @@ def tone_figures(data, timing):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["ramp", "tone"])
-    parser.add_argument("data", help="wrdata file with v(outp) and v(outn)")
-    parser.add_argument("timing", help="the stimulus timing file written by scripts/stimulus.py")
+    parser.add_argument("files", nargs="+", metavar="data timing",
+                        help="wrdata file with v(outp) and v(outn), then the stimulus timing file written by "
+                             "scripts/stimulus.py; the ramp takes one such pair for each of its parts")
     args = parser.parse_args(argv)
     try:
-        figures = (ramp_figures if args.kind == "ramp" else tone_figures)(args.data, args.timing)
+        if len(args.files) % 2 or (args.kind == "tone" and len(args.files) != 2):
+            raise MeasureError("give a waveform file and a timing file for each part, and one pair for a tone")
+        pairs = list(zip(args.files[::2], args.files[1::2]))
+        figures = ramp_figures(pairs) if args.kind == "ramp" else tone_figures(*pairs[0])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

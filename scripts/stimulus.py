@@ -9,6 +9,7 @@ START = 100e-9          # first clock edge that latches a code; the bias settles
 CODE_LEAD = 1e-9        # code bits move 1 ns after a DAC clock edge, 4 ns before the logic clock
 EDGE = 100e-12
 BITS = 8
+LEAD_IN = 16           # ramp codes ahead of the upper ramp part's first measured step
 
 
 def tone_codes(samples, bin_index):
@@ -54,25 +55,36 @@ def write(folder, name, slots, parameters, about, clocks=()):
 
 
 def ramp(folder, hold):
-    """0 to 255 at 100 MS/s, then every code latched by one clock edge and held `hold` seconds.
+    """0 to 255 at 100 MS/s, and every code latched by one clock edge and held `hold` seconds.
 
-    The static pass gives each code's static level. Its clock stops between edges, which keeps the
-    run short, since the simulator's time goes into the clock edges.
+    The run is cut into four parts that ngspice runs side by side: the lower and upper half of the
+    ramp, and the lower and upper half of the static pass, which gives each code's static level. The
+    upper ramp part starts LEAD_IN codes early, so that every measured step has at least 160 ns of
+    ramp behind it, and the upper static part latches code 127 first. The clock of a static part stops
+    between edges, which keeps the run short, since the simulator's time goes into the clock edges.
     """
-    codes = list(range(256))
-    slots = [(START - PERIOD + n * PERIOD + CODE_LEAD, code) for n, code in enumerate(codes)]
-    hold_start = START + (len(codes) + 3) * PERIOD
-    slots += [(hold_start - PERIOD + n * hold + CODE_LEAD, code) for n, code in enumerate(codes)]
-    edges = [PERIOD * n for n in range(1, round(hold_start / PERIOD))]
-    edges += [hold_start + n * hold for n in range(len(codes))]
-    clocks = [clock_source("vclk", "clk_src", edges), "rclk clk_src CLK 100",
-              clock_source("vclkt", "clkt_src", edges), "rclkt clkt_src CLKT 100",
-              clock_source("vlclk", "lclk", [edge - PERIOD / 2 for edge in edges])]
-    parameters = {"first_edge": START, "period": PERIOD, "codes": len(codes), "settle": 8e-9,
-                  "hold_start": hold_start, "hold_period": hold, "static_at": hold - PERIOD,
-                  "t_stop": hold_start + len(codes) * hold}
-    write(folder, "ramp", slots, parameters,
-          f"code ramp at 100 MS/s, then each code latched once and held {hold * 1e9:.0f} ns", clocks)
+    half = 128
+    parts = [("ramp_lower", 0, 0, half, False), ("ramp_upper", half - LEAD_IN, half, 256, False),
+             ("hold_lower", 0, 0, half, True), ("hold_upper", half - 1, half, 256, True)]
+    for name, first, measured, last, static in parts:
+        codes = list(range(first, last))
+        spacing = hold if static else PERIOD
+        edges = [START + n * spacing for n in range(len(codes))]
+        slots = [(edge - PERIOD + CODE_LEAD, code) for edge, code in zip(edges, codes)]
+        t_stop = START + len(codes) * spacing
+        if static:
+            clock_edges = [PERIOD * n for n in range(1, round(START / PERIOD))] + edges
+        else:
+            clock_edges = [PERIOD * n for n in range(1, round(t_stop / PERIOD))]
+        clocks = [clock_source("vclk", "clk_src", clock_edges), "rclk clk_src CLK 100",
+                  clock_source("vclkt", "clkt_src", clock_edges), "rclkt clkt_src CLKT 100",
+                  clock_source("vlclk", "lclk", [edge - PERIOD / 2 for edge in clock_edges])]
+        parameters = {"first_code": measured, "codes": last - measured,
+                      "first_edge": edges[measured - first], "period": spacing,
+                      "at": hold - PERIOD if static else 8e-9, "static": int(static), "t_stop": t_stop}
+        about = (f"codes {measured} to {last - 1} each latched once and held {hold * 1e9:.0f} ns" if static
+                 else f"code ramp at 100 MS/s, codes {measured} to {last - 1} measured")
+        write(folder, name, slots, parameters, about, clocks)
 
 
 def tone(folder, name, samples, bin_index, skip):

@@ -57,24 +57,26 @@ def write_ramp(folder, tau_of_code, codes=16, period=10e-9, hold_period=40e-9, l
         output[inside] = lsb * code
     columns = np.column_stack([time, output / 2 + 1.7, time, -output / 2 + 1.7])
     np.savetxt(folder / "ramp.dat", columns)
-    (folder / "ramp.par").write_text(
-        f"first_edge = {first}\nperiod = {period}\ncodes = {codes}\nsettle = 8e-9\n"
-        f"hold_start = {hold_start}\nhold_period = {hold_period}\nstatic_at = {hold_period - 10e-9}\n")
+    write_part(folder / "step.par", 0, codes, first, period, 8e-9, 0)
+    write_part(folder / "hold.par", 0, codes, hold_start, hold_period, hold_period - 10e-9, 1)
+    return [(folder / "ramp.dat", folder / "step.par"), (folder / "ramp.dat", folder / "hold.par")]
+
+
+def write_part(path, first_code, codes, first_edge, period, at, static):
+    path.write_text(f"first_code = {first_code}\ncodes = {codes}\nfirst_edge = {first_edge}\nperiod = {period}\n"
+                    f"at = {at}\nstatic = {static}\n")
 
 
 def test_settling_known_answer(tmp_path):
-    write_ramp(tmp_path, lambda code: 2e-9)
-    figures = dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+    figures = dm.ramp_figures(write_ramp(tmp_path, lambda code: 2e-9))
     assert figures["settle_lsb"] == pytest.approx(math.exp(-4), rel=0.02)
     assert figures["inl_lsb"] < 1e-6
     assert figures["lsb_mv"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_settling_picks_the_slow_step_in_both_orders(tmp_path):
-    write_ramp(tmp_path, lambda code: 4e-9 if code == 3 else 1e-9)
-    first = dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
-    write_ramp(tmp_path, lambda code: 4e-9 if code == 12 else 1e-9)
-    second = dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+    first = dm.ramp_figures(write_ramp(tmp_path, lambda code: 4e-9 if code == 3 else 1e-9))
+    second = dm.ramp_figures(write_ramp(tmp_path, lambda code: 4e-9 if code == 12 else 1e-9))
     assert first["settle_lsb"] == pytest.approx(math.exp(-2), rel=0.02)
     assert second["settle_lsb"] == pytest.approx(math.exp(-2), rel=0.02)
     assert (first["settle_code"], second["settle_code"]) == (3, 12)
@@ -127,24 +129,65 @@ def test_period_averages_include_glitch_area():
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
+    parts = [(tmp_path / "ramp.dat", tmp_path / "step.par"), (tmp_path / "ramp.dat", tmp_path / "hold.par")]
     with pytest.raises(dm.MeasureError):
-        dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
-    assert dm.main(["ramp", str(tmp_path / "ramp.dat"), str(tmp_path / "ramp.par")]) == 1
+        dm.ramp_figures(parts)
+    assert dm.main(["ramp"] + [str(name) for pair in parts for name in pair]) == 1
+
+
+def test_odd_file_list_fails(tmp_path):
+    parts = write_ramp(tmp_path, lambda code: 1e-9)
+    assert dm.main(["ramp", str(parts[0][0]), str(parts[0][1]), str(parts[1][0])]) == 1
 
 
 def test_garbled_waveform_fails(tmp_path):
-    write_ramp(tmp_path, lambda code: 1e-9)
+    parts = write_ramp(tmp_path, lambda code: 1e-9)
     with open(tmp_path / "ramp.dat", "a") as handle:
         handle.write("1e-6 nan 1e-6\n")
     with pytest.raises(dm.MeasureError):
-        dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+        dm.ramp_figures(parts)
 
 
 def test_garbled_parameters_fail(tmp_path):
-    write_ramp(tmp_path, lambda code: 1e-9)
-    (tmp_path / "ramp.par").write_text("first_edge = 2e-8\nperiod 1e-8\n")
+    parts = write_ramp(tmp_path, lambda code: 1e-9)
+    (tmp_path / "step.par").write_text("first_code = 0\nperiod 1e-8\n")
     with pytest.raises(dm.MeasureError):
-        dm.ramp_figures(tmp_path / "ramp.dat", tmp_path / "ramp.par")
+        dm.ramp_figures(parts)
+
+
+# RAMP PARTS
+
+def test_parts_split_in_two_give_the_same_figures(tmp_path):
+    whole = dm.ramp_figures(write_ramp(tmp_path, lambda code: 4e-9 if code == 9 else 1e-9))
+    first, hold_start = 20e-9, 20e-9 + 16 * 10e-9 + 20e-9
+    write_part(tmp_path / "step_low.par", 0, 8, first, 10e-9, 8e-9, 0)
+    write_part(tmp_path / "step_high.par", 8, 8, first + 8 * 10e-9, 10e-9, 8e-9, 0)
+    write_part(tmp_path / "hold_low.par", 0, 8, hold_start, 40e-9, 30e-9, 1)
+    write_part(tmp_path / "hold_high.par", 8, 8, hold_start + 8 * 40e-9, 40e-9, 30e-9, 1)
+    data = tmp_path / "ramp.dat"
+    split = dm.ramp_figures([(data, tmp_path / name) for name in
+                             ("hold_high.par", "step_low.par", "hold_low.par", "step_high.par")])
+    assert split == pytest.approx(whole)
+    assert split["settle_code"] == 9
+
+
+def test_code_measured_twice_fails(tmp_path):
+    parts = write_ramp(tmp_path, lambda code: 1e-9)
+    with pytest.raises(dm.MeasureError, match="twice"):
+        dm.ramp_figures(parts + [parts[0]])
+
+
+def test_gap_in_the_codes_fails(tmp_path):
+    parts = write_ramp(tmp_path, lambda code: 1e-9)
+    write_part(tmp_path / "step.par", 1, 15, 30e-9, 10e-9, 8e-9, 0)
+    with pytest.raises(dm.MeasureError, match="gap"):
+        dm.ramp_figures(parts)
+
+
+def test_static_part_missing_fails(tmp_path):
+    parts = write_ramp(tmp_path, lambda code: 1e-9)
+    with pytest.raises(dm.MeasureError):
+        dm.ramp_figures(parts[:1])
 
 
 def test_tone_cli_prints_the_figure(tmp_path, capsys):

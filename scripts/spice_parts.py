@@ -1,0 +1,102 @@
+"""Run one testbench deck as several ngspice processes side by side, one for each stimulus part."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = "$ROOT/build/rtl/arrimap_cosim.vvp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+FAILURE = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|no such vector|unable to open",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class PartError(Exception):
+    pass
+
+
+def part_deck(deck_text, deck_folder, header, netlist, stimulus):
+    """The deck of one part: the testbench with the sign-off header, the cells and the part's stimulus.
+
+    The testbench's includes of cells that the sign-off netlist holds are dropped, and its other
+    includes (the levels above the cells among them) are made absolute. ngspice lower-cases the
+    d_cosim path and expands no $ROOT, so the logic image is reached through a link in the run folder,
+    and an include that names it is copied into the deck with the link's path.
+    """
+    lines = deck_text.splitlines()
+    if not lines:
+        raise PartError("the testbench deck is empty")
+    cells = set(SUBCKT.findall(Path(netlist).read_text()))
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match and Path(match.group(1)).stem.lower() in cells:
+            continue
+        if match:
+            path = (Path(deck_folder) / match.group(1)).resolve()
+            text = path.read_text() if path.is_file() else ""
+            if COSIM in text:
+                body.extend(text.replace(COSIM, "./cosim.vvp").splitlines())
+                continue
+            line = f".include {path}"
+        body.append(line.replace(COSIM, "./cosim.vvp"))
+    head = [lines[0], f".include {header}", f".include {netlist}", f".include {Path(stimulus).resolve()}"]
+    return "\n".join(head + body) + "\n"
+
+
+def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice"):
+    """Run every part in its own folder under work, all at once; fail if any part fails."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise PartError(f"{deck}: no such file")
+    missing = [str(name) for name in stimuli if not Path(name).is_file()]
+    if missing:
+        raise PartError(f"no such stimulus: {', '.join(missing)}")
+    runs = []
+    for stimulus in stimuli:
+        folder = Path(work) / Path(stimulus).stem
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(part_deck(deck.read_text(), deck.parent, header, netlist, stimulus))
+        link = folder / "cosim.vvp"
+        if not link.exists():
+            link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
+        log = open(folder / "run.log", "w")
+        runs.append((folder, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=folder, stdout=log,
+                                                   stderr=subprocess.STDOUT)))
+    failed = []
+    for folder, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / "run.log").read_text(errors="replace")
+        found = FAILURE.search(text)
+        if code != 0 or found:
+            reason = f"exit code {code}" if code != 0 else f"'{found.group(0).strip()}' in its log"
+            failed.append(f"{folder.name} ({reason}, {folder / 'run.log'})")
+    if failed:
+        raise PartError("failed parts: " + "; ".join(failed))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", help="the testbench deck, without its stimulus")
+    parser.add_argument("stimuli", nargs="+", help="one stimulus include for each part")
+    args = parser.parse_args(argv)
+    try:
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        unset = [name for name in names if not os.environ.get(name)]
+        if unset:
+            raise PartError(f"{', '.join(unset)} not set: run this as a sign-off command bench")
+        run_parts(args.deck, args.stimuli, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                  os.environ["SIGNOFF_NETLIST"])
+    except PartError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

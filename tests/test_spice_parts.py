@@ -1,0 +1,98 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import spice_parts as sp  # noqa: E402
+
+DECK = """RC testbench
+.include ../cells/arrimap.spice
+.include ../cells/arrimap_latch.spice
+.include common/supply.inc
+vin in 0 pulse(0 {vdd} 1n 0.1n 0.1n 5n 10n)
+rin in out 1k
+cout out 0 1p
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrimap_cosim.vvp"]
+.tran 0.1n {t_stop}
+.control
+run
+wrdata rc.dat v(out)
+.endc
+.end
+"""
+
+
+def test_part_deck_orders_header_cells_and_stimulus(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt arrimap_latch D CLK G GB VDDD VSS\n.ends\n")
+    text = sp.part_deck(DECK, tmp_path / "benches", "/h/header.spice", netlist, tmp_path / "part.inc")
+    lines = text.splitlines()
+    assert lines[:4] == ["RC testbench", ".include /h/header.spice", f".include {netlist}",
+                         f".include {(tmp_path / 'part.inc').resolve()}"]
+    assert "arrimap_latch.spice" not in text
+    assert f".include {(tmp_path / 'cells' / 'arrimap.spice').resolve()}" in lines
+    assert f".include {(tmp_path / 'benches' / 'common' / 'supply.inc').resolve()}" in lines
+    assert 'sim_args=["./cosim.vvp"]' in text
+
+
+def test_include_naming_the_logic_image_is_copied_in(tmp_path):
+    (tmp_path / "common").mkdir()
+    (tmp_path / "common" / "logic.inc").write_text(
+        '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrimap_cosim.vvp"]\n')
+    (tmp_path / "cells.spice").write_text("")
+    text = sp.part_deck("title\n.include common/logic.inc\n", tmp_path, "h", tmp_path / "cells.spice", "s")
+    assert 'sim_args=["./cosim.vvp"]' in text
+    assert "logic.inc" not in text and "$ROOT" not in text
+
+
+def test_empty_deck_fails(tmp_path):
+    with pytest.raises(sp.PartError):
+        sp.part_deck("", tmp_path, "h", tmp_path / "n", "s")
+
+
+def test_missing_environment_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    (tmp_path / "deck.sp").write_text(DECK)
+    (tmp_path / "part.inc").write_text(".param t_stop=2n\n")
+    assert sp.main([str(tmp_path / "deck.sp"), str(tmp_path / "part.inc")]) == 1
+
+
+def test_missing_stimulus_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text(DECK)
+    with pytest.raises(sp.PartError, match="no such stimulus"):
+        sp.run_parts(tmp_path / "deck.sp", [tmp_path / "nothing.inc"], tmp_path / "work", "h", "n")
+
+
+def write_case(folder, deck):
+    (folder / "benches" / "common").mkdir(parents=True)
+    (folder / "benches" / "deck.sp").write_text(deck)
+    (folder / "benches" / "common" / "supply.inc").write_text("* no supply needed\n")
+    (folder / "header.spice").write_text(".param vdd=1.8\n")
+    (folder / "cells.spice").write_text(".subckt arrimap_latch D CLK G GB VDDD VSS\n.ends\n")
+    for name, stop in (("short", "5n"), ("long", "8n")):
+        (folder / f"{name}.inc").write_text(f".param t_stop={stop}\n")
+    return [folder / "short.inc", folder / "long.inc"]
+
+
+def test_every_part_runs_in_its_own_folder(tmp_path):
+    deck = DECK.replace('.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrimap_cosim.vvp"]\n', "")
+    deck = deck.replace(".include ../cells/arrimap.spice\n", "")
+    stimuli = write_case(tmp_path, deck)
+    sp.run_parts(tmp_path / "benches" / "deck.sp", stimuli, tmp_path / "work", tmp_path / "header.spice",
+                 tmp_path / "cells.spice")
+    for name in ("short", "long"):
+        assert (tmp_path / "work" / name / "rc.dat").is_file()
+    short = (tmp_path / "work" / "short" / "rc.dat").read_text().split()
+    long = (tmp_path / "work" / "long" / "rc.dat").read_text().split()
+    assert float(short[-2]) == pytest.approx(5e-9) and float(long[-2]) == pytest.approx(8e-9)
+
+
+def test_a_failing_part_fails_the_run(tmp_path):
+    deck = DECK.replace('.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrimap_cosim.vvp"]\n', "")
+    deck = deck.replace("wrdata rc.dat v(out)", "wrdata rc.dat v(nowhere)")
+    stimuli = write_case(tmp_path, deck)
+    with pytest.raises(sp.PartError, match="short"):
+        sp.run_parts(tmp_path / "benches" / "deck.sp", stimuli, tmp_path / "work", tmp_path / "header.spice",
+                     tmp_path / "cells.spice")
