@@ -1,129 +1,164 @@
-Arrimap unary cell mismatch, four arrays at tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.option seed=20240
-.temp 27
-.param vdd=1.8 vddd=1.8
-.include ../cells/arrimap_bias.spice
-.include ../cells/arrimap_array.spice
+Arrimap unary cell currents, four arrays stepped one cell at a time
 
 * SUPPLIES AND REFERENCE
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vdda iref 62.75u
-Rref vdda iref 1meg
+Rref vdda iref 5Meg
+Cref iref 0 1p
 Xbias iref vbn vbc vbo vbt vbf vbr vcm vrst vdda 0 arrimap_bias
 
-* ARRAYS
-* Every cell is steered to OUTP with SEL low. Each array instance is its own mismatch draw,
-* and the shared bias only scales all 80 cells together.
-Xarray0 outp0 outn0 measp0 measn0
-+ vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbn vbc vbo vddd 0 arrimap_array
-XRload_p0 vdda outp0 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRload_n0 vdda outn0 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRmeas_p0 vdda measp0 0 sky130_fd_pr__res_high_po w=1 l=4.98
-XRmeas_n0 vdda measn0 0 sky130_fd_pr__res_high_po w=1 l=4.98
-Xarray1 outp1 outn1 measp1 measn1
-+ vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbn vbc vbo vddd 0 arrimap_array
-XRload_p1 vdda outp1 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRload_n1 vdda outn1 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRmeas_p1 vdda measp1 0 sky130_fd_pr__res_high_po w=1 l=4.98
-XRmeas_n1 vdda measn1 0 sky130_fd_pr__res_high_po w=1 l=4.98
-Xarray2 outp2 outn2 measp2 measn2
-+ vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbn vbc vbo vddd 0 arrimap_array
-XRload_p2 vdda outp2 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRload_n2 vdda outn2 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRmeas_p2 vdda measp2 0 sky130_fd_pr__res_high_po w=1 l=4.98
-XRmeas_n2 vdda measn2 0 sky130_fd_pr__res_high_po w=1 l=4.98
-Xarray3 outp3 outn3 measp3 measn3
-+ vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbn vbc vbo vddd 0 arrimap_array
-XRload_p3 vdda outp3 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRload_n3 vdda outn3 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
-XRmeas_p3 vdda measp3 0 sky130_fd_pr__res_high_po w=1 l=4.98
-XRmeas_n3 vdda measn3 0 sky130_fd_pr__res_high_po w=1 l=4.98
+* GATE DRIVE
+* Step k of the DC sweep steers unary cell k of every array to OUTP and all other cells to OUTN.
+* Each gate net is driven through 1 kOhm and shared by the four arrays.
+Vstep step 0 0
+Bg0 g0_src 0 V={vddd}*(abs(v(step)-0)<0.5)
+Bgb0 gb0_src 0 V={vddd}*(abs(v(step)-0)>=0.5)
+Bg1 g1_src 0 V={vddd}*(abs(v(step)-1)<0.5)
+Bgb1 gb1_src 0 V={vddd}*(abs(v(step)-1)>=0.5)
+Bg2 g2_src 0 V={vddd}*(abs(v(step)-2)<0.5)
+Bgb2 gb2_src 0 V={vddd}*(abs(v(step)-2)>=0.5)
+Bg3 g3_src 0 V={vddd}*(abs(v(step)-3)<0.5)
+Bgb3 gb3_src 0 V={vddd}*(abs(v(step)-3)>=0.5)
+Bg4 g4_src 0 V={vddd}*(abs(v(step)-4)<0.5)
+Bgb4 gb4_src 0 V={vddd}*(abs(v(step)-4)>=0.5)
+Bg5 g5_src 0 V={vddd}*(abs(v(step)-5)<0.5)
+Bgb5 gb5_src 0 V={vddd}*(abs(v(step)-5)>=0.5)
+Bg6 g6_src 0 V={vddd}*(abs(v(step)-6)<0.5)
+Bgb6 gb6_src 0 V={vddd}*(abs(v(step)-6)>=0.5)
+Bg7 g7_src 0 V={vddd}*(abs(v(step)-7)<0.5)
+Bgb7 gb7_src 0 V={vddd}*(abs(v(step)-7)>=0.5)
+Bg8 g8_src 0 V={vddd}*(abs(v(step)-8)<0.5)
+Bgb8 gb8_src 0 V={vddd}*(abs(v(step)-8)>=0.5)
+Bg9 g9_src 0 V={vddd}*(abs(v(step)-9)<0.5)
+Bgb9 gb9_src 0 V={vddd}*(abs(v(step)-9)>=0.5)
+Bg10 g10_src 0 V={vddd}*(abs(v(step)-10)<0.5)
+Bgb10 gb10_src 0 V={vddd}*(abs(v(step)-10)>=0.5)
+Bg11 g11_src 0 V={vddd}*(abs(v(step)-11)<0.5)
+Bgb11 gb11_src 0 V={vddd}*(abs(v(step)-11)>=0.5)
+Bg12 g12_src 0 V={vddd}*(abs(v(step)-12)<0.5)
+Bgb12 gb12_src 0 V={vddd}*(abs(v(step)-12)>=0.5)
+Bg13 g13_src 0 V={vddd}*(abs(v(step)-13)<0.5)
+Bgb13 gb13_src 0 V={vddd}*(abs(v(step)-13)>=0.5)
+Bg14 g14_src 0 V={vddd}*(abs(v(step)-14)<0.5)
+Bgb14 gb14_src 0 V={vddd}*(abs(v(step)-14)>=0.5)
+Bg15 g15_src 0 V={vddd}*(abs(v(step)-15)<0.5)
+Bgb15 gb15_src 0 V={vddd}*(abs(v(step)-15)>=0.5)
+Rg0 g0_src g0 1k
+Rgb0 gb0_src gb0 1k
+Rg1 g1_src g1 1k
+Rgb1 gb1_src gb1 1k
+Rg2 g2_src g2 1k
+Rgb2 gb2_src gb2 1k
+Rg3 g3_src g3 1k
+Rgb3 gb3_src gb3 1k
+Rg4 g4_src g4 1k
+Rgb4 gb4_src gb4 1k
+Rg5 g5_src g5 1k
+Rgb5 gb5_src gb5 1k
+Rg6 g6_src g6 1k
+Rgb6 gb6_src gb6 1k
+Rg7 g7_src g7 1k
+Rgb7 gb7_src gb7 1k
+Rg8 g8_src g8 1k
+Rgb8 gb8_src gb8 1k
+Rg9 g9_src g9 1k
+Rgb9 gb9_src gb9 1k
+Rg10 g10_src g10 1k
+Rgb10 gb10_src gb10 1k
+Rg11 g11_src g11 1k
+Rgb11 gb11_src gb11 1k
+Rg12 g12_src g12 1k
+Rgb12 gb12_src gb12 1k
+Rg13 g13_src g13 1k
+Rgb13 gb13_src gb13 1k
+Rg14 g14_src g14 1k
+Rgb14 gb14_src gb14 1k
+Rg15 g15_src g15 1k
+Rgb15 gb15_src gb15 1k
+Rlow 0 gate_low 1k
+Rhigh vddd gate_high 1k
 
-* UNARY CELL CURRENTS
+* ARRAYS
+* Each instance is its own mismatch draw. The binary cells stay on OUTN and every SEL is low.
+Xarray0 outp0 outn0 measp0 measn0
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 gate_low gate_low gate_low gate_low
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 gate_high gate_high gate_high gate_high
++ gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low
++ vbn vbc vbo vddd 0 arrimap_array
+Xarray1 outp1 outn1 measp1 measn1
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 gate_low gate_low gate_low gate_low
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 gate_high gate_high gate_high gate_high
++ gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low
++ vbn vbc vbo vddd 0 arrimap_array
+Xarray2 outp2 outn2 measp2 measn2
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 gate_low gate_low gate_low gate_low
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 gate_high gate_high gate_high gate_high
++ gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low
++ vbn vbc vbo vddd 0 arrimap_array
+Xarray3 outp3 outn3 measp3 measn3
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 gate_low gate_low gate_low gate_low
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 gate_high gate_high gate_high gate_high
++ gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low
++ vbn vbc vbo vddd 0 arrimap_array
+
+* LOADS
+* 14 parallel 704 Ohm segments make each 50 Ohm load. The measurement loads are 2 kOhm.
+Vout0 vdda load_p0 0
+XRload_p0 load_p0 outp0 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRload_n0 vdda outn0 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRmeas_p0 vdda measp0 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRmeas_n0 vdda measn0 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+Vout1 vdda load_p1 0
+XRload_p1 load_p1 outp1 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRload_n1 vdda outn1 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRmeas_p1 vdda measp1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRmeas_n1 vdda measn1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+Vout2 vdda load_p2 0
+XRload_p2 load_p2 outp2 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRload_n2 vdda outn2 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRmeas_p2 vdda measp2 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRmeas_n2 vdda measn2 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+Vout3 vdda load_p3 0
+XRload_p3 load_p3 outp3 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRload_n3 vdda outn3 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
+XRmeas_p3 vdda measp3 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRmeas_n3 vdda measn3 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+
+.dc Vstep 0 15 1
+
+* CELL CURRENTS
 .control
 set num_threads=1
-op
-let cell_0_0 = @m.xarray0.xmsrc0.msky130_fd_pr__nfet_01v8[id]
-let cell_0_1 = @m.xarray0.xmsrc1.msky130_fd_pr__nfet_01v8[id]
-let cell_0_2 = @m.xarray0.xmsrc2.msky130_fd_pr__nfet_01v8[id]
-let cell_0_3 = @m.xarray0.xmsrc3.msky130_fd_pr__nfet_01v8[id]
-let cell_0_4 = @m.xarray0.xmsrc4.msky130_fd_pr__nfet_01v8[id]
-let cell_0_5 = @m.xarray0.xmsrc5.msky130_fd_pr__nfet_01v8[id]
-let cell_0_6 = @m.xarray0.xmsrc6.msky130_fd_pr__nfet_01v8[id]
-let cell_0_7 = @m.xarray0.xmsrc7.msky130_fd_pr__nfet_01v8[id]
-let cell_0_8 = @m.xarray0.xmsrc8.msky130_fd_pr__nfet_01v8[id]
-let cell_0_9 = @m.xarray0.xmsrc9.msky130_fd_pr__nfet_01v8[id]
-let cell_0_10 = @m.xarray0.xmsrc10.msky130_fd_pr__nfet_01v8[id]
-let cell_0_11 = @m.xarray0.xmsrc11.msky130_fd_pr__nfet_01v8[id]
-let cell_0_12 = @m.xarray0.xmsrc12.msky130_fd_pr__nfet_01v8[id]
-let cell_0_13 = @m.xarray0.xmsrc13.msky130_fd_pr__nfet_01v8[id]
-let cell_0_14 = @m.xarray0.xmsrc14.msky130_fd_pr__nfet_01v8[id]
-let cell_0_15 = @m.xarray0.xmsrc15.msky130_fd_pr__nfet_01v8[id]
-print cell_0_0 cell_0_1 cell_0_2 cell_0_3 cell_0_4 cell_0_5 cell_0_6 cell_0_7 cell_0_8 cell_0_9 cell_0_10 cell_0_11 cell_0_12 cell_0_13 cell_0_14 cell_0_15
-let cell_1_0 = @m.xarray1.xmsrc0.msky130_fd_pr__nfet_01v8[id]
-let cell_1_1 = @m.xarray1.xmsrc1.msky130_fd_pr__nfet_01v8[id]
-let cell_1_2 = @m.xarray1.xmsrc2.msky130_fd_pr__nfet_01v8[id]
-let cell_1_3 = @m.xarray1.xmsrc3.msky130_fd_pr__nfet_01v8[id]
-let cell_1_4 = @m.xarray1.xmsrc4.msky130_fd_pr__nfet_01v8[id]
-let cell_1_5 = @m.xarray1.xmsrc5.msky130_fd_pr__nfet_01v8[id]
-let cell_1_6 = @m.xarray1.xmsrc6.msky130_fd_pr__nfet_01v8[id]
-let cell_1_7 = @m.xarray1.xmsrc7.msky130_fd_pr__nfet_01v8[id]
-let cell_1_8 = @m.xarray1.xmsrc8.msky130_fd_pr__nfet_01v8[id]
-let cell_1_9 = @m.xarray1.xmsrc9.msky130_fd_pr__nfet_01v8[id]
-let cell_1_10 = @m.xarray1.xmsrc10.msky130_fd_pr__nfet_01v8[id]
-let cell_1_11 = @m.xarray1.xmsrc11.msky130_fd_pr__nfet_01v8[id]
-let cell_1_12 = @m.xarray1.xmsrc12.msky130_fd_pr__nfet_01v8[id]
-let cell_1_13 = @m.xarray1.xmsrc13.msky130_fd_pr__nfet_01v8[id]
-let cell_1_14 = @m.xarray1.xmsrc14.msky130_fd_pr__nfet_01v8[id]
-let cell_1_15 = @m.xarray1.xmsrc15.msky130_fd_pr__nfet_01v8[id]
-print cell_1_0 cell_1_1 cell_1_2 cell_1_3 cell_1_4 cell_1_5 cell_1_6 cell_1_7 cell_1_8 cell_1_9 cell_1_10 cell_1_11 cell_1_12 cell_1_13 cell_1_14 cell_1_15
-let cell_2_0 = @m.xarray2.xmsrc0.msky130_fd_pr__nfet_01v8[id]
-let cell_2_1 = @m.xarray2.xmsrc1.msky130_fd_pr__nfet_01v8[id]
-let cell_2_2 = @m.xarray2.xmsrc2.msky130_fd_pr__nfet_01v8[id]
-let cell_2_3 = @m.xarray2.xmsrc3.msky130_fd_pr__nfet_01v8[id]
-let cell_2_4 = @m.xarray2.xmsrc4.msky130_fd_pr__nfet_01v8[id]
-let cell_2_5 = @m.xarray2.xmsrc5.msky130_fd_pr__nfet_01v8[id]
-let cell_2_6 = @m.xarray2.xmsrc6.msky130_fd_pr__nfet_01v8[id]
-let cell_2_7 = @m.xarray2.xmsrc7.msky130_fd_pr__nfet_01v8[id]
-let cell_2_8 = @m.xarray2.xmsrc8.msky130_fd_pr__nfet_01v8[id]
-let cell_2_9 = @m.xarray2.xmsrc9.msky130_fd_pr__nfet_01v8[id]
-let cell_2_10 = @m.xarray2.xmsrc10.msky130_fd_pr__nfet_01v8[id]
-let cell_2_11 = @m.xarray2.xmsrc11.msky130_fd_pr__nfet_01v8[id]
-let cell_2_12 = @m.xarray2.xmsrc12.msky130_fd_pr__nfet_01v8[id]
-let cell_2_13 = @m.xarray2.xmsrc13.msky130_fd_pr__nfet_01v8[id]
-let cell_2_14 = @m.xarray2.xmsrc14.msky130_fd_pr__nfet_01v8[id]
-let cell_2_15 = @m.xarray2.xmsrc15.msky130_fd_pr__nfet_01v8[id]
-print cell_2_0 cell_2_1 cell_2_2 cell_2_3 cell_2_4 cell_2_5 cell_2_6 cell_2_7 cell_2_8 cell_2_9 cell_2_10 cell_2_11 cell_2_12 cell_2_13 cell_2_14 cell_2_15
-let cell_3_0 = @m.xarray3.xmsrc0.msky130_fd_pr__nfet_01v8[id]
-let cell_3_1 = @m.xarray3.xmsrc1.msky130_fd_pr__nfet_01v8[id]
-let cell_3_2 = @m.xarray3.xmsrc2.msky130_fd_pr__nfet_01v8[id]
-let cell_3_3 = @m.xarray3.xmsrc3.msky130_fd_pr__nfet_01v8[id]
-let cell_3_4 = @m.xarray3.xmsrc4.msky130_fd_pr__nfet_01v8[id]
-let cell_3_5 = @m.xarray3.xmsrc5.msky130_fd_pr__nfet_01v8[id]
-let cell_3_6 = @m.xarray3.xmsrc6.msky130_fd_pr__nfet_01v8[id]
-let cell_3_7 = @m.xarray3.xmsrc7.msky130_fd_pr__nfet_01v8[id]
-let cell_3_8 = @m.xarray3.xmsrc8.msky130_fd_pr__nfet_01v8[id]
-let cell_3_9 = @m.xarray3.xmsrc9.msky130_fd_pr__nfet_01v8[id]
-let cell_3_10 = @m.xarray3.xmsrc10.msky130_fd_pr__nfet_01v8[id]
-let cell_3_11 = @m.xarray3.xmsrc11.msky130_fd_pr__nfet_01v8[id]
-let cell_3_12 = @m.xarray3.xmsrc12.msky130_fd_pr__nfet_01v8[id]
-let cell_3_13 = @m.xarray3.xmsrc13.msky130_fd_pr__nfet_01v8[id]
-let cell_3_14 = @m.xarray3.xmsrc14.msky130_fd_pr__nfet_01v8[id]
-let cell_3_15 = @m.xarray3.xmsrc15.msky130_fd_pr__nfet_01v8[id]
-print cell_3_0 cell_3_1 cell_3_2 cell_3_3 cell_3_4 cell_3_5 cell_3_6 cell_3_7 cell_3_8 cell_3_9 cell_3_10 cell_3_11 cell_3_12 cell_3_13 cell_3_14 cell_3_15
+run
+set numdgt=10
+let cells = i(vout0)
+let k = 0
+while k < length(cells)
+  let current = cells[k]
+  echo "cell_0_$&k = $&current"
+  let k = k + 1
+end
+let cells = i(vout1)
+let k = 0
+while k < length(cells)
+  let current = cells[k]
+  echo "cell_1_$&k = $&current"
+  let k = k + 1
+end
+let cells = i(vout2)
+let k = 0
+while k < length(cells)
+  let current = cells[k]
+  echo "cell_2_$&k = $&current"
+  let k = k + 1
+end
+let cells = i(vout3)
+let k = 0
+while k < length(cells)
+  let current = cells[k]
+  echo "cell_3_$&k = $&current"
+  let k = k + 1
+end
 .endc
 .end

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+import math
+import re
+import sys
+
+EDGE_LINE = re.compile(r"^(rise|fall)_(\d+)_(\d+)\s*=\s*(\S*)")
+ARRAYS = 2
+CELLS = 16
+
+
+def parse_delays(log_text):
+    """Return {edge: {array: {cell: delay in seconds}}} from the lines that the bench echoes."""
+    delays = {"rise": {}, "fall": {}}
+    for line in log_text.splitlines():
+        match = EDGE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(4))
+        except ValueError:
+            raise ValueError(f"cannot read the delay in '{line.strip()}'") from None
+        if not math.isfinite(value) or not 0 < value < 10e-9:
+            raise ValueError(f"delay out of its 10 ns window in '{line.strip()}'")
+        cells = delays[match.group(1)].setdefault(int(match.group(2)), {})
+        if int(match.group(3)) in cells:
+            raise ValueError(f"edge printed twice in '{line.strip()}'")
+        cells[int(match.group(3))] = value
+    return delays
+
+
+def pooled_sigma(arrays):
+    """Pooled sigma of each cell's deviation from its own array's mean, in the input's unit."""
+    deviations = []
+    for cells in arrays.values():
+        if len(cells) < 2:
+            raise ValueError("an array has fewer than two cells")
+        mean = sum(cells.values()) / len(cells)
+        deviations += [value - mean for value in cells.values()]
+    return math.sqrt(sum(d * d for d in deviations) / (len(deviations) - len(arrays)))
+
+
+def figures(log_text, arrays_expected=ARRAYS, cells_expected=CELLS):
+    """Timing figures in ps, refusing a log that lacks any edge."""
+    delays = parse_delays(log_text)
+    expected = {array: set(range(cells_expected)) for array in range(arrays_expected)}
+    for edge, arrays in delays.items():
+        if {array: set(cells) for array, cells in arrays.items()} != expected:
+            count = sum(len(cells) for cells in arrays.values())
+            raise ValueError(f"expected {arrays_expected * cells_expected} {edge} edges, read {count}")
+    result = {"cells": arrays_expected * cells_expected}
+    for edge, arrays in delays.items():
+        values = [value for cells in arrays.values() for value in cells.values()]
+        result[f"delay_{edge}_ps"] = 1e12 * sum(values) / len(values)
+        result[f"sigma_{edge}_ps"] = 1e12 * pooled_sigma(arrays)
+    result["sigma_t_ps"] = max(result["sigma_rise_ps"], result["sigma_fall_ps"])
+    return result
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: array_timing.py RUN_LOG")
+    try:
+        with open(argv[1]) as handle:
+            result = figures(handle.read())
+    except (OSError, ValueError) as error:
+        sys.exit(f"array_timing: {error}")
+    print(f"cells = {result['cells']}")
+    for name in ("delay_rise_ps", "delay_fall_ps", "sigma_rise_ps", "sigma_fall_ps", "sigma_t_ps"):
+        print(f"{name} = {result[name]:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
