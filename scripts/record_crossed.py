@@ -5,7 +5,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
+# A figure line ends at its value or goes on with the measure's own "from=", "at=" or "to=" fields,
+# which leaves out ngspice's closing statistics such as "Stack = 0 bytes."
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+\s*=.*)?$")
 
 
 def read_figures(text):

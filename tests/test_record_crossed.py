@@ -50,7 +50,7 @@ def write_run(runs, bench, corner, text, post=None):
 def test_reads_meas_and_echo_lines():
     figures = record_crossed.read_figures(
         "Doing analysis at TEMP = 27.000000\nifs_ma              =  2.01284e+00\n"
-        "i_code0 = 2.6e-06 from= 2.8e-08 to= 3.2e-08\npm_deg = 83.0\npm_deg = 82.7\n")
+        "i_code0 = 2.6e-06 from= 2.8e-08 to= 3.2e-08\npm_deg = 83.0\npm_deg = 82.7\nStack = 0 bytes.\n")
     assert figures == {"ifs_ma": [2.01284], "i_code0": [2.6e-06], "pm_deg": [83.0, 82.7]}
 
 
