@@ -111,36 +111,40 @@ echo "tia_i_drift_mv = $&tia_i_drift_mv"
 echo "tia_q_drift_mv = $&tia_q_drift_mv"
 
 * COMPARATOR OFFSETS
-* Bisection of each ramp level against its TIA output as it stands at the clock edge, 64 mV either
-* side in 10 steps (0.125 mV). The search bounds are kept in variables, because vectors do not
+* Bisection of each ramp level against its TIA output as it stands at the clock edge, 128 mV either
+* side in 11 steps (0.125 mV). The search bounds are kept in variables, because vectors do not
 * survive into the plot of the next run. The 20 ps step keeps 1 mV decisions independent of the step.
+* SENSE_EN is high from the start of these runs, so each TIA output sits near its working level
+* (the LO stays stopped for their 5 ns). With the sensor off the outputs park far from the window.
+let supply = v(vddd)[0]
+alter @vsense_en[pwl] = [ 0 $&supply 1n $&supply ]
 tran 20p 5n
 meas tran level avg v(vip) from=1n to=2n
-let low = level - 0.064
-let high = level + 0.064
+let low = level - 0.128
+let high = level + 0.128
 set level_ip = "$&level"
 set low_ip = "$&low"
 set high_ip = "$&high"
 meas tran level avg v(vin) from=1n to=2n
-let low = level - 0.064
-let high = level + 0.064
+let low = level - 0.128
+let high = level + 0.128
 set level_in = "$&level"
 set low_in = "$&low"
 set high_in = "$&high"
 meas tran level avg v(vqp) from=1n to=2n
-let low = level - 0.064
-let high = level + 0.064
+let low = level - 0.128
+let high = level + 0.128
 set level_qp = "$&level"
 set low_qp = "$&low"
 set high_qp = "$&high"
 meas tran level avg v(vqn) from=1n to=2n
-let low = level - 0.064
-let high = level + 0.064
+let low = level - 0.128
+let high = level + 0.128
 set level_qn = "$&level"
 set low_qn = "$&low"
 set high_qn = "$&high"
 let step = 0
-while step < 10
+while step < 11
   let middle = ($low_ip + $high_ip)/2
   set middle_ip = "$&middle"
   alter vramp_ip dc = $&middle

@@ -53,7 +53,7 @@ def test_larger_rf_leaves_less_sigma():
 
 def test_comparator_at_search_edge_fails():
     with pytest.raises(ValueError):
-        sensor_room.room(values(cmp_qn_mv=63.9))
+        sensor_room.room(values(cmp_qn_mv=127.9))
 
 
 def test_missing_or_garbled_value_fails():
