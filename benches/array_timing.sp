@@ -11,8 +11,9 @@ Xbias iref vbn vbc vbo vbt vbf vbr vcm vrst vdda 0 arrimap_bias
 * CLOCKS
 * Every latch takes one edge at 2 ns with D low, so all cells start on OUTN. Cell k is then clocked
 * at 20 + 20k ns with D high and 10 ns later with D low, and its clock stays high after that.
-* Only one latch an array is clocked at a time, to keep the run short. Each latch has its own
-* 1 kOhm to its clock source, as on CLK, so the clock nets do not interact.
+* Only the latches under test are clocked, because an edge on every latch costs about 200 timesteps.
+* Each latch has its own 1 kOhm to its clock source, as in the fullscale testbench, so the clock
+* nets do not interact.
 Vclk0 clk0_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 20n 0 20.1n {vddd} 25n {vddd} 25.1n 0 30n 0 30.1n {vddd})
 Vclk1 clk1_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 40n 0 40.1n {vddd} 45n {vddd} 45.1n 0 50n 0 50.1n {vddd})
 Vclk2 clk2_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 60n 0 60.1n {vddd} 65n {vddd} 65.1n 0 70n 0 70.1n {vddd})

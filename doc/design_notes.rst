@@ -224,6 +224,197 @@ In bits   Signal                      Out bits  Signal
                                       78        lo_sel
 ========  ==========================  ========  ====================================
 
+Mismatch
+--------
+
+Three short testbenches carry the matching that the mapping depends on. Each is a row of
+``signoff/arrimap.toml`` with two samples at tt, ss_cold and ff_hot, so signoff runs it with the
+kit's mismatch models at seeds 1 and 2, and every sample must hold. The benches read only port
+currents and voltages, so they run unchanged on the extracted array once it has its layout key. The
+model takes sigma_amp_pct and sigma_t_ps from the first two at the same corner.
+
+Cell amplitude (``benches/array_sigma.sp``, figure sigma_amp_pct)
+
+- Four arrimap_array instances share one bias block, and each instance is its own draw.
+- A DC sweep of one step source steers unary cell k (0 to 15, the reference is 15) of every array
+  to OUTP and all other cells to OUTN. Gates are driven through 1 kOhm and every SEL is low.
+- The OUTP current is read through a zero-volt source in series with the 50 Ohm kit load.
+- ``scripts/array_sigma.py`` removes each array's own mean, because the shared bias scales all cells
+  of an array together, and pools the 64 deviations with 60 degrees of freedom.
+
+Cell timing (``benches/array_timing.sp``, figure sigma_t_ps)
+
+- Two arrays with a latch on each unary cell. CLK and D reach every latch through 1 kOhm with
+  100 ps edges, and each gate carries 10 fF of wire.
+- Every latch is clocked once at 2 ns with D low. Cell k is then clocked with D high and 10 ns
+  later with D low, and each edge is timed where the OUTP port current crosses half way between its
+  settled levels before and after the edge.
+- Only the latch under test is clocked, from its own source. Clocking all latches at every edge
+  would cost about 200 timesteps per edge. The clock nets have a resistor each, as in the fullscale
+  testbench, so they do not interact.
+- ``scripts/array_timing.py`` pools each edge's deviations from its array's mean. sigma_t_ps is the
+  worse of the rising and falling spreads, and the mean delays are printed beside it.
+- Without mismatch (the tt deck of seed 2 run with the kit's mismatch switch off) the same bench
+  gives 0.06 ps rising and 0.11 ps falling, so the timestep adds nothing that matters.
+- The bench stops at 32 cells a sample. One run takes about 5 CPU minutes, and 64 cells would add
+  about 30 CPU minutes to CI over the row's six runs. Two samples give 64 cells per corner, but
+  each sample is judged alone.
+
+Sensor window (``benches/sensor_offsets.sp``, figure sigma_room_pct)
+
+- Bias block, mixer with its loads, both TIAs and four comparators, each instance its own draw. The
+  array is left out, because with no cell toggling its current is DC and the coupling caps block it.
+  Its cascodes and bus are estimated as 1 pF on each MEAS node.
+- The sensor starts idle with the plates held and is enabled at 5 ns. The LO runs at 25 MHz and no
+  cell toggles. The TIA outputs are averaged over six LO periods from 760 ns to 1 us, and the
+  difference to the six periods before is printed as tia_i_drift_mv and tia_q_drift_mv.
+- Each comparator then compares its own TIA output with its own ramp level source (1 kOhm and a
+  quarter of the ramp capacitor). A bisection over eleven 5 ns runs, 128 mV either side, finds the
+  ramp level at which it flips within 0.125 mV. Its offset is that level minus the TIA output. These
+  runs start with the sensor enabled and the LO stopped, so the TIA outputs sit at their operating
+  point level, within a few tens of mV of their level with the LO running.
+- A copy of the Rf resistor with 0.1 V across it gives this corner's Rf.
+- ``scripts/sensor_room.py`` takes each side's trip level (TIA output plus comparator offset) and its
+  room to the nearer edge of the window, VRST to VRST + 384 mV. The smallest room is divided by the
+  swing per side of a 3 sigma cell-to-reference error at the ideal gain, 12·I_u·Rf/π² per unit of
+  sigma(I)/I (99 mV at 1.3% and 50 kOhm). A comparator offset at the edge of the search fails the run.
+- The row's bound, 1.65%, sits above the largest sigma_amp_pct of any corner and sample (1.61% at
+  ss_cold), because the window must hold every cell error that the array gives with the sensor at its
+  full gain.
+
+Results
+~~~~~~~
+
+Schematic, ``signoff sim signoff/arrimap.toml BENCH --corner C`` with the cells of this revision,
+seeds 1 and 2 at each corner.
+
+==================================  ==========  ============  ============  ============
+Figure                              Limit       tt            ss_cold       ff_hot
+==================================  ==========  ============  ============  ============
+sigma_amp_pct (%)                   >= 0.75     1.30, 1.49    1.41, 1.61    1.19, 1.36
+sigma_t_ps, worse edge (ps)         <= 6.7      17.8, 16.9    14.0, 14.7    8.4, 8.5
+sigma rising / falling (ps)                     17.8 / 5.6,   14.0 / 8.6,   8.4 / 3.7,
+                                                16.9 / 4.7    14.7 / 6.9    8.5 / 3.4
+Mean delay rising / falling (ps)                559 / 400     667 / 495     505 / 346
+sigma_room_pct (%)                  >= 1.65     -0.97, 1.30   -1.30, 1.53   -0.79, 0.79
+==================================  ==========  ============  ============  ============
+
+The sensor_offsets runs in detail, in mV unless marked. Seed 1 and seed 2 at each corner, the TIA
+figures from the window with the LO running and the comparator offsets from the bisection.
+
+========================  ======  ======  =======  =======  ======  ======
+Figure                    tt 1    tt 2    ss 1     ss 2     ff 1    ff 2
+========================  ======  ======  =======  =======  ======  ======
+VCM                       600.1   661.2   653.6    726.2    541.6   591.2
+VCM minus VRST            196.8   209.0   214.4    229.6    177.7   186.9
+Rf (kOhm)                 50.3    50.0    55.2     54.9     45.0    44.8
+VIP minus VIN             48.7    -7.1    53.5     -6.9     43.7    -7.2
+VQP minus VQN             11.6    -30.3   10.8     -31.3    11.5    -28.6
+I outputs, mean - VCM     -35.5   -4.7    -55.6    -8.8     -0.2    -3.7
+Q outputs, mean - VCM     255.4   -86.7   274.7    -101.0   248.8   -75.2
+Comparator on VIP         -15.2   22.3    -6.3     19.2     -25.4   29.4
+Comparator on VIN         6.1     -20.8   15.1     -19.2    2.6     -25.1
+Comparator on VQP         0.6     -8.1    -1.1     15.3     5.8     -43.3
+Comparator on VQN         6.8     -18.6   7.4      -14.8    4.3     -23.9
+Least room                -74.6   99.1    -109.4   128.2    -54.0   54.1
+========================  ======  ======  =======  =======  ======  ======
+
+The outputs settle within 0.8 mV between the two last windows of six LO periods in every run.
+
+CPU minutes per run, one sample at one corner:
+
+==================  ========  ========  ========
+Bench               tt        ss_cold   ff_hot
+==================  ========  ========  ========
+array_sigma         0.8       0.5       0.5
+array_timing        4.9       4.9       4.9
+sensor_offsets      1.3       1.3       1.3
+==================  ========  ========  ========
+
+The three rows add about 40 CPU minutes to CI over their 18 runs, three quarters of it in
+array_timing.
+
+Findings
+~~~~~~~~
+
+- Timing spread over its bound at every corner (array_sigma_t). The rising edge of the OUTP current
+  spreads 1.6 to 3.6 times as much as the falling edge. It follows the falling GB gate, which the
+  weak stacked pull-down of the driver (nfet_01v8 0.6/0.15, two in series) brings down slowly, so a
+  threshold error of one small device moves the crossing. This is read from the edge asymmetry and
+  the latch netlist, not from a run that isolates the devices. 3 sigma_t is 25 to 53 ps against the
+  20 ps skew that the sensor is proven to read. The latch needs larger, better matched devices on
+  the edge that sets the crossing, or a driver whose crossing does not hang on a slow edge.
+- sigma(I)/I reaches 1.61% at ss_cold (seed 2), above the 1.3% of the plan and the 1.36% that the
+  second review estimated. Three seeds at tt give 1.13% (the earlier probe run, seed 20240), 1.30%
+  and 1.49%. The lower bound holds everywhere, and the window bound was set from these figures.
+- The Q TIA output common mode sits 0.25 V to 0.27 V above VCM with seed 1 at every corner (about
+  0.17 V already at the operating point with the LO stopped), which puts both Q trip levels outside
+  the window and makes sigma_room_pct negative. With seed 2 it sits 75 mV to 101 mV below VCM. The
+  CMFB steers two of eleven sink units per side, so its range is small against the draw. Note that
+  the TIA's devices carry m without mult, so the kit gives each of them the mismatch of one finger
+  and the spread is larger than the drawn devices will have.
+- Comparator offsets reach 43 mV at ff_hot (the VQP comparator, seed 2) against the 15 mV of the
+  plan, and 22 mV at tt. With the Q outputs 75 mV below VCM in the same draw this leaves 54 mV to
+  VRST, room for 0.79% only. The comparators' latch devices are minimum size, and their offset
+  referred to the input grows where the lvt pair runs with little gain at ff_hot. This too is read
+  from the figures and the netlist, not isolated by a run.
+- VCM moves by up to 10% between draws (600 and 661 mV at tt), through the mirror that feeds the
+  string. VRST and the TIA outputs follow it, so the room is measured from VRST in each run.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first sensor_offsets run started from the operating point with SENSE_EN high. The plates
+  then solve to about 0.1 V, and their charge leaves through Rf with a time constant of about 1 us,
+  so the TIA outputs were still 0.2 V to 0.5 V off VCM at 800 ns. The bench now starts idle with the
+  plates held at VCM and enables the sensor at 5 ns, as the macro does.
+- The first comparator bisection lost its bounds after one step. ngspice drops the vectors of a plot
+  when the next run opens a new one, so the bounds are now kept in control variables.
+- The first comparator runs started with the sensor disabled, as the long run does, so the TIA
+  outputs parked at 0.13 V (ff_hot) to 0.81 V and the offsets were taken far from the window, up to
+  64 mV at ff_hot. The bisection runs now hold SENSE_EN high from their start, and the search covers
+  128 mV either side.
+- The first timing bench took 6.5 CPU minutes a sample. The data edge of each cell now falls on the
+  previous cell's falling clock edge and the clock stays high after the last edge, which removes two
+  of five events per cell (4.9 CPU minutes).
+
+Crossed corners
+---------------
+
+The locked corners take the slow and fast processes only at their own ends of supply and
+temperature. ``corners/arrimap_crossed.toml`` adds the crossings that the specification's ranges
+allow, with the same cells, spice settings and decks, and runs outside CI. vddd follows vdd.
+
+==================  =======  =======  =========  ================
+Crossing            Process  vdd (V)  Temp (C)   Res and cap
+==================  =======  =======  =========  ================
+ss_hot_low          ss       1.71     85         typical
+ff_cold_high        ff       1.89     -20        typical
+ff_hot_low          ff       1.71     85         typical
+sf                  sf       1.80     27         typical
+fs                  fs       1.80     27         typical
+ss_cold_rc_low      ss       1.71     -20        low
+ff_hot_rc_high      ff       1.89     85         high
+==================  =======  =======  =========  ================
+
+``make crossed`` runs each bench of ``CROSSED_BENCHES`` (fullscale, tia, chain and kick) once at
+every crossing, two ngspice at a time, and stops before any run if a listed bench has no deck.
+``scripts/record_crossed.py`` then writes ``doc/crossed_corners.txt`` with every figure that each run
+printed. A figure whose row in the locked limits holds at every corner is marked met or missed
+against it. Rows kept to tt, such as power, are not judged at the crossings.
+
+Results today (fullscale and tia, schematic, ``make crossed CROSSED_BENCHES="fullscale tia"``):
+
+- ifs_ma lies between 2.005 mA (ss_hot_low) and 2.018 mA (ff_cold_high), within 1.8 to 2.2 mA at
+  every crossing.
+- The TIA's differential phase margin is at least 81.9 degrees (ss_cold_rc_low) and its
+  common-mode margin at least 85.7 degrees. Both rows are met at every crossing.
+- With resistors low at ss_cold, VCM falls to 0.50 V and the TIA output common mode to 0.54 V. With
+  them high at ff_hot, VCM rises to 0.72 V. The TIA still keeps 354 mV of tail margin at the first.
+
+The chain and kick benches are not in the record yet. The fullscale runs take about 1.8 CPU minutes
+a crossing and the tia runs a few seconds.
+
 Design failures
 ---------------
 
