@@ -337,13 +337,17 @@ array_timing.
 Findings
 ~~~~~~~~
 
-- Timing spread over its bound at every corner (array_sigma_t). The rising edge of the OUTP current
-  spreads 1.6 to 3.6 times as much as the falling edge. It follows the falling GB gate, which the
-  weak stacked pull-down of the driver (nfet_01v8 0.6/0.15, two in series) brings down slowly, so a
-  threshold error of one small device moves the crossing. This is read from the edge asymmetry and
-  the latch netlist, not from a run that isolates the devices. 3 sigma_t is 25 to 53 ps against the
-  20 ps skew that the sensor is proven to read. The latch needs larger, better matched devices on
-  the edge that sets the crossing, or a driver whose crossing does not hang on a slow edge.
+- Timing spread over its bound at every corner (array_sigma_t). 3 sigma_t is 25 to 53 ps against
+  the 20 ps skew that the sensor is proven to read. The rising edge of the OUTP current spreads 1.6
+  to 3.6 times as much as the falling edge, and the rising edge is the one where G is already high
+  and the current moves while GB falls slowly from the top rail through the weak stacked pull-down
+  of the driver (nfet_01v8 0.6/0.15, two in series). A copy of the tt deck of seed 1 that also
+  times G and GB at half VDDD (array 0, 16 cells, run directly in ngspice) gives 7.4 ps on the
+  rising G and 14.4 ps on the falling GB against 17.2 ps at the output, but a fit of the output
+  crossing on both leaves 16 ps unexplained. Most of the spread probably arises while the switch
+  pair splits the current with GB still near the rail, where threshold errors of the switch and
+  cascode devices shift the split along a slow edge. Which devices dominate is not isolated yet. A
+  faster GB fall near the rail (a stronger pull-down) is the first change to try.
 - sigma(I)/I reaches 1.61% at ss_cold (seed 2), above the 1.3% of the plan and the 1.36% that the
   second review estimated. Three seeds at tt give 1.13% (the earlier probe run, seed 20240), 1.30%
   and 1.49%. The lower bound holds everywhere, and the window bound was set from these figures.
