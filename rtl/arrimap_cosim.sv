@@ -1,7 +1,7 @@
 // Packed-vector wrapper of the DAC logic for ngspice d_cosim with Icarus.
 `timescale 1ns/1ps
 module arrimap_cosim (
-  input  logic [20:0] in,
+  input  logic [21:0] in,
   output logic [14:0] out_high,   // out[78:64]
   output logic [31:0] out_middle, // out[63:32]
   output logic [31:0] out_low     // out[31:0]
@@ -15,7 +15,7 @@ module arrimap_cosim (
   logic        clk, rst_n;
   logic [7:0]  code;
   logic [3:0]  cell_index, cmp;
-  logic        start, lo_sync, harmonic;
+  logic        start, lo_sync, harmonic, chop;
   logic [14:0] unary;
   logic [3:0]  binary;
   logic        rank_error, sense_error;
@@ -32,6 +32,7 @@ module arrimap_cosim (
   assign lo_sync    = in[15];
   assign harmonic   = in[16];
   assign cmp        = in[20:17];
+  assign chop       = in[21];
 
   // DECODER
   // The rank load is tied off here, so the array runs in natural order.
@@ -46,7 +47,7 @@ module arrimap_cosim (
 
   // SENSING SEQUENCE
   arrimap_sense sense (
-    .clk, .rst_n, .start, .cell_index, .lo_sync, .harmonic, .cmp,
+    .clk, .rst_n, .start, .cell_index, .lo_sync, .harmonic, .chop, .cmp,
     .d_in (d_normal),
     .d, .sel, .sense_en, .ramp_rst, .busy, .done, .saturated,
     .error (sense_error),

@@ -6,6 +6,7 @@ module arrimap_sense (
   input  logic [3:0]  cell_index,
   input  logic        lo_sync,     // 25 MHz from the LO source
   input  logic        harmonic,    // measure at 2fm instead of fm
+  input  logic        chop,        // second reading of a chopped pair
   input  logic [3:0]  cmp,         // VIP, VIN, VQP, VQN decisions
   input  logic [19:0] d_in,        // cell data from the decoder
   output logic [19:0] d,
@@ -35,6 +36,8 @@ module arrimap_sense (
   logic [1:0]  phase;
   logic [3:0]  cell_q;
   logic        harmonic_q;
+  logic        chop_q;
+  logic [1:0]  drive_phase;
   logic [3:0]  hit;
   logic [7:0]  count [4];
   logic [2:0]  sync_q;
@@ -58,6 +61,7 @@ module arrimap_sense (
       phase      <= '0;
       cell_q     <= '0;
       harmonic_q <= 1'b0;
+      chop_q     <= 1'b0;
       hit        <= '0;
       for (int i = 0; i < 4; i++) count[i] <= '0;
       done       <= 1'b0;
@@ -79,6 +83,7 @@ module arrimap_sense (
           end else begin
             cell_q     <= cell_index;
             harmonic_q <= harmonic;
+            chop_q     <= chop;
             timer      <= '0;
             state      <= WAKE;
           end
@@ -140,7 +145,10 @@ module arrimap_sense (
 
   // CELL DRIVE AND SELECT
   // The cell under test is high for phases 1 and 2 after the LO edge and the reference is its complement.
-  assign drive = (phase == 2'd1) || (phase == 2'd2);
+  // A chopped reading moves the drive by half a period of the frequency read: two clocks (swapped
+  // polarity) at fm, but one clock at 2fm, where a swap is a whole period and would cancel the signal.
+  assign drive_phase = phase - (chop_q ? (harmonic_q ? 2'd1 : 2'd2) : 2'd0);
+  assign drive = (drive_phase == 2'd1) || (drive_phase == 2'd2);
 
   always_comb begin
     d = d_in;

@@ -7,6 +7,7 @@ vcell2 cell2 0 0
 vcell3 cell3 0 0
 vlo_sync lo_sync 0 0
 vharmonic harmonic 0 0
+vchop chop 0 0
 vcmp_ip cmp_ip 0 0
 vcmp_in cmp_in 0 0
 vcmp_qp cmp_qp 0 0

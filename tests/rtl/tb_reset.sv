@@ -1,7 +1,7 @@
 // Reset test of the DAC logic: no output bit may be unknown after reset.
 `timescale 1ns/1ps
 module tb_reset;
-  logic [20:0] in;
+  logic [21:0] in;
   logic [14:0] out_high;
   logic [31:0] out_middle;
   logic [31:0] out_low;

@@ -7,6 +7,7 @@ module tb_sense;
   logic [3:0]  cell_index = '0;
   logic        lo_sync = 1'b0;
   logic        harmonic = 1'b0;
+  logic        chop = 1'b0;
   logic [3:0]  cmp;
   logic [19:0] d_in = 20'h5a5a5;
   logic [19:0] d, sel;
@@ -187,6 +188,36 @@ module tb_sense;
       start_phases_seen[start_phase] = 1'b1;
     end
     check(start_phases_seen == 4'b1111, $sformatf("starts covered LO clocks %b", start_phases_seen));
+
+    // CHOPPED READING AT FM
+    // chop is taken at start, so dropping it once the sensor wakes must not move the drive.
+    chop = 1'b1;
+    fork
+      measure(9, 100, 100, 100, 100, clocks);
+      begin
+        @(posedge sense_en);
+        chop = 1'b0;
+      end
+    join
+    check(phase_pattern === ~first_pattern,
+          $sformatf("fm chop swaps the drive: %b against %b", phase_pattern, first_pattern));
+    check(antiphase_ok, "reference in antiphase with the cell, fm chop");
+    check(done && !error, "fm chopped measurement done without error");
+
+    // CHOPPED READING AT 2FM
+    harmonic = 1'b1;
+    chop = 1'b1;
+    measure(9, 100, 100, 100, 100, clocks);
+    check(phase_pattern === {first_pattern[2:0], first_pattern[3]},
+          $sformatf("2fm chop delays the drive by one clock: %b against %b", phase_pattern, first_pattern));
+    check(antiphase_ok, "reference in antiphase with the cell, 2fm chop");
+    check(lo_sel === 1'b0 && done && !error, "2fm chopped measurement done without error");
+
+    // UNCHOPPED AGAIN
+    harmonic = 1'b0;
+    chop = 1'b0;
+    measure(9, 100, 100, 100, 100, clocks);
+    check(phase_pattern === first_pattern, $sformatf("unchopped drive restored: %b", phase_pattern));
 
     // COMPARATOR THAT NEVER FLIPS
     measure(5, 30, 1000, 30, 30, clocks);
