@@ -1,3 +1,15 @@
+* CLOCK LOAD
+* The clock phase inverters of 18 latches, the load that CLK carries beyond a single latch. Each
+* inverter pair drives the pass-gate gates of its latch, estimated as 3 fF a phase.
+.subckt arrimap_clock_load CLK VDDD VSS
+XMbar_n clk_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=18
+XMbar_p clk_bar CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=18
+XMint_n clk_int clk_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=18
+XMint_p clk_int clk_bar VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=18
+XCbar clk_bar VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=4.5 m=1
+XCint clk_int VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=4.5 m=1
+.ends arrimap_clock_load
+
 * DAC CORE
 * Bias, latches, array and the mixer with its measurement loads. The sensor's TIAs, ramp and
 * comparators hang on IIP..IQN, VCM, VRST and VBR in arrimap below.
@@ -10,7 +22,9 @@ xbias IREF VBN VBC VBO VBT VBF VBR VCM VRST VDDA VSS arrimap_bias
 
 * LATCHES
 * Unary cell 0 is the cell whose drive the skew bench delays, so its latch has a clock of its own.
+* On the chip it hangs on CLK, so CLKT carries the clock inputs of the other 18 latches as well.
 xlatch0 D0 CLKT G0 GB0 VDDD VSS arrimap_latch
+xclkt_load CLKT VDDD VSS arrimap_clock_load
 xlatch1 D1 CLK G1 GB1 VDDD VSS arrimap_latch
 xlatch2 D2 CLK G2 GB2 VDDD VSS arrimap_latch
 xlatch3 D3 CLK G3 GB3 VDDD VSS arrimap_latch
@@ -121,7 +135,7 @@ cw_sel18 SEL18 VSS 10f
 cw_d19 D19 VSS 10f
 cw_sel19 SEL19 VSS 10f
 cw_clk CLK VSS 100f
-cw_clkt CLKT VSS 5f
+cw_clkt CLKT VSS 100f
 cw_outp OUTP VSS 150f
 cw_outn OUTN VSS 150f
 cw_measp MEASP VSS 150f
