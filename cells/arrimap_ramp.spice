@@ -6,9 +6,10 @@
 XMsrc RAMP VBR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RAMP CAPACITOR
-* 5.7 pF MIM plus about 0.1 pF of comparator gates and wire gives 0.168 V/us at tt. The MIM is
-* 11% high at ss_cold, where 256 counts must still span the 384 mV window, so tt runs faster.
-XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=53.6 l=53.6
+* 5.4 pF MIM plus about 0.1 pF of comparator gates and wire. The MIM is 11% high and the VBR
+* current about 4% low at ss_cold, where 256 counts must still span the 384 mV window, so tt
+* runs faster (about 1.8 mV a count).
+XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=52.2 l=52.2
 
 * RESET SWITCH
 * wide so that the source current drops under 2 mV across it at tt

@@ -61,6 +61,9 @@ XRf_n INN OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=105
 XCf_p OUTN INP sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCf_n OUTP INN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
+* BASEBAND CAPACITOR
+XCbb INP INN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5 mult=5
+
 * COMPENSATION
 XCc_p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCc_n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
