@@ -1,18 +1,23 @@
-Arrimap sensor: +20 ps skew of one cell against an unskewed run, cell to counter on transistors
+Arrimap sensor: chopped pair of measurements of unary cell 0 against the reference, cell to counter
 .include ../cells/arrimap.spice
 .include common/supply.inc
+.include common/clocks.inc
+.include common/lo.inc
 .include common/logic.inc
 
 * MEASUREMENT REQUESTS
-* Two measurements of unary cell 0 against the reference, each started from the idle state. Between
-* them cell 0's latch clock moves 20 ps later, while both clocks are low. A measurement takes 1.25 us
-* before its conversion, which stops once all four comparators have flipped. A conversion longer than
-* 196 counts overruns the second start, and the missing second result then fails the run.
-.param t_start1=200n t_switch=3.457u t_start2=3.5u t_stop=6.8u
-.csparam start1={t_start1}
-.csparam start2={t_start2}
-vstart start 0 pwl(0 0 {t_start1} 0 {t_start1+0.1n} {vddd} {t_start1+20n} {vddd} {t_start1+20.1n} 0
-+ {t_start2} 0 {t_start2+0.1n} {vddd} {t_start2+20n} {vddd} {t_start2+20.1n} 0)
+* Unary cell 0 against the reference, started from the idle state at t_start with chop low. chop
+* rises 100 ns later and is taken by the second start, which follows the first done. The second
+* start is only given before t_gate, so a first conversion longer than about 210 counts leaves the
+* second result missing and the run fails.
+.param t_start=100n t_gate=3.6u t_stop=7u
+.csparam start={t_start}
+.csparam gate={t_gate}
+bstart start_src 0 v={vddd} * ((time > {t_start} && time < {t_start + 20n}) || (v(done) > 0.5 && time < {t_gate}) ? 1 : 0)
+rstart start_src start 1k
+cstart start 0 50f
+vchop chop 0 pwl(0 0 {t_start + 100n} 0 {t_start + 100.1n} {vddd})
+bfinish finish 0 v=v(done) * (time > {t_gate} ? 1 : 0)
 vcell0 cell0 0 0
 vcell1 cell1 0 0
 vcell2 cell2 0 0
@@ -27,32 +32,12 @@ vcode5 code5 0 0
 vcode6 code6 0 0
 vcode7 code7 0 {vddd}
 
-* CLOCKS
-vclk clk_src 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
-rclk clk_src CLK 100
-vlclk lclk 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-
-* SKEWED LATCH CLOCK
-vclk_early clk_early 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
-vclk_late clk_late 0 pulse(0 {vddd} 10.02n 100p 100p 4.9n 10n)
-bclkt clkt_src 0 v=(time < {t_switch}) ? v(clk_early) : v(clk_late)
-rclkt clkt_src CLKT 100
-
-* LO AND SYNC
-* 4-phase 25% LO at 25 MHz, locked to lo_sync. The logic raises the cell's data 32 ns after a lo_sync
-* edge and the DAC latch passes it at the next CLK edge, so the cell switches 0.4 ns after a CLK edge,
-* rising in the middle of the LO90 window and falling in the middle of the LO270 window.
-vlo0 lo0_src 0 pulse(0 {vddd} 25.4n 100p 100p 9.8n 40n)
-vlo90 lo90_src 0 pulse(0 {vddd} 35.4n 100p 100p 9.8n 40n)
-vlo180 lo180_src 0 pulse(0 {vddd} 5.4n 100p 100p 9.8n 40n)
-vlo270 lo270_src 0 pulse(0 {vddd} 15.4n 100p 100p 9.8n 40n)
-rlo0 lo0_src LO0 100
-rlo90 lo90_src LO90 100
-rlo180 lo180_src LO180 100
-rlo270 lo270_src LO270 100
+* LO SYNC
 vsync sync_src 0 pulse(0 {vddd} 3n 100p 100p 19.9n 40n)
 rsync sync_src lo_sync 1k
 csync lo_sync 0 5f
+
+* COMPARATOR CLOCK
 * The comparators are clocked only while RAMP_RST is low, as a clock enable from the logic would do.
 * RAMP_RST moves 5 ns after a CLK edge, while the comparator clock is low, so the gate never cuts a pulse.
 vcmp_free cmp_free 0 pulse(0 {vddd} 10n 100p 100p 4.9n 10n)
@@ -80,12 +65,15 @@ bcount_in count_in 0 v=v(in0)+2*v(in1)+4*v(in2)+8*v(in3)+16*v(in4)+32*v(in5)+64*
 .option klu
 .tran 0.5n {t_stop}
 .control
-save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(SENSE_EN) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated) v(xmacro.ramp)
+set num_threads=1
+set xtrtol=7
+save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated) v(xmacro.ramp) v(finish)
+stop when v(finish) > 0.5
 run
 
 * TIA outputs over the last four LO periods before each conversion
-meas tran t_convert1 when v(RAMP_RST)=0.8 fall=1 td=$&start1
-meas tran t_convert2 when v(RAMP_RST)=0.8 fall=1 td=$&start2
+meas tran t_convert1 when v(RAMP_RST)=0.8 fall=1 td=$&start
+meas tran t_convert2 when v(RAMP_RST)=0.8 fall=2 td=$&start
 let vq = v(VQP) - v(VQN)
 let vi = v(VIP) - v(VIN)
 let from1 = t_convert1 - 160e-9
@@ -96,35 +84,32 @@ meas tran vi1 avg vi from=$&from1 to=$&t_convert1
 meas tran vi2 avg vi from=$&from2 to=$&t_convert2
 
 * Counts once each conversion is done
-meas tran t_done1 when v(done)=0.75 rise=1 td=$&start1
-meas tran t_done2 when v(done)=0.75 rise=1 td=$&start2
+meas tran t_done1 when v(done)=0.5 rise=1 td=$&start
+meas tran t_done2 when v(done)=0.5 rise=2 td=$&start
 let read1 = t_done1 + 5e-9
 let read2 = t_done2 + 5e-9
 meas tran qp1 find v(count_qp) at=$&read1
 meas tran qn1 find v(count_qn) at=$&read1
-meas tran qp2 find v(count_qp) at=$&read2
-meas tran qn2 find v(count_qn) at=$&read2
 meas tran ip1 find v(count_ip) at=$&read1
 meas tran in1 find v(count_in) at=$&read1
 meas tran sat1 find v(saturated) at=$&read1
+meas tran qp2 find v(count_qp) at=$&read2
+meas tran qn2 find v(count_qn) at=$&read2
+meas tran ip2 find v(count_ip) at=$&read2
+meas tran in2 find v(count_in) at=$&read2
 meas tran sat2 find v(saturated) at=$&read2
 
-* Ramp slope from counts 5 to 85 of the first conversion, scaled to 256 counts
+* Ramp over counts 5 to 85 of the first conversion, scaled to 256 counts
 let ramp_from = t_convert1 + 50e-9
 let ramp_to = t_convert1 + 850e-9
 meas tran ramp_a find v(xmacro.ramp) at=$&ramp_from
 meas tran ramp_b find v(xmacro.ramp) at=$&ramp_to
 let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
 
-* FIGURES
-* S is the skew scale from this testbench's tt run (schematic, dvq_mv = 5.444 for +20 ps), and it is
-* used unchanged at every corner.
-let s_mv_per_ps = 0.272
-let dvq_mv = (vq2 - vq1) * 1000
-let skew_ps = dvq_mv / s_mv_per_ps
-let code_dq = (qp2 - qn2) - (qp1 - qn1)
-let vq_idle_mv = vq1 * 1000
-let vi_idle_mv = vi1 * 1000
-print dvq_mv skew_ps code_dq ramp_span_mv vq_idle_mv vi_idle_mv qp1 qn1 ip1 in1 sat1 sat2
+let vq1_mv = vq1 * 1000
+let vq2_mv = vq2 * 1000
+let vi1_mv = vi1 * 1000
+let vi2_mv = vi2 * 1000
+print vq1_mv vq2_mv vi1_mv vi2_mv qp1 qn1 ip1 in1 sat1 qp2 qn2 ip2 in2 sat2 ramp_span_mv
 .endc
 .end
