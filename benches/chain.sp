@@ -95,6 +95,8 @@ meas tran vq1 avg vq from=$&from1 to=$&flip
 meas tran vq2 avg vq from=$&from2 to=$&stop
 meas tran vi1 avg vi from=$&from1 to=$&flip
 meas tran vi2 avg vi from=$&from2 to=$&stop
+meas tran vqin1 avg vqin from=$&from1 to=$&flip
+meas tran vqin2 avg vqin from=$&from2 to=$&stop
 meas tran ripple_max max vqin from=$&from1 to=$&flip
 meas tran ripple_min min vqin from=$&from1 to=$&flip
 
@@ -106,6 +108,7 @@ let gain_ratio = q_gain_mv_ua / 45.02
 let rotation_deg = 180 / pi * atan(i_gain_mv_ua / q_gain_mv_ua)
 let vq_offset_mv = (vq1 + vq2) / 2 * 1e3
 let input_ripple_mv = (ripple_max - ripple_min) * 1e3
-print q_gain_mv_ua i_gain_mv_ua gain_ratio rotation_deg vq_offset_mv input_ripple_mv
+let input_dc_mv_ua = (vqin1 - vqin2) / 2 * 1e3
+print q_gain_mv_ua i_gain_mv_ua gain_ratio rotation_deg vq_offset_mv input_ripple_mv input_dc_mv_ua
 .endc
 .end

@@ -13,10 +13,10 @@ cref IREF 0 1p
 xbias IREF VBN VBC VBO VBT VBF VBR VCM VRST VDDA 0 arrimap_bias
 
 * TIA INPUT CURRENTS
-* About 1.2 uA through 1 MOhm per input sets VQP - VQN near +120 mV and VIP - VIN near +40 mV
+* About 0.9 uA through 1 MOhm per input sets VQP - VQN near +90 mV and VIP - VIN near +40 mV
 * at tt, so the four comparators flip at different counts within the conversion.
-vin_qp src_qp 0 {0.6 + 1.2}
-vin_qn src_qn 0 {0.6 - 1.2}
+vin_qp src_qp 0 {0.6 + 0.9}
+vin_qn src_qn 0 {0.6 - 0.9}
 vin_ip src_ip 0 {0.6 + 0.4}
 vin_in src_in 0 {0.6 - 0.4}
 rin_qp src_qp IQP 1Meg
@@ -33,7 +33,7 @@ xtia_q IQP IQN VQP VQN VCM VBT VBF SENSE_EN VDDA VDDD 0 arrimap_tia
 * RAMP AND COMPARATORS
 * The ramp is released at t_convert and the comparators are clocked from then on, as in a
 * conversion. The TIAs have 600 ns to settle before it.
-.param t_convert=600n t_stop=2.4u
+.param t_convert=600n t_stop=2.8u
 .csparam convert={t_convert}
 .csparam stop={t_stop}
 vramp_rst ramp_rst_src 0 pwl(0 {vddd} {t_convert-5n} {vddd} {t_convert-4.9n} 0)

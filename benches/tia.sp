@@ -79,6 +79,15 @@ echo "idd_ua = $&idd_ua"
 echo "vcm_v = $&v(vcm)"
 echo "out_cm_v = $&v(outp)"
 
+* VIRTUAL GROUND
+* Differential input voltage per unit of DC input current. A single-stage OTA must deliver the
+* feedback current from its input pair, so this is about 2/gm of the pair plus 2*Rf over the DC gain.
+alter iin_d dc = 1u
+op
+let vg_ohm = (v(iip) - v(iin)) / 1u
+echo "vg_ohm = $&vg_ohm"
+alter iin_d dc = 0
+
 * LOOP GAIN
 * Tian's double injection, differential (mode 0) and common mode (mode 1), with LO0 held high
 * (state 0) and every LO low (state 1).
