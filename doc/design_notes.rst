@@ -89,6 +89,8 @@ Mixer
   0.6 V. The TIA input is a gate, so this is the whole series resistance.
 - Each LO is buffered by two inverters from VDDD.
 - While SENSE_EN is low, nfet_01v8_lvt 4/0.35 switches hold both plates at VCM.
+- The LO harmonics of the commutated current return through a 10 pF capacitor across each TIA's
+  inputs (see TIA), not through the TIA's loop.
 
 TIA common mode and input pair
 ------------------------------
@@ -124,6 +126,9 @@ TIA
   Each sink has an enable switch in series, and the bias nodes are parked at VDDA or VSS while
   SENSE_EN is low.
 - Rf = 50 kOhm res_high_po (0.69/105) and Cf = 2 pF MIM on each side, and 1 pF MIM on each output.
+- A 10 pF MIM capacitor (five 31.47 x 31.47 um plates) sits across the inputs. It takes the LO
+  harmonics of the commutated current, which lowers the feedback factor at high frequency to
+  Cf/(Cf + C_bb), raises the phase margin and leaves Rf·Cf and the DC offset gain as they were.
 - The output common mode is sensed at the inputs, which follow it through Rf, by a differential
   difference pair against VCM. It steers two of the eleven sink units on each side.
 
@@ -133,28 +138,87 @@ the loop through a copy of the same devices behind the injection sources. The co
 to the cell. The noise figure is the differential output noise from .noise referred to the input
 through the 1 kHz transimpedance. It is an estimate, because ngspice has no periodic noise analysis,
 and it leaves out the load noise near the LO harmonics that the commutation folds to baseband.
+The testbench also prints vg_ohm, the differential input voltage per unit of DC input current.
+
+tia testbench, schematic, with the 10 pF baseband capacitor (2026-12-20):
+
+=========  ===============  ===============  ===========  ========  ============  ============
+Corner     pm_deg (worst)   cm_pm_deg        dc_gain_db   vg_ohm    Tail margin   Input noise
+=========  ===============  ===============  ===========  ========  ============  ============
+tt         80.2             86.2             64.3         4094      490 mV        4.6 nA
+ss_cold    81.3             86.6             67.0         3688      206 mV        3.8 nA
+ff_hot     79.1             86.1             59.6         4610      789 mV        5.7 nA
+=========  ===============  ===============  ===========  ========  ============  ============
+
+The virtual ground is not set by the DC gain. The folded cascode is a single stage, so the feedback
+current through Rf has to come from the input pair's own transconductance, and the input impedance
+is about 2/gm of the pair (1/gm = 1.9 kOhm at 45 uA) plus 2·Rf over the gain. The figure in the
+plan (Rf over the DC gain, 52 Ohm at ff_hot) leaves out the first term. 4.1 kOhm differential is of
+the order of the two 2 kOhm loads, so the baseband voltage that it leaves is commutated back onto
+the plates and drives part of the signal current into the loads (see Sensor chain).
+
+Sensor chain
+------------
+
+The chain testbench (``benches/chain.sp``) holds the bias, the array with cell 0 steered into MEASP
+and the reference into MEASN, the mixer, both TIAs and the four comparators idle as their load. A
+differential test current of 1 uA amplitude at 25 MHz flows from MEASN to MEASP through 1 MOhm and
+10 fF of its own, peaking in the middle of the LO90 window (40.4 ns), and its sign is flipped at
+1.02 us. The Q conversion gain is half the change of VQP - VQN between the last five LO periods of
+each half, per uA. The ideal, a 25% mixer into a perfect virtual ground, is 2·Rf·sqrt(2)/pi = 45.0
+mV/uA.
+
+=========================================================  ========  ========  ========
+chain testbench, schematic (2026-12-20)                    tt        ss_cold   ff_hot
+=========================================================  ========  ========  ========
+Q conversion gain, first circuit (mV/uA)                   20.59
+Q conversion gain, 10 pF baseband capacitor (mV/uA)        26.64     31.27     21.57
+Ratio to the ideal 45.0 mV/uA                              0.59      0.69      0.48
+Rotation (deg)                                             5.3       4.4       6.5
+I output (mV/uA)                                           2.45      2.39      2.46
+Ripple at the Q TIA inputs, peak to peak (mV)              0.28      0.26      0.29
+=========================================================  ========  ========  ========
+
+The capacitor cut the LO ripple at the TIA inputs from 2.50 mV to 0.28 mV, and the gain rose from
+20.6 to 26.6 mV/uA at tt. It is still 59% of the ideal and moves +17% and -19% with the corners,
+against +11% and -12% for Rf alone. Three scratch runs at tt (not kept) placed the remaining loss:
+
+- 20 pF across the inputs gave 26.75 mV/uA, and 20 pF from each input to VSS gave 26.66 mV/uA, so
+  neither the LO ripple nor the input common mode sets it.
+- With the test current injected at the plates instead of MEAS the gain was 27.27 mV/uA, so the
+  coupling network costs only about 2%.
+- With the TIAs replaced by ideal virtual grounds at VCM the same injection gave 43.5 mV/uA (97%).
+
+The Q TIA inputs carry 1.14 mV of differential DC per uA of test current while the outputs carry
+26.6 mV, a ratio of 23, and an operating point of the TIA alone with 0.3 uA injected gives the same
+ratio. The loss is therefore the TIA's input impedance (vg_ohm), which follows gm of the input pair
+over process and temperature. A TIA whose feedback current comes from a second stage, or a much
+larger input transconductance, is needed before the gain is a ratio of passives. It is not built.
+
+The skew scale is the ideal 4·Rf·I_u·fm = 0.6275 mV/ps scaled by the tt chain gain against its
+ideal: S = 0.6275 x 26.64 / 45.0 = 0.3715 mV/ps, from the chain run at tt on 2026-12-20
+(schematic). The sense run at tt is not used to set it.
 
 Ramp
 ----
 
-The ramp is a 5.7 pF MIM capacitor (cap_mim_m3_1, 53.6 x 53.6 um) charged by one pfet_01v8 W=1
+The ramp is a 5.4 pF MIM capacitor (cap_mim_m3_1, 52.2 x 52.2 um) charged by one pfet_01v8 W=1
 L=4 at VBR (0.98 uA). An nfet_01v8 switch (W=4 L=0.15) holds RAMP at VRST while RAMP_RST is high.
 At L = 4 um the source current moves only 0.35% over the window (0.45% at ss_cold), so it has no
 cascode. The capacitor follows the cap corner while the current does not, so the slope moves with
-the corner. The first cut used 6.4 pF and spanned only 341 mV at ss_cold. The capacitor was cut to
-5.7 pF so that 256 counts cover the 384 mV window at ss_cold too.
+the corner. ss_cold sets the size, because the MIM is 11% high there and the VBR current is 3.9% low.
 
-Ramp slope with four comparators on the node (schematic, comparator scratch bench with the 5.7 pF
-ramp and an ideal 0.98 uA bias; in the whole macro the sense testbench measures 439 mV at tt, 372 mV
-at ss_cold and 515 mV at ff_hot, because the real VBR current moves with the corner):
+The kick testbench (``benches/kick.sp``) runs its own ramp with the bias block and four comparators
+and prints the rise over counts 5 to 85, scaled to 256 counts. It is the shortest testbench of the
+ramp and the comparators.
 
-=========  ============  ====================
-Corner     Slope (V/us)  Span in 256 counts
-=========  ============  ====================
-tt         0.168         430 mV
-ss_cold    0.150         384 mV
-ff_hot     0.189         484 mV
-=========  ============  ====================
+=========  ===================  ==============
+Corner     Span in 256 counts   mV per count
+=========  ===================  ==============
+tt         462 mV               1.81
+ss_cold    392 mV               1.53
+ff_hot     543 mV               2.12
+=========  ===================  ==============
 
 Comparator
 ----------
@@ -180,6 +244,28 @@ Against the ramp with four comparators, every comparator flips at the crossing c
 later. At ss_cold the threshold lies between +0.11 and +0.67 mV (ramp above INN), because the
 shared ramp node is kicked less than a single TIA output. This is common to every cell's
 measurement and cancels in the difference between cells.
+
+The kick testbench holds both TIAs at fixed outputs (about 0.9 uA through 1 MOhm into each input,
+VQP - VQN near 90 mV) and clocks the four comparators against the ramp. kick_mv is the largest
+departure of any TIA output, taken 0.2 ns before each comparator clock edge, from its level over
+the 100 ns before the conversion. kick_peak_mv is the largest departure at any time and
+kick_dq_mv the largest departure of VQP - VQN.
+
+=========  =========  ===============  =============
+Corner     kick_mv    kick_peak_mv     kick_dq_mv
+=========  =========  ===============  =============
+tt         4.15       4.39             0.23
+ss_cold    3.74       3.85             0.14
+ff_hot     4.41       4.81             0.23
+=========  =========  ===============  =============
+
+The kick is almost entirely common mode and does not die out between clock edges. The four
+outputs move together by 0 to 3.5 mV over the conversion, which is a slow shift at the rate of the
+TIA's common-mode loop (its crossover with the mixer open is about 0.4 MHz) and not the charge of
+one edge. With 4 pF on each TIA output in place of 1 pF the sampled kick fell only from 4.15 mV to
+3.46 mV at tt, so the capacitor was not kept. The shift is common to VQP and VQN at any instant,
+but VQP and VQN flip at different counts, so up to about two counts enter each single-ended
+reading, and it is well over the half count that the comparator_kick row allows.
 
 Once the latch regenerates, its growing mode has a time constant of about 30 ps. The trapezoidal
 rule reverses such a mode when the step exceeds twice that, so decisions within 1 mV depend on the
@@ -207,8 +293,15 @@ arrimap_sense runs one measurement:
    after 256 counts.
 #. A count of 0 or 255 sets saturated. done is held until the next start.
 
+chop is taken at start like harmonic. A chopped reading moves the drive by half a period of the
+frequency being read, so the difference of the two readings doubles the signal and cancels every
+static offset of the TIAs, comparators and ramp. At fm the drive is swapped (cell high in phases 3
+and 0). At 2fm a swap is a whole period and would cancel the signal too, so the drive moves one
+clock later (phases 2 and 3). tb_sense checks both patterns, and that chop dropped after the start
+does not move the drive.
+
 The logic runs in ngspice through d_cosim with Icarus (``build/rtl/arrimap_cosim.vvp``). The
-wrapper has one 21-bit input port and three output ports.
+wrapper has one 22-bit input port and three output ports.
 
 ========  ==========================  ========  ====================================
 In bits   Signal                      Out bits  Signal
@@ -221,8 +314,41 @@ In bits   Signal                      Out bits  Signal
 15        lo_sync                     61:54     count_in
 16        harmonic                    69:62     count_qp
 20:17     cmp (VIP, VIN, VQP, VQN)    77:70     count_qn
-                                      78        lo_sel
+21        chop                        78        lo_sel
 ========  ==========================  ========  ====================================
+
+Sense testbench
+---------------
+
+The sense testbench is a command bench (``scripts/sense_bench.py``). It writes two decks from
+``benches/sense.sp`` with the header and cells that signoff gives, one with cell 0's latch clock at
+the CLK edges and one with it 20 ps later, and runs them as two ngspice processes at once. Each
+deck is a chopped pair of measurements of unary cell 0 against the reference:
+
+#. The first start, with chop low, comes at 100 ns from the idle state (plates held, TIAs off).
+#. chop rises 100 ns later. The second start follows the first done, so no time is spent idle
+   between the two conversions. It is only given before 3.6 us, so a first conversion longer than
+   about 210 counts leaves the second result missing, and the script then fails.
+#. The run stops at the second done (``stop when``), which is about 5.5 us at tt.
+
+Every latch keeps its clock. CLKT carries the clock inputs of the other 18 latches
+(``arrimap_clock_load`` in the top level) and the same 100 fF of wire as CLK, so cell 0 differs from
+the others only by the injected skew. The comparators are clocked only while RAMP_RST is low.
+
+=====================  ==========================================================================
+Figure                 Definition
+=====================  ==========================================================================
+dvq_mv                 VQP - VQN before the first conversion, skewed run minus unskewed run
+dvq_chopped_mv         half the difference of the chopped analog readings, skewed minus unskewed
+skew_ps                dvq_mv over S = 0.3715 mV/ps (see Sensor chain)
+code_dq                (qp - qn) of the first reading minus that of the chopped one, skewed run
+                       minus unskewed run
+ramp_span_mv           rise over counts 5 to 85 of the first conversion, scaled to 256 counts,
+                       smaller of the two runs
+vq_idle_mv             VQP - VQN before the first conversion of the unskewed run
+vq_chop_offset_mv      mean of the two readings of the unskewed run, the static offset
+saturated              1 if any of the eight readings hit count 0 or 255
+=====================  ==========================================================================
 
 Design failures
 ---------------
@@ -290,27 +416,48 @@ Design failures
   ngspice run the analysis again after the control block, and a measure with ``param`` failed on the
   second pass. Every measure of a testbench with a control block now sits in that block, with the
   window times passed by ``.csparam``.
+- Sensor gain at 44% of the ideal and -21% at ff_hot (chain testbench, 20.6 mV/uA at tt against
+  45.0). The LO harmonics of the commutated current returned through the TIA loop, which has little
+  gain at 50 MHz and above, so the TIA inputs carried 2.5 mV of ripple per uA and part of the signal
+  went back into the 2 kOhm loads. A 10 pF capacitor across each TIA's inputs now carries the
+  harmonics (0.28 mV of ripple), and the gain rose to 26.6 mV/uA.
+- Sensor gain still at 59% of the ideal and +17% / -19% over the corners after that fix. The
+  single-stage TIA leaves about 4.1 kOhm of differential input impedance (2/gm of its input pair),
+  so the baseband voltage commutated back onto the plates drives current into the loads. The tia
+  testbench's dc_gain_db (64 dB) hid it, because the virtual ground was taken as 2·Rf over the DC
+  gain. The testbench now prints vg_ohm. A two-stage TIA is the fix and is not built.
+- Skew scale fitted to the figure that it judges. S came from the tt sense run, so skew_ps read
+  20.0 ps at tt by construction. S is now the ideal 0.6275 mV/ps scaled by the chain gain at tt.
+- No count margin (code_dq exactly 4 at tt and ss_cold, 0 at ff_hot). The sensing logic now takes
+  a chop input and the sense testbench reads each run as a chopped pair, which doubles the signal
+  and cancels the static offsets.
+- Cell 0's latch clock lighter than CLK (one latch and 5 fF against nineteen latches and 100 fF), so
+  cell 0 switched a few ps early and the unskewed run read -4.3 mV on Q. CLKT now carries the clock
+  stages of 18 latches and the same wire as CLK.
+- Ramp span of 372 mV at ss_cold against 384 mV. The capacitor went from 5.7 pF to 5.4 pF, and the
+  kick testbench reads 392 mV there.
+- Comparator kick of 3.7 to 4.4 mV on the TIA outputs (kick testbench). A 4 pF output capacitor in
+  place of 1 pF cut it only to 3.5 mV at tt, because the kick is a slow common-mode shift of the
+  TIAs and not the step of one edge. It is open.
+- The kick testbench first held VQP at VCM + 60 mV, which the ss_cold ramp (1.53 mV per count) did
+  not reach inside the run, so a measure failed. The input currents were cut to about 0.9 uA and the
+  conversion lengthened to 220 counts.
+- The first sense decks written by the command bench left ``$ROOT`` in the included logic file,
+  which ngspice does not expand there, so d_cosim found no image (port counts 22/0). The script now
+  copies the shared bench includes into each deck.
 
 Open items
 ----------
 
-- The sensor's gain at ff_hot is 28% below tt (dvq_mv 3.92 against 5.44 for +20 ps), so the skew
-  estimate with the tt scale reads 14.4 ps there, under the specification's 15 ps. Rf explains
-  only about 9% of it. The mixer, coupling network and cell edges at ff_hot have not been examined.
-- At ff_hot the digitizer reads the same count on VQP and VQN in both sense runs, although their
-  difference moves by 3.9 mV (about 2 counts). At tt and ss_cold the quadrature difference is exactly
-  the 4 counts that the specification asks for. A larger sensor gain or a finer ramp is needed, and
-  the comparators' kickback on the TIA outputs (3 to 4 mV at ff_hot) must be checked as the cause of
-  the lost counts.
-- The ramp rises 372 mV over 256 counts at ss_cold in the whole macro, against the 384 mV window,
-  because the real VBR current is 3.9% low there. A 5.4 pF ramp capacitor would give about 392 mV.
-- In the unskewed sense run the quadrature output already reads -4.3 mV at tt. Cell 0's latch clock
-  comes from its own bench source with a lighter net than CLK, so its edge leads by a few ps. Only the
-  difference between the two runs is used.
-- The TIA's DC gain is 59.6 dB at ff_hot, just under the 60 dB of the plan (tia testbench).
-
+- The sensor gain is 59% of the ideal at tt and moves +17% and -19% over the corners, set by the
+  TIA's input impedance (see Sensor chain). With S from tt the skew estimate moves the same way.
+- The comparators shift the TIA outputs by 3.7 to 4.4 mV during a conversion, over the 0.5 mV of the
+  comparator_kick row.
+- The sense testbench at ss_cold and ff_hot has not been run on this netlist (see the CPU table).
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
   current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns
   later at tt. The ramp bench judges every step against its static level, including this tail.
 - The sensor sink is 2.5% to 4.4% low and the ramp current within +5.4% and -3.9% of its nominal
   value. Both are scale errors common to every cell's measurement.
+- The ramp bench takes its clocks from the stimulus generator and not from the shared clock
+  include. CLKT still gets the same load there, because the load is in the top level.

@@ -52,8 +52,13 @@ resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
 | TIA quadrature difference for +20 ps (mV) | at least 3 | 5.44 | 6.43 | 3.92 | sense |
 | Digitised quadrature difference (counts) | at least 4 | 4 | 4 | 0 (missed) | sense |
 | Ramp rise over 256 counts (mV), own row | at least 384 | 439 | 372 (missed) | 515 | sense |
-| TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 83.0 | 83.2 | 82.7 | tia |
+| Ramp rise over 256 counts (mV), own ramp | printed | 462 | 392 | 543 | kick |
+| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 4.15 (missed) | 3.74 (missed) | 4.41 (missed) | kick |
+| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 26.64 | 31.27 | 21.57 | chain |
+| Sensor rotation (deg) | printed | 5.3 | 4.4 | 6.5 | chain |
+| TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 80.2 | 81.3 | 79.1 | tia |
 | TIA common-mode phase margin (deg) | at least 60 | 86.2 | 86.6 | 86.1 | tia |
+| TIA virtual-ground impedance, differential (Ohm) | printed | 4094 | 3688 | 4610 | tia |
 | TIA input tail margin (mV) | printed | 490 | 206 | 789 | tia |
 | Power, full-scale 40 MHz tone, sensor idle (mW) | at most 12 | 4.54 | | | nyquist |
 | SFDR, 256-sample full-scale tone at 40.2 MHz (dBc) | at least 55 | 58.0 | | | nyquist |
@@ -62,9 +67,11 @@ resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
 | Median mapping gain over 200 seeds (dB) | at least 3 | model not built | | | mapping |
 | RTL unit testbenches, reset test (failures, unknown bits) | 0 | 0, 0 | | | rtl, reset |
 
-The skew estimate divides the TIA quadrature difference by one scale, S = 0.272 mV/ps, taken from
-the tt run of the sense bench (dvq_mv = 5.444 for +20 ps, schematic). The three missed figures stand
-on the pending list with their causes as far as they are known.
+The sense rows above are from the first circuit. The sensor has since changed: a 10 pF capacitor
+across each TIA's inputs, a 5.4 pF ramp, CLKT loaded like CLK, and a sense testbench that reads each
+run as a chopped pair. The chain, kick and tia rows are from this revision (2026-12-20). The skew
+estimate now divides by S = 0.3715 mV/ps, the ideal 0.6275 mV/ps scaled by the chain gain at tt
+against its ideal 45.0 mV/uA. The missed figures stand on the pending list with their causes.
 
 The power figure holds both supplies, the output loads, IREF and the clock sources, but not the
 logic, whose share comes from OpenSTA once the logic has its flow. The 256-sample tones sit at the
