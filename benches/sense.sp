@@ -83,11 +83,13 @@ meas tran vq2 avg vq from=$&from2 to=$&t_convert2
 meas tran vi1 avg vi from=$&from1 to=$&t_convert1
 meas tran vi2 avg vi from=$&from2 to=$&t_convert2
 
-* Counts once each conversion is done
+* Counts just before each done
+* The run stops at the second done, so the counts are read 3 ns before it. They are latched at
+* least one clock earlier.
 meas tran t_done1 when v(done)=0.5 rise=1 td=$&start
 meas tran t_done2 when v(done)=0.5 rise=2 td=$&start
-let read1 = t_done1 + 5e-9
-let read2 = t_done2 + 5e-9
+let read1 = t_done1 - 3e-9
+let read2 = t_done2 - 3e-9
 meas tran qp1 find v(count_qp) at=$&read1
 meas tran qn1 find v(count_qn) at=$&read1
 meas tran ip1 find v(count_ip) at=$&read1

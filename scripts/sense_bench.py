@@ -96,10 +96,13 @@ def main():
         processes[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                             stderr=subprocess.STDOUT), log)
 
-    results = {}
-    for name, (process, log) in processes.items():
+    # Both runs finish before either is judged, so that each log is complete
+    for process, log in processes.values():
         process.wait()
         log.close()
+
+    results = {}
+    for name in processes:
         text = (folder / f"sense_{name}.log").read_text(errors="replace")
         if re.search(r"^\s*Error", text, re.M):
             sys.exit(f"sense {name}: ngspice reported an error, see sense_{name}.log")
