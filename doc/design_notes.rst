@@ -254,7 +254,7 @@ kick_dq_mv the largest departure of VQP - VQN.
 =========  =========  ===============  =============
 Corner     kick_mv    kick_peak_mv     kick_dq_mv
 =========  =========  ===============  =============
-tt         4.15       4.39             0.23
+tt         4.14       4.38             0.21
 ss_cold    3.74       3.85             0.14
 ff_hot     4.41       4.81             0.23
 =========  =========  ===============  =============
@@ -263,7 +263,7 @@ The kick is almost entirely common mode and does not die out between clock edges
 outputs move together by 0 to 3.5 mV over the conversion, which is a slow shift at the rate of the
 TIA's common-mode loop (its crossover with the mixer open is about 0.4 MHz) and not the charge of
 one edge. With 4 pF on each TIA output in place of 1 pF the sampled kick fell only from 4.15 mV to
-3.46 mV at tt, so the capacitor was not kept. The shift is common to VQP and VQN at any instant,
+3.46 mV at tt (with VQP - VQN near 115 mV), so the capacitor was not kept. The shift is common to VQP and VQN at any instant,
 but VQP and VQN flip at different counts, so up to about two counts enter each single-ended
 reading, and it is well over the half count that the comparator_kick row allows.
 
@@ -316,6 +316,26 @@ In bits   Signal                      Out bits  Signal
 20:17     cmp (VIP, VIN, VQP, VQN)    77:70     count_qn
 21        chop                        78        lo_sel
 ========  ==========================  ========  ====================================
+
+Simulation time
+---------------
+
+CPU minutes of the runs made on this revision, one ngspice process each unless stated, on a
+machine shared with other jobs.
+
+=========  =========  =========  =========  ============================================
+Bench      tt         ss_cold    ff_hot     Note
+=========  =========  =========  =========  ============================================
+chain      3.7        3.6        3.5        2.02 us transient, array static
+kick       1.5        1.8        2.0        2.8 us transient, four comparators clocked
+tia        0.1        0.1        0.1        operating points, AC and noise
+sense      2 x 60     not run    not run    two processes at once, stopped at 5.5 us
+=========  =========  =========  =========  ============================================
+
+The sense testbench costs about 11 CPU minutes per microsecond of each process, so one corner takes
+about an hour of wall time with both processes running, against the 25 minutes aimed at. Most of
+the time goes into the 20 latches, which are all clocked at 100 MHz, and the comparators during the
+two conversions.
 
 Sense testbench
 ---------------
@@ -442,6 +462,14 @@ Design failures
 - The kick testbench first held VQP at VCM + 60 mV, which the ss_cold ramp (1.53 mV per count) did
   not reach inside the run, so a measure failed. The input currents were cut to about 0.9 uA and the
   conversion lengthened to 220 counts.
+- The first full sense run at tt (2026-12-20, schematic) failed at its last measures. The run
+  stops at the second done, and the counts were read 5 ns after each done, beyond the end of the
+  data, so ngspice refused the second reading's counts. The script then exited at once, and the
+  skewed run was stopped before it printed anything. The counts are now read 3 ns before done, and
+  the script waits for both runs before judging either. The unskewed run had already measured: VQP -
+  VQN of -0.046 mV and +0.043 mV before its two conversions (-4.3 mV in the first circuit, so the
+  CLKT load removed the early edge of cell 0), qp1 = qn1 = 118 and ip1 = in1 = 117, and a ramp span
+  of 462 mV. It has not been rerun.
 - The first sense decks written by the command bench left ``$ROOT`` in the included logic file,
   which ngspice does not expand there, so d_cosim found no image (port counts 22/0). The script now
   copies the shared bench includes into each deck.
@@ -453,7 +481,8 @@ Open items
   TIA's input impedance (see Sensor chain). With S from tt the skew estimate moves the same way.
 - The comparators shift the TIA outputs by 3.7 to 4.4 mV during a conversion, over the 0.5 mV of the
   comparator_kick row.
-- The sense testbench at ss_cold and ff_hot has not been run on this netlist (see the CPU table).
+- The sense testbench has no complete run on this netlist. The tt run failed at its last measures
+  (see Design failures), and ss_cold and ff_hot were not run (see the CPU table).
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
   current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns
   later at tt. The ramp bench judges every step against its static level, including this tail.

@@ -53,7 +53,7 @@ resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
 | Digitised quadrature difference (counts) | at least 4 | 4 | 4 | 0 (missed) | sense |
 | Ramp rise over 256 counts (mV), own row | at least 384 | 439 | 372 (missed) | 515 | sense |
 | Ramp rise over 256 counts (mV), own ramp | printed | 462 | 392 | 543 | kick |
-| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 4.15 (missed) | 3.74 (missed) | 4.41 (missed) | kick |
+| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 4.14 (missed) | 3.74 (missed) | 4.41 (missed) | kick |
 | Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 26.64 | 31.27 | 21.57 | chain |
 | Sensor rotation (deg) | printed | 5.3 | 4.4 | 6.5 | chain |
 | TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 80.2 | 81.3 | 79.1 | tia |
@@ -71,7 +71,9 @@ The sense rows above are from the first circuit. The sensor has since changed: a
 across each TIA's inputs, a 5.4 pF ramp, CLKT loaded like CLK, and a sense testbench that reads each
 run as a chopped pair. The chain, kick and tia rows are from this revision (2026-12-20). The skew
 estimate now divides by S = 0.3715 mV/ps, the ideal 0.6275 mV/ps scaled by the chain gain at tt
-against its ideal 45.0 mV/uA. The missed figures stand on the pending list with their causes.
+against its ideal 45.0 mV/uA. The sense testbench has no complete run on this revision: the tt run
+failed at its last count measures, which has been fixed but not rerun. The missed figures stand on
+the pending list with their causes.
 
 The power figure holds both supplies, the output loads, IREF and the clock sources, but not the
 logic, whose share comes from OpenSTA once the logic has its flow. The 256-sample tones sit at the
@@ -94,7 +96,8 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN, and takes about 30 minutes on eight cores, most of it in the sense testbench:
+or SIGNOFF OPEN. Most of its time is the sense testbench, about an hour of wall time a corner with
+two ngspice processes:
 
     make check
 
