@@ -1,23 +1,20 @@
-Arrimap sensor: chopped pair of measurements of unary cell 0 against the reference, cell to counter
+Arrimap sensor: one measurement of unary cell 0 against the reference, cell to counter
 .include ../cells/arrimap.spice
 .include common/supply.inc
 .include common/clocks.inc
 .include common/lo.inc
 .include common/logic.inc
 
-* MEASUREMENT REQUESTS
-* Unary cell 0 against the reference, started from the idle state at t_start with chop low. chop
-* rises 100 ns later and is taken by the second start, which follows the first done. The second
-* start is only given before t_gate, so a first conversion longer than about 210 counts leaves the
-* second result missing and the run fails.
-.param t_start=100n t_gate=3.6u t_stop=7u
+* MEASUREMENT REQUEST
+* Unary cell 0 against the reference, started from the idle state at t_start. The run stops at done.
+* scripts/sense_bench.py runs this testbench four times, unskewed and skewed, each with chop low and
+* high, and sets clkt_skew and chop_level after the testbench.
+.param t_start=100n t_stop=4u chop_level=0
 .csparam start={t_start}
-.csparam gate={t_gate}
-bstart start_src 0 v={vddd} * ((time > {t_start} && time < {t_start + 20n}) || (v(done) > 0.5 && time < {t_gate}) ? 1 : 0)
+vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 0.1n} {vddd} {t_start + 20n} {vddd} {t_start + 20.1n} 0)
 rstart start_src start 1k
 cstart start 0 50f
-vchop chop 0 pwl(0 0 {t_start + 100n} 0 {t_start + 100.1n} {vddd})
-bfinish finish 0 v=v(done) * (time > {t_gate} ? 1 : 0)
+vchop chop 0 {chop_level * vddd}
 vcell0 cell0 0 0
 vcell1 cell1 0 0
 vcell2 cell2 0 0
@@ -67,51 +64,38 @@ bcount_in count_in 0 v=v(in0)+2*v(in1)+4*v(in2)+8*v(in3)+16*v(in4)+32*v(in5)+64*
 .control
 set num_threads=1
 set xtrtol=7
-save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated) v(xmacro.ramp) v(finish)
-stop when v(finish) > 0.5
+save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP_RST) v(count_qp) v(count_qn) v(count_ip) v(count_in) v(done) v(saturated) v(xmacro.ramp)
+stop when v(done) > 0.5
 run
 
-* TIA outputs over the last four LO periods before each conversion
-meas tran t_convert1 when v(RAMP_RST)=0.8 fall=1 td=$&start
-meas tran t_convert2 when v(RAMP_RST)=0.8 fall=2 td=$&start
+* TIA outputs over the last four LO periods before the conversion
+meas tran t_convert when v(RAMP_RST)=0.8 fall=1 td=$&start
 let vq = v(VQP) - v(VQN)
 let vi = v(VIP) - v(VIN)
-let from1 = t_convert1 - 160e-9
-let from2 = t_convert2 - 160e-9
-meas tran vq1 avg vq from=$&from1 to=$&t_convert1
-meas tran vq2 avg vq from=$&from2 to=$&t_convert2
-meas tran vi1 avg vi from=$&from1 to=$&t_convert1
-meas tran vi2 avg vi from=$&from2 to=$&t_convert2
+let window = t_convert - 160e-9
+meas tran vq avg vq from=$&window to=$&t_convert
+meas tran vi avg vi from=$&window to=$&t_convert
 
-* Counts just before each done
-* The run stops at the second done, so the counts are read 3 ns before it. They are latched at
-* least one clock earlier.
-meas tran t_done1 when v(done)=0.5 rise=1 td=$&start
-meas tran t_done2 when v(done)=0.5 rise=2 td=$&start
-let read1 = t_done1 - 3e-9
-let read2 = t_done2 - 3e-9
-meas tran qp1 find v(count_qp) at=$&read1
-meas tran qn1 find v(count_qn) at=$&read1
-meas tran ip1 find v(count_ip) at=$&read1
-meas tran in1 find v(count_in) at=$&read1
-meas tran sat1 find v(saturated) at=$&read1
-meas tran qp2 find v(count_qp) at=$&read2
-meas tran qn2 find v(count_qn) at=$&read2
-meas tran ip2 find v(count_ip) at=$&read2
-meas tran in2 find v(count_in) at=$&read2
-meas tran sat2 find v(saturated) at=$&read2
+* Counts just before done
+* The run stops at done, so the counts are read 3 ns before it. They are latched at least one clock
+* earlier.
+meas tran t_done when v(done)=0.5 rise=1 td=$&start
+let read = t_done - 3e-9
+meas tran qp find v(count_qp) at=$&read
+meas tran qn find v(count_qn) at=$&read
+meas tran ip find v(count_ip) at=$&read
+meas tran in find v(count_in) at=$&read
+meas tran sat find v(saturated) at=$&read
 
-* Ramp over counts 5 to 85 of the first conversion, scaled to 256 counts
-let ramp_from = t_convert1 + 50e-9
-let ramp_to = t_convert1 + 850e-9
+* Ramp over counts 5 to 85, scaled to 256 counts
+let ramp_from = t_convert + 50e-9
+let ramp_to = t_convert + 850e-9
 meas tran ramp_a find v(xmacro.ramp) at=$&ramp_from
 meas tran ramp_b find v(xmacro.ramp) at=$&ramp_to
 let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
 
-let vq1_mv = vq1 * 1000
-let vq2_mv = vq2 * 1000
-let vi1_mv = vi1 * 1000
-let vi2_mv = vi2 * 1000
-print vq1_mv vq2_mv vi1_mv vi2_mv qp1 qn1 ip1 in1 sat1 qp2 qn2 ip2 in2 sat2 ramp_span_mv
+let vq_mv = vq * 1000
+let vi_mv = vi * 1000
+print vq_mv vi_mv qp qn ip in sat ramp_span_mv
 .endc
 .end

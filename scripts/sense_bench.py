@@ -1,13 +1,14 @@
-"""Sense testbench: unskewed and skewed runs of benches/sense.sp as two ngspice processes.
+"""Sense testbench: four runs of benches/sense.sp, unskewed and skewed, each with chop low and high.
 
-Each run is a chopped pair of measurements of unary cell 0 against the reference. The figures
-combine the two runs and are printed as name = value for signoff.
+Each run is one measurement of unary cell 0 against the reference, from the idle state, in an
+ngspice process of its own. The figures combine the runs and are printed as name = value for signoff.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spice_parts
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sense.sp"
@@ -18,45 +19,33 @@ S_MV_PER_PS = 0.6275 * 26.64 / 45.0
 SKEW_PS = 20.0
 
 RUNS = {"unskewed": 0.0, "skewed": SKEW_PS}
+READINGS = ("vq_mv", "vi_mv", "qp", "qn", "ip", "in", "sat", "ramp_span_mv")
 VALUES = ("vq1_mv", "vq2_mv", "vi1_mv", "vi2_mv", "qp1", "qn1", "ip1", "in1", "sat1",
           "qp2", "qn2", "ip2", "in2", "sat2", "ramp_span_mv")
 LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.I)
 
 
-# DECKS
-
-def deck_text(template, header, netlist, skew_ps):
-    """Bench includes are copied in, because ngspice does not expand $ROOT in an included file."""
-    lines = template.splitlines()
-    body = []
-    for line in lines[1:]:
-        found = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
-        if found:
-            path = (DECK.parent / found.group(1)).resolve()
-            if path.parent == DECK.parent / "common":
-                body.extend(path.read_text().replace("$ROOT", str(ROOT)).splitlines())
-                continue
-            line = f".include {path}"
-        body.append(line.replace("$ROOT", str(ROOT)))
-    skew = f".param clkt_skew={skew_ps * 1e-12:.6g}"
-    end = body.index(".end")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body[:end]
-                     + [skew, ".end", ""])
-
-
 # RESULTS
 
-def read_values(text):
+def read_values(text, names=VALUES):
     """Figures printed by one run; a name missing or unparsed raises ValueError."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
-        if match and match.group(1).lower() in VALUES:
+        if match and match.group(1).lower() in names:
             found[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in VALUES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"missing from the run: {', '.join(missing)}")
     return found
+
+
+def pair(plain, chopped):
+    """One skew's readings with chop low (suffix 1) and high (suffix 2)."""
+    values = {f"{name[:-3]}{index}_mv" if name.endswith("_mv") else f"{name}{index}": reading[name]
+              for index, reading in ((1, plain), (2, chopped)) for name in READINGS if name != "ramp_span_mv"}
+    values["ramp_span_mv"] = min(plain["ramp_span_mv"], chopped["ramp_span_mv"])
+    return values
 
 
 def figures(unskewed, skewed, scale=S_MV_PER_PS):
@@ -79,34 +68,28 @@ def figures(unskewed, skewed, scale=S_MV_PER_PS):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    template = DECK.read_text()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as name:
+        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
 
-    # ngspice reads .spiceinit from its working folder before parsing the deck
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       "set numdgt=10\nset ngbehavior=hsa\nset xtrtol=7\n")
-
-    processes = {}
+    parts = {}
     for name, skew in RUNS.items():
-        deck = folder / f"sense_{name}.sp"
-        deck.write_text(deck_text(template, header, netlist, skew))
-        log = open(folder / f"sense_{name}.log", "w")
-        processes[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                            stderr=subprocess.STDOUT), log)
-
-    # Both runs finish before either is judged, so that each log is complete
-    for process, log in processes.values():
-        process.wait()
-        log.close()
+        for chop in (0, 1):
+            stimulus = folder / f"{name}_chop{chop}.inc"
+            stimulus.write_text(f".param clkt_skew={skew * 1e-12:.6g} chop_level={chop}\n")
+            parts[name, chop] = stimulus
+    try:
+        spice_parts.run_parts(DECK, list(parts.values()), folder, header, netlist)
+    except spice_parts.PartError as error:
+        sys.exit(f"error: {error}")
 
     results = {}
-    for name in processes:
-        text = (folder / f"sense_{name}.log").read_text(errors="replace")
-        if re.search(r"^\s*Error", text, re.M):
-            sys.exit(f"sense {name}: ngspice reported an error, see sense_{name}.log")
-        results[name] = read_values(text)
+    for name in RUNS:
+        readings = [read_values((folder / parts[name, chop].stem / "run.log").read_text(errors="replace"),
+                                READINGS) for chop in (0, 1)]
+        results[name] = pair(*readings)
         for key in VALUES:
             print(f"{name}_{key} = {results[name][key]:.6g}")
 

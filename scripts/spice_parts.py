@@ -20,7 +20,7 @@ class PartError(Exception):
 
 
 def part_deck(deck_text, deck_folder, header, netlist, stimulus):
-    """The deck of one part: the testbench with the sign-off header, the cells and the part's stimulus.
+    """The deck of one part: the sign-off header and cells, the testbench, and the part's stimulus.
 
     The testbench's includes of cells that the sign-off netlist holds are dropped, and its other
     includes (the levels above the cells among them) are made absolute. ngspice lower-cases the
@@ -44,8 +44,14 @@ def part_deck(deck_text, deck_folder, header, netlist, stimulus):
                 continue
             line = f".include {path}"
         body.append(line.replace(COSIM, "./cosim.vvp"))
-    head = [lines[0], f".include {header}", f".include {netlist}", f".include {Path(stimulus).resolve()}"]
-    return "\n".join(head + body) + "\n"
+    # The part comes last, so that its parameters take the place of the testbench's defaults
+    part = f".include {Path(stimulus).resolve()}"
+    ends = [number for number, line in enumerate(body) if line.strip().lower() == ".end"]
+    if ends:
+        body.insert(ends[-1], part)
+    else:
+        body.append(part)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice"):

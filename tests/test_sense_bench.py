@@ -73,3 +73,25 @@ def test_read_values_from_a_log():
 def test_missing_or_garbled_log_fails(text):
     with pytest.raises(ValueError):
         sense_bench.read_values(text)
+
+
+# ONE SKEW FROM TWO RUNS
+
+def reading(vq, qp, qn, span, sat=0):
+    return {"vq_mv": vq, "vi_mv": 0.5, "qp": qp, "qn": qn, "ip": 90, "in": 91, "sat": sat, "ramp_span_mv": span}
+
+
+@pytest.mark.parametrize("spans", [(400.0, 392.0), (392.0, 400.0)])
+def test_pair_puts_chop_low_first_and_keeps_the_smaller_span(spans):
+    values = sense_bench.pair(reading(6.4, 122, 116, spans[0]), reading(-4.4, 117, 123, spans[1], sat=1))
+    assert (values["vq1_mv"], values["vq2_mv"]) == (6.4, -4.4)
+    assert (values["qp1"], values["qn1"], values["qp2"], values["qn2"]) == (122, 116, 117, 123)
+    assert (values["sat1"], values["sat2"]) == (0, 1)
+    assert values["ramp_span_mv"] == 392.0
+    assert sorted(values) == sorted(sense_bench.VALUES)
+
+
+def test_reading_missing_from_a_run_fails():
+    text = "\n".join(f"{name} = 1" for name in sense_bench.READINGS if name != "qn")
+    with pytest.raises(ValueError):
+        sense_bench.read_values(text, sense_bench.READINGS)

@@ -28,8 +28,8 @@ def test_part_deck_orders_header_cells_and_stimulus(tmp_path):
     netlist.write_text(".subckt arrimap_latch D CLK G GB VDDD VSS\n.ends\n")
     text = sp.part_deck(DECK, tmp_path / "benches", "/h/header.spice", netlist, tmp_path / "part.inc")
     lines = text.splitlines()
-    assert lines[:4] == ["RC testbench", ".include /h/header.spice", f".include {netlist}",
-                         f".include {(tmp_path / 'part.inc').resolve()}"]
+    assert lines[:3] == ["RC testbench", ".include /h/header.spice", f".include {netlist}"]
+    assert lines[-2:] == [f".include {(tmp_path / 'part.inc').resolve()}", ".end"]
     assert "arrimap_latch.spice" not in text
     assert f".include {(tmp_path / 'cells' / 'arrimap.spice').resolve()}" in lines
     assert f".include {(tmp_path / 'benches' / 'common' / 'supply.inc').resolve()}" in lines
