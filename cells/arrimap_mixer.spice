@@ -31,14 +31,14 @@ XMlo270_n2 lo270_g lo270_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 
 * COMMUTATING SWITCHES
 * 40/0.35 lvt keeps Ron near 60 Ohm at ss_cold with the plates at VCM.
-XMsw_lo0_p IIP lo0_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo0_n IIN lo0_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo180_p IIN lo180_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo180_n IIP lo180_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo90_p IQP lo90_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo90_n IQN lo90_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo270_p IQN lo270_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsw_lo270_n IQP lo270_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo0_p IIP lo0_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo0_n IIN lo0_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo180_p IIN lo180_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo180_n IIP lo180_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo90_p IQP lo90_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo90_n IQN lo90_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo270_p IQN lo270_g plate_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_lo270_n IQP lo270_g plate_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PLATE HOLD WHILE SENSE_EN LOW
 XMen_p sense_b SENSE_EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
