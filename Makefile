@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/demo
 
-.PHONY: all stim test check demo tolerance sigma sweep clean
+.PHONY: all stim test check demo tolerance sigma sweep layout layout-png clean
 
-all: build/rtl/arrimap_cosim.vvp
+all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds
 
 include rtl/Makefile.inc
 
@@ -49,6 +49,23 @@ sigma:
 # DC sweep of the TIA input pair candidates against VCM at ss_cold
 sweep:
 	signoff sim signoff/arrimap.toml tia_sweep --corner ss_cold --out build/sweep
+
+# Drawn array, from the Magic script and the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/arrimap_array.gds
+
+# Magic keeps going after a Tcl error, so the GDS itself is the proof of a clean run
+build/layout/arrimap_array.gds: layout/arrimap_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/arrimap_array.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no GDS written, see build/layout/magic.log"; exit 1; }
+
+# Committed picture of the array
+layout-png: build/layout/arrimap_array.gds
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $< doc/arrimap_array_layout.png
 
 clean:
 	rm -rf build
