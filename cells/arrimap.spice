@@ -40,95 +40,28 @@ xmixer MEASP MEASN LO0 LO90 LO180 LO270 SENSE_EN VCM IIP IIN IQP IQN VDDA VDDD V
 
 * WIRE LOADS
 * Estimates for the undrawn core: 0.2 fF/um of metal, lengths from a 4x4 cell grid of about 200 um.
-cw_g0 G0 VSS 15f
-cw_gb0 GB0 VSS 15f
-cw_g1 G1 VSS 15f
-cw_gb1 GB1 VSS 15f
-cw_g2 G2 VSS 15f
-cw_gb2 GB2 VSS 15f
-cw_g3 G3 VSS 15f
-cw_gb3 GB3 VSS 15f
-cw_g4 G4 VSS 15f
-cw_gb4 GB4 VSS 15f
-cw_g5 G5 VSS 15f
-cw_gb5 GB5 VSS 15f
-cw_g6 G6 VSS 15f
-cw_gb6 GB6 VSS 15f
-cw_g7 G7 VSS 15f
-cw_gb7 GB7 VSS 15f
-cw_g8 G8 VSS 15f
-cw_gb8 GB8 VSS 15f
-cw_g9 G9 VSS 15f
-cw_gb9 GB9 VSS 15f
-cw_g10 G10 VSS 15f
-cw_gb10 GB10 VSS 15f
-cw_g11 G11 VSS 15f
-cw_gb11 GB11 VSS 15f
-cw_g12 G12 VSS 15f
-cw_gb12 GB12 VSS 15f
-cw_g13 G13 VSS 15f
-cw_gb13 GB13 VSS 15f
-cw_g14 G14 VSS 15f
-cw_gb14 GB14 VSS 15f
-cw_g15 G15 VSS 15f
-cw_gb15 GB15 VSS 15f
-cw_g16 G16 VSS 15f
-cw_gb16 GB16 VSS 15f
-cw_g17 G17 VSS 15f
-cw_gb17 GB17 VSS 15f
-cw_g18 G18 VSS 15f
-cw_gb18 GB18 VSS 15f
-cw_g19 G19 VSS 15f
-cw_gb19 GB19 VSS 15f
 cw_d0 D0 VSS 10f
-cw_sel0 SEL0 VSS 10f
 cw_d1 D1 VSS 10f
-cw_sel1 SEL1 VSS 10f
 cw_d2 D2 VSS 10f
-cw_sel2 SEL2 VSS 10f
 cw_d3 D3 VSS 10f
-cw_sel3 SEL3 VSS 10f
 cw_d4 D4 VSS 10f
-cw_sel4 SEL4 VSS 10f
 cw_d5 D5 VSS 10f
-cw_sel5 SEL5 VSS 10f
 cw_d6 D6 VSS 10f
-cw_sel6 SEL6 VSS 10f
 cw_d7 D7 VSS 10f
-cw_sel7 SEL7 VSS 10f
 cw_d8 D8 VSS 10f
-cw_sel8 SEL8 VSS 10f
 cw_d9 D9 VSS 10f
-cw_sel9 SEL9 VSS 10f
 cw_d10 D10 VSS 10f
-cw_sel10 SEL10 VSS 10f
 cw_d11 D11 VSS 10f
-cw_sel11 SEL11 VSS 10f
 cw_d12 D12 VSS 10f
-cw_sel12 SEL12 VSS 10f
 cw_d13 D13 VSS 10f
-cw_sel13 SEL13 VSS 10f
 cw_d14 D14 VSS 10f
-cw_sel14 SEL14 VSS 10f
 cw_d15 D15 VSS 10f
-cw_sel15 SEL15 VSS 10f
 cw_d16 D16 VSS 10f
-cw_sel16 SEL16 VSS 10f
 cw_d17 D17 VSS 10f
-cw_sel17 SEL17 VSS 10f
 cw_d18 D18 VSS 10f
-cw_sel18 SEL18 VSS 10f
 cw_d19 D19 VSS 10f
-cw_sel19 SEL19 VSS 10f
 cw_clk CLK VSS 100f
 cw_clkt CLKT VSS 5f
-cw_outp OUTP VSS 150f
-cw_outn OUTN VSS 150f
-cw_measp MEASP VSS 150f
-cw_measn MEASN VSS 150f
-cw_vbn VBN VSS 200f
-cw_vbc VBC VSS 200f
-cw_vbo VBO VSS 200f
 cw_vbt VBT VSS 50f
 cw_vbf VBF VSS 50f
 cw_vbr VBR VSS 50f
