@@ -5,6 +5,11 @@
 set out_dir [file normalize build/layout]
 file mkdir $out_dir
 cd $out_dir
+
+# Magic's load reads a cell of the same name from disk, so a stale one would be drawn over
+foreach stale [glob -nocomplain *.mag] {
+    file delete $stale
+}
 snap internal
 
 # GEOMETRY HELPERS
@@ -128,13 +133,15 @@ proc dummy {x y} {
 # Rows of one device kind, bottom to top, with the m3 channel below each row. Rows alternate the
 # gate side and sit half a slot apart, so the jumpers of two rows that share a channel never line
 # up. In a shared channel the tracks of the lower row come first and those of the upper row last.
+# A VSS track shields VBC from the G tracks beside it: 83 fF of coupling kicked the cascode bias
+# at every switching edge and raised full scale by 7%.
 set slot 3.0
 set shift 1.5
 set first_slot 7.5
 set channels {
     {VBN}
     {VSS src tail}
-    {VBC G}
+    {VBC VSS G}
     {sw_p tail sw_n}
     {GB gate_out}
     {OUTP sw_p MEASP OUTN MEASN}
