@@ -43,8 +43,17 @@ Output and measurement        W=0.9 L=0.15         lvt lifts the switch drains
 cascode, nfet_01v8_lvt
 ============================  ===================  ==========================
 
-Each cell's units are one instance with m=k and mult=k. The kit divides the threshold mismatch by
-sqrt(w*l*mult), and mult is a subcircuit parameter apart from m.
+The cell is written once, as ``arrimap_array_cell`` with its unit count as the parameter ``units``,
+and ``arrimap_array`` places it twenty times: unary cells 0 to 14 and the reference 15 with 16 units,
+binary cells 16 to 19 with 1, 2, 4 and 8. Each device of a cell is one instance with m and mult equal
+to ``units``. The kit divides the threshold mismatch by sqrt(w*l*mult), and mult is a subcircuit
+parameter apart from m, while copies made with m share one draw. The units of a cell therefore share
+a draw and every cell instance draws its own. The mismatch probes move with the hierarchy, from
+``@m.xarray0.xmsrc0...`` to ``@m.xarray0.xcell0.xmsrc...``.
+
+ngspice and the LVS of signoff both take the parameterised subcircuit as written. The fullscale
+testbench at tt gives ifs_ma = 2.0128 on it, the same as with twenty written-out cells
+(``signoff sim signoff/arrimap.toml fullscale --corner tt``, schematic, before the layout key).
 
 Saturation margins (Vds minus the model's vdsat, smallest over the 20 cells, DC operating point with
 the gates driven from sources) are the same at code 255 and code 0.
@@ -60,6 +69,108 @@ ff_hot     71 mV     532 mV          not run                 1.12 V
 The mismatch run (``make sigma``, recorded in doc/array_sigma.txt: tt_mm, seed 20240, four arrays,
 64 unary cells) gives sigma(I)/I = 1.13%, inside the 0.75% to 1.3% window. It was not run at ss_cold,
 where it will be higher.
+
+Layout
+------
+
+``layout/arrimap_array.tcl`` draws the array in Magic from the kit's device generators
+(``sky130::*_draw``) and writes ``build/layout/arrimap_array.gds`` (``make layout``). It places
+devices and paints straight wires at computed positions, with no router, and writes no schematic.
+Every device is one finger with its own guard ring, so a cell of k units holds k parallel devices of
+each kind, and every source in the extracted netlist keeps the unit's W=0.45 L=0.7 and its bin.
+
+.. image:: arrimap_array_layout.png
+
+The picture comes from ``make layout-png`` (``scripts/plot_layout.py``) and shows wells, diffusion,
+poly and metal 1 to 4.
+
+Cell
+~~~~
+
+A cell is a stack of nine device rows, bottom to top: sources, source cascodes, P switches, N
+switches, P output cascodes, P measurement cascodes, N output cascodes, N measurement cascodes, and a
+row with the SEL inverter and both gate muxes. Below each row runs a channel of horizontal m3 tracks,
+one per net. Each device terminal reaches the track of its net through a via1, a vertical m2 jumper
+and a via2, on the far side of the row from the gate contact for source and drain. The rows alternate
+the side of their gate contact and are shifted by half a slot, so the jumpers of the two rows that
+share a channel never line up. In a shared channel the tracks of the lower row come first, then the
+net that both rows use, then the tracks of the upper row.
+
+- Nets that appear in more than one channel (tail, sw_p, sw_n, gate_out, gate_meas, sel_b) are joined
+  by m2 straps in the left margin of the cell.
+- VBN, VBC, VBO, VDDD and VSS tracks run to the cell edges, so abutted cells join them. Five m2 spines
+  on the left edge of the array tie every row of them together and carry the port labels.
+- The source guard rings are tied to the VSS track, which puts the substrate on VSS.
+- The inverter's PMOS sits in its own well on VDDD and the two mux PMOS in wells on VBO, 1.5 um
+  apart.
+- G, GB and SEL of every cell are labelled on their tracks in the top cell.
+
+=============================  ==================
+Dimension                      Value
+=============================  ==================
+Slot pitch (one unit)          3.0 um
+Unary cell (16 units)          55.6 x 54.6 um
+Binary cells 1, 2, 4, 8 LSB    27.0, 27.0, 27.0, 31.6 um wide
+Gap between cell rows          9.0 um (row pitch 63.6 um)
+Array with dummy ring          236.1 x 317.4 um
+Area (signoff figure)          74,862 um2
+=============================  ==================
+
+Floorplan and centroid order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 16 unary cells fill a 4x4 grid and the binary cells sit in a middle row of the same height,
+centred. Consecutive cells form pairs that are point-symmetric about the array centre, so a linear
+gradient cancels after every even count of switched cells. The reference cell pairs with cell 14.
+
+=========  ========  ========  ========  ========
+Row        Col 0     Col 1     Col 2     Col 3
+=========  ========  ========  ========  ========
+top        15        8         5         13
+           6         3         1         11
+middle     16        17        18        19
+           10        0         2         7
+bottom     12        4         9         14
+=========  ========  ========  ========  ========
+
+A ring of 260 dummy source units surrounds the grid, one per slot along the top and bottom and one
+per two slots along the sides. Gate, source, drain and guard ring of each dummy are joined on m2, so
+they sit on VSS and LVS drops them as shorted dummies.
+
+Bus balancing
+~~~~~~~~~~~~~
+
+OUTP, OUTN, MEASP and MEASN each run as an H-tree from the array centre to a tap track in channel 5
+of every unary cell: an m3 bar through the middle row, m4 trunks, m3 bars in the gaps between cell
+rows and m4 leaves. The four trees are copies shifted by 1.5 or 3 um, and the cells of the two rows
+on either side of a gap are not mirrored, which works because every tap lies within 2 um of the cell's
+mid-height. Every unary cell therefore sees the same 155 um of tree wire to each port, and the OUTN
+and MEASN taps reach their own tracks through the same strap in every cell. The binary cells sit on
+the centre bar of each tree, so their wire is shorter. The port labels of the four nets lie at the
+centre of their trees.
+
+Extraction and checks
+~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts every finger as its own device, so the extracted array is about nine times the
+schematic's 280 device lines. Counts are from ``signoff extract signoff/arrimap_array.toml
+arrimap_array`` (capacitance only).
+
+======================================  =======
+Extracted element                       Count
+======================================  =======
+nfet_01v8 W=0.45 L=0.7 (271 sources,    531
+260 dummies)
+nfet_01v8 W=0.9 L=0.5 (source cascode)  271
+nfet_01v8_lvt W=0.9 L=0.15              1626
+nfet_01v8 W=0.42 L=0.15                 60
+pfet_01v8 W=0.84 and W=1 L=0.15         60
+All devices                             2548
+Wire capacitors                         2144
+======================================  =======
+
+DRC and LVS pass (``signoff run signoff/arrimap_array.toml --only drc`` with the kit's KLayout deck
+and Magic's rules, ``--only lvs`` against ``cells/arrimap_array.spice``).
 
 Latch
 -----
