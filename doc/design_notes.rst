@@ -96,6 +96,7 @@ the side of their gate contact and are shifted by half a slot, so the jumpers of
 share a channel never line up. In a shared channel the tracks of the lower row come first, then the
 net that both rows use, then the tracks of the upper row.
 
+- A VSS track shields VBC from G in the channel between the source cascodes and the P switches.
 - Nets that appear in more than one channel (tail, sw_p, sw_n, gate_out, gate_meas, sel_b) are joined
   by m2 straps in the left margin of the cell.
 - VBN, VBC, VBO, VDDD and VSS tracks run to the cell edges, so abutted cells join them. Five m2 spines
@@ -109,11 +110,11 @@ net that both rows use, then the tracks of the upper row.
 Dimension                      Value
 =============================  ==================
 Slot pitch (one unit)          3.0 um
-Unary cell (16 units)          55.6 x 54.6 um
+Unary cell (16 units)          55.6 x 55.5 um
 Binary cells 1, 2, 4, 8 LSB    27.0, 27.0, 27.0, 31.6 um wide
-Gap between cell rows          9.0 um (row pitch 63.6 um)
-Array with dummy ring          236.1 x 317.4 um
-Area (signoff figure)          74,862 um2
+Gap between cell rows          9.0 um (row pitch 64.5 um)
+Array with dummy ring          236.1 x 321.9 um
+Area (signoff figure)          75,924 um2
 =============================  ==================
 
 Floorplan and centroid order
@@ -140,14 +141,14 @@ they sit on VSS and LVS drops them as shorted dummies.
 Bus balancing
 ~~~~~~~~~~~~~
 
-OUTP, OUTN, MEASP and MEASN each run as an H-tree from the array centre to a tap track in channel 5
-of every unary cell: an m3 bar through the middle row, m4 trunks, m3 bars in the gaps between cell
-rows and m4 leaves. The four trees are copies shifted by 1.5 or 3 um, and the cells of the two rows
-on either side of a gap are not mirrored, which works because every tap lies within 2 um of the cell's
-mid-height. Every unary cell therefore sees the same 155 um of tree wire to each port, and the OUTN
-and MEASN taps reach their own tracks through the same strap in every cell. The binary cells sit on
-the centre bar of each tree, so their wire is shorter. The port labels of the four nets lie at the
-centre of their trees.
+OUTP, OUTN, MEASP and MEASN each run as an H-tree from the array centre to a tap track in the
+channel above the P output cascodes of every unary cell: an m3 bar through the middle row, m4
+trunks, m3 bars in the gaps between cell rows and m4 leaves. The four trees are copies shifted by
+1.5 or 3 um. The cells on either side of a gap are not mirrored, which works because every tap lies
+within 2.1 um of the cell's mid-height. Every unary cell therefore sees the same 157 um of tree wire
+to each port, and the OUTN and MEASN taps reach their own tracks through the same strap in every
+cell. The binary cells sit on the centre bar of each tree, so their wire is shorter. The port labels
+of the four nets lie at the centre of their trees.
 
 Extraction and checks
 ~~~~~~~~~~~~~~~~~~~~~
@@ -166,11 +167,44 @@ nfet_01v8_lvt W=0.9 L=0.15              1626
 nfet_01v8 W=0.42 L=0.15                 60
 pfet_01v8 W=0.84 and W=1 L=0.15         60
 All devices                             2548
-Wire capacitors                         2144
+Wire capacitors                         2127
 ======================================  =======
 
-DRC and LVS pass (``signoff run signoff/arrimap_array.toml --only drc`` with the kit's KLayout deck
-and Magic's rules, ``--only lvs`` against ``cells/arrimap_array.spice``).
+``signoff run signoff/arrimap_array.toml`` passes as a whole: DRC in the kit's KLayout deck and in
+Magic, LVS against ``cells/arrimap_array.spice``, extraction (6,459 fF of wiring) and the full-scale
+row on the extracted array, with the bias block and latches on their schematics. The planted fault
+``meas_drain_on_outp`` (the P measurement cascode drains on OUTP) is caught by LVS.
+
+=========  =============================  =======================  ============
+Corner     ifs_ma, extracted array        ifs_ma, schematic        CPU (min)
+=========  =============================  =======================  ============
+tt         2.0088                         2.0128                   8.1
+ss_cold    2.0031                         2.006                    8.8
+ff_hot     2.0147                         2.020                    7.7
+=========  =============================  =======================  ============
+
+The schematic figures are those of the README. The CPU column is ngspice's analysis time of each
+extracted run. The fullscale testbench takes 2.2 CPU minutes at tt on the schematic array and 9.0 on
+the extracted one (``signoff sim signoff/arrimap.toml fullscale --corner tt``, whole command), about
+four times as long, because the extracted array holds nine times as many devices.
+
+At code 0 the extracted array leaves 7.2 uA on OUTP 6 to 10 ns after the cells turn off, against
+2.6 uA on the schematic (fullscale testbench at tt, i_code0). The switch drain tracks add capacitance
+to the nodes that the off cascodes' subthreshold current must charge.
+
+Failures met in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Full scale 7% high on the extracted array. The first layout gave ifs_ma = 2.1509 at tt against
+  2.0128 on the schematic (fullscale testbench). The VBC and G tracks shared a channel, and 83 fF of
+  coupling kicked the cascode bias by about 0.1 V at every switching edge, which raised the source
+  Vds. A VSS track now runs between them, the coupling is under 1.5 fF, and the extracted array
+  gives 2.0088 mA at tt.
+- Every port shorted to every other in LVS after the second layout run. Magic's ``load`` read the
+  previous run's ``arrimap_array.mag`` from the output folder, so the new drawing was painted over
+  the old one, shifted by one track. The script now deletes the old ``.mag`` files first.
+- Magic moved the G, GB and SEL labels from m3 onto via2, where a label sat over a jumper contact.
+  The labels now sit at the left end of their tracks, clear of every contact.
 
 Latch
 -----

@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/arrimap_array.tcl
-# Writes build/layout/arrimap_array.gds. Coordinates are in um.
-
 set out_dir [file normalize build/layout]
 file mkdir $out_dir
 cd $out_dir

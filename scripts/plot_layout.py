@@ -1,5 +1,3 @@
-"""Render a GDS to a PNG with the kit's layer colours."""
-
 import argparse
 import os
 import sys
@@ -36,7 +34,7 @@ def render(gds, png, width, height):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Render a GDS to a PNG with the kit's layer colours")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
