@@ -56,11 +56,11 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: build/layout/arrimap_array.gds
 
-# Magic keeps going after a Tcl error, so the GDS itself is the proof of a clean run
+# Magic stops at a Tcl error but still exits with status 0, so the GDS is the proof of a clean run
 build/layout/arrimap_array.gds: layout/arrimap_array.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/arrimap_array.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	$(MAGIC) layout/arrimap_array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no GDS written, see build/layout/magic.log"; exit 1; }
 
 # Committed picture of the array
