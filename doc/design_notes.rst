@@ -183,23 +183,25 @@ ss_cold    2.0031                         2.006                    8.8
 ff_hot     2.0147                         2.020                    7.7
 =========  =============================  =======================  ============
 
-The schematic figures are those of the README. The CPU column is ngspice's analysis time of each
+The schematic figure at tt is from the same testbench before the layout key was added, and those
+at ss_cold and ff_hot are from the project's results table. The CPU column is ngspice's analysis time of each
 extracted run. The fullscale testbench takes 2.2 CPU minutes at tt on the schematic array and 9.0 on
 the extracted one (``signoff sim signoff/arrimap.toml fullscale --corner tt``, whole command), about
 four times as long, because the extracted array holds nine times as many devices.
 
 At code 0 the extracted array leaves 7.2 uA on OUTP 6 to 10 ns after the cells turn off, against
 2.6 uA on the schematic (fullscale testbench at tt, i_code0). The switch drain tracks add capacitance
-to the nodes that the off cascodes' subthreshold current must charge.
+to the nodes that the off cascodes' subthreshold current must charge, which is the likely cause. It
+was not checked by a separate run.
 
 Failures met in the layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Full scale 7% high on the extracted array. The first layout gave ifs_ma = 2.1509 at tt against
   2.0128 on the schematic (fullscale testbench). The VBC and G tracks shared a channel, and 83 fF of
-  coupling kicked the cascode bias by about 0.1 V at every switching edge, which raised the source
-  Vds. A VSS track now runs between them, the coupling is under 1.5 fF, and the extracted array
-  gives 2.0088 mA at tt.
+  coupling against about 1.1 pF on VBC gives an estimated 0.1 V kick of the cascode bias at every
+  switching edge. A VSS track now runs between them, the coupling is under 1.5 fF, and the
+  extracted array gives 2.0088 mA at tt.
 - Every port shorted to every other in LVS after the second layout run. Magic's ``load`` read the
   previous run's ``arrimap_array.mag`` from the output folder, so the new drawing was painted over
   the old one, shifted by one track. The script now deletes the old ``.mag`` files first.
