@@ -197,7 +197,8 @@ was not checked by a separate run.
 The whole-DAC testbenches pay the same price. The ramp testbench at tt on the extracted array
 (``signoff sim signoff/arrimap.toml ramp --corner tt``) had not finished when its 60-minute limit
 stopped it, after 59.9 CPU minutes, so ramp_settling and ramp_inl have no figure on the extracted
-array yet. A parallel-device merge of the extracted netlist (one line with m and mult per device
+array yet. The same testbench on the schematic array, without the array's wire loads, took 45.5 CPU
+minutes and gave settle_lsb = 0.0156 and inl_lsb = 0.0245 (``--schematic``, tt). A parallel-device merge of the extracted netlist (one line with m and mult per device
 kind of a cell, as in the schematic) would bring the device count back near 280, but signoff would
 then have to judge that netlist as the array's own extraction, which is not built.
 
