@@ -5,7 +5,7 @@ DEMO := build/demo
 
 .PHONY: all stim test check demo tolerance sigma crossed sweep layout layout-png clean
 
-all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds
+all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds build/extracted/arrimap_array_merged.spice
 
 include rtl/Makefile.inc
 
@@ -81,6 +81,13 @@ build/layout/arrimap_array.gds: layout/arrimap_array.tcl
 	rm -f $@
 	$(MAGIC) layout/arrimap_array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no GDS written, see build/layout/magic.log"; exit 1; }
+
+# Extracted array for the DAC testbenches: signoff's extraction, capacitance only, with the parallel
+# unit transistors of each cell merged into one instance (m = mult = units), which simulates about
+# four times faster than 2548 separate units and draws the same mismatch
+build/extracted/arrimap_array_merged.spice: build/layout/arrimap_array.gds cells/arrimap_array.spice scripts/merge_parallel.py
+	signoff extract signoff/arrimap_array.toml arrimap_array
+	$(PYTHON) scripts/merge_parallel.py build/extracted/arrimap_array.spice $@
 
 # Committed picture of the array
 layout-png: build/layout/arrimap_array.gds
