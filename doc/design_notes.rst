@@ -194,13 +194,21 @@ At code 0 the extracted array leaves 7.2 uA on OUTP 6 to 10 ns after the cells t
 to the nodes that the off cascodes' subthreshold current must charge, which is the likely cause. It
 was not checked by a separate run.
 
-The whole-DAC testbenches pay the same price. The ramp testbench at tt on the extracted array
-(``signoff sim signoff/arrimap.toml ramp --corner tt``) had not finished when its 60-minute limit
-stopped it, after 59.9 CPU minutes, so ramp_settling and ramp_inl have no figure on the extracted
-array yet. The same testbench on the schematic array, without the array's wire loads, took 45.5 CPU
-minutes and gave settle_lsb = 0.0156 and inl_lsb = 0.0245 (``--schematic``, tt). A parallel-device merge of the extracted netlist (one line with m and mult per device
-kind of a cell, as in the schematic) would bring the device count back near 280, but signoff would
-then have to judge that netlist as the array's own extraction, which is not built.
+The whole-DAC testbenches paid the same price at first. The ramp testbench at tt on the extracted
+array, as one ngspice process, had not finished when its 60-minute limit stopped it, after 59.9 CPU
+minutes. The same testbench on the schematic array took 45.5 CPU minutes (settle_lsb = 0.0156,
+inl_lsb = 0.0245, ``--schematic``, tt).
+
+Every simulation of the array therefore takes signoff's extraction with the parallel units of each
+cell merged (``scripts/merge_parallel.py``, run by ``make``). Transistors that share gate, bulk,
+model and size, and drain and source in either order, become one instance with m = mult = N and the
+mean of their junction areas. m sets the current and junctions, and mult divides the kit's threshold
+mismatch by sqrt(N), as N separate units would. The 2548 transistors become 281 instances (20 cells
+of 14 and the 260 dummies), and all 2127 wire capacitors stay. Both configurations name the merged
+netlist as the array's extraction (``extracted``). The fullscale testbench on it reads the same
+2.0088 mA at tt as on the unmerged extraction, in 2.2 CPU minutes against 9.0, and
+``signoff run signoff/arrimap_array.toml`` passes on it (2.0031 to 2.0147 mA over the corners, DRC,
+LVS and the layout fault caught, 8 CPU minutes in all).
 
 Failures met in the layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -669,36 +677,34 @@ a crossing and the tia runs a few seconds.
 Simulation time
 ---------------
 
-CPU minutes of the runs made on this revision, one ngspice process each unless stated, on a
-machine shared with other jobs.
+A whole-DAC testbench costs about 9 CPU minutes per simulated microsecond, 11 with the sensor
+active, because all 20 latches are clocked at 100 MHz and every clock edge costs about 130 time
+steps. The long testbenches therefore run as several ngspice processes in one command bench
+(``scripts/spice_parts.py``), each process a part of the run with its own stimulus:
 
-=========  =========  =========  =========  ============================================
-Bench      tt         ss_cold    ff_hot     Note
-=========  =========  =========  =========  ============================================
-chain      3.7        3.6        3.5        2.02 us transient, array static
-kick       1.5        1.8        2.0        2.8 us transient, four comparators clocked
-tia        0.1        0.1        0.1        operating points, AC and noise
-sense      2 x 60     not run    not run    two processes at once, stopped at 5.5 us
-=========  =========  =========  =========  ============================================
+- The ramp testbench runs the lower and upper half of the ramp and the lower and upper half of the
+  static pass side by side. The upper ramp part starts 16 codes early, and the upper static part
+  latches code 127 first. At tt (schematic) the four parts took 2707 CPU seconds in all, the same as
+  the single run, in 16 minutes of wall time against 46. Against the single run, every step value of
+  the lower half is identical, and the upper half differs by at most 1.3 uV (0.0016 LSB), at code
+  128. The static levels differ by up to 24 uV (0.03 LSB) at code 0 and 5 uV at code 128, where a
+  part starts after a large code jump or the power-up, and by under 0.1 uV elsewhere. The single
+  run's worst step (0.0158 LSB at code 1) and INL (0.026 LSB) came from exactly such codes, and the
+  split run reads 0.0035 LSB and 0.0055 LSB.
+- The sense testbench runs its four measurements as four processes (see Sense testbench).
 
-The sense testbench costs about 11 CPU minutes per microsecond of each process, so one corner takes
-about an hour of wall time with both processes running, against the 25 minutes aimed at. Most of
-the time goes into the 20 latches, which are all clocked at 100 MHz, and the comparators during the
-two conversions.
+CPU_TABLE
 
 Sense testbench
 ---------------
 
-The sense testbench is a command bench (``scripts/sense_bench.py``). It writes two decks from
-``benches/sense.sp`` with the header and cells that signoff gives, one with cell 0's latch clock at
-the CLK edges and one with it 20 ps later, and runs them as two ngspice processes at once. Each
-deck is a chopped pair of measurements of unary cell 0 against the reference:
-
-#. The first start, with chop low, comes at 100 ns from the idle state (plates held, TIAs off).
-#. chop rises 100 ns later. The second start follows the first done, so no time is spent idle
-   between the two conversions. It is only given before 3.6 us, so a first conversion longer than
-   about 210 counts leaves the second result missing, and the script then fails.
-#. The run stops at the second done (``stop when``), which is about 5.5 us at tt.
+The sense testbench is a command bench (``scripts/sense_bench.py``). It runs ``benches/sense.sp``
+four times through ``scripts/spice_parts.py``, each an ngspice process of its own with the header and
+cells that signoff gives: cell 0's latch clock at the CLK edges or 20 ps later, each with chop low
+and high. Each run is one measurement of unary cell 0 against the reference. It starts at 100 ns
+from the idle state (plates held, TIAs off), toggles for 1 us, converts, and stops at done
+(``stop when``), about 2.6 us at tt. The four runs take the same CPU time as two chopped pairs in
+two processes, in half the wall time.
 
 Every latch keeps its clock. CLKT carries the clock inputs of the other 18 latches
 (``arrimap_clock_load`` in the top level) and the same 100 fF of wire as CLK, so cell 0 differs from
@@ -707,16 +713,17 @@ the others only by the injected skew. The comparators are clocked only while RAM
 =====================  ==========================================================================
 Figure                 Definition
 =====================  ==========================================================================
-dvq_mv                 VQP - VQN before the first conversion, skewed run minus unskewed run
-dvq_chopped_mv         half the difference of the chopped analog readings, skewed minus unskewed
+dvq_mv                 VQP - VQN before the conversion with chop low, skewed minus unskewed
+dvq_chopped_mv         half the difference of the readings with chop low and high, skewed minus
+                       unskewed
 skew_ps                dvq_mv over S = 0.3715 mV/ps (see Sensor chain)
-code_dq                (qp - qn) of the first reading minus that of the chopped one, skewed run
-                       minus unskewed run
-ramp_span_mv           rise over counts 5 to 85 of the first conversion, scaled to 256 counts,
-                       smaller of the two runs
-vq_idle_mv             VQP - VQN before the first conversion of the unskewed run
-vq_chop_offset_mv      mean of the two readings of the unskewed run, the static offset
-saturated              1 if any of the eight readings hit count 0 or 255
+code_dq                (qp - qn) with chop low minus (qp - qn) with chop high, skewed minus
+                       unskewed
+ramp_span_mv           rise over counts 5 to 85 of a conversion, scaled to 256 counts, smallest
+                       of the four runs
+vq_idle_mv             VQP - VQN before the conversion of the unskewed run with chop low
+vq_chop_offset_mv      mean of the two unskewed readings, the static offset
+saturated              1 if any of the sixteen counts hit 0 or 255
 =====================  ==========================================================================
 
 Design failures

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. Each finding
+The plan was reviewed twice before design work, and the first circuit and the revised plan once each, by reading and hand calculation. Each finding
 below was checked against the PDK data or the plan, and the plan or the design was changed. No limit of
 the specification was eased.
 
@@ -100,3 +100,109 @@ Second review
        comparator offsets per die and the corner's ramp slope go into the sensor model when it is built.
      - row ramp_window (ramp rise over 256 counts at every corner, from the sense bench); pending
        (sensor_model_offsets).
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was reviewed against its own figures at the three corners. Each
+finding was reproduced with a short testbench before the design was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The Q conversion gain of the mixer and TIAs is 19.9 mV/uA at tt, 24.0 at ss_cold and 15.7 at
+       ff_hot against the ideal 45 mV/uA. The TIA has little loop gain at the LO harmonics, so the
+       virtual ground fails above fm and part of the signal returns through the 2 kOhm loads, by an
+       amount set by the TIA's speed at each corner.
+     - serious
+     - A 10 pF MIM across each TIA's inputs returns the harmonics (0.28 mV peak to peak at the Q inputs
+       for 1 uA, from 2.5 mV). The gain rose to 26.6 mV/uA at tt, 59% of the ideal, and still moves +17%
+       and -19% over the corners, now set by the single-stage TIA's input impedance (about 4 kOhm
+       differential, 2/gm of its pair). A two-stage TIA is the remaining fix and is not built.
+     - chain bench (conversion gain and rotation at every corner); sense rows.
+   * - The skew scale S was taken from the tt sense run, so skew_ps at tt read 20.0 ps by construction
+       with 43% of the ideal signal.
+     - serious
+     - S is the ideal 0.63 mV/ps scaled by the chain bench's Q gain at tt against its ideal, so the sense
+       run checks the array, the drive and the skew path on its own at every corner.
+     - sensor_skew at every corner, tt included.
+   * - code_dq is a difference of four single-ended counts, each off by up to one count. It read exactly
+       4 at tt and ss_cold and 0 at ff_hot, where the comparators kicked the TIA outputs by 3 to 4 mV.
+     - serious
+     - Chopping: arrimap_sense takes a chop input, which swaps the drive at fm and moves it one CLK later
+       at 2fm, and the sense bench reads each skew as a chopped pair, which doubles the signal and
+       cancels static offsets. The kick is a slow common-mode shift of 3.7 to 4.4 mV while the
+       comparators are clocked and is not cut yet (row comparator_kick, pending).
+     - sensor_chain at every corner (at least 6 counts on the schematic); kick bench.
+   * - Cell 0's latch clock CLKT drove one latch through 100 Ohm while CLK drove nineteen, so cell 0
+       switched a few ps early and the unskewed run read -4.3 mV on Q.
+     - minor
+     - CLKT carries the clock stages of the other 18 latches and the same 100 fF of wire as CLK, in the
+       top level, and the skew is set as a parameter of the shared clock include.
+     - sense bench (vq_idle_mv of the unskewed run).
+   * - The three sense runs took nearly all of a 54-minute CI run, and an extracted array and a second
+       measurement would add to them.
+     - serious
+     - The sense bench runs its four measurements (unskewed and skewed, chop low and high) as four ngspice
+       processes, and the ramp bench its two ramp halves and two static halves. The extracted array's
+       parallel units are merged into one instance each (m = mult = units), which keeps its simulation
+       as fast as the schematic. Each measurement still costs about 11 CPU minutes per simulated
+       microsecond, so CI stays above its 45-minute aim (see the design notes).
+     - CPU table in the design notes; .ci/run prints its time.
+
+Review of the revised plan
+--------------------------
+
+The plan as revised after the first circuit was reviewed again by hand calculation, by a reviewer who
+had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Chopping by a swapped drive delays the 25 MHz drive by 20 ns, a full period at 2fm, so the two
+       2fm readings cancel their own signal and the sorter works on noise in two of its four dimensions.
+     - serious
+     - The chop input swaps the drive at fm and moves it one CLK (10 ns) later at 2fm.
+     - row rtl_unit_benches (tests/rtl/tb_sense.sv checks both shifts); the 2fm sense run and the logic
+       bench's unequal-edge case come with the sequencer (pending: sense_2fm, control).
+   * - With the gain fixed, ff_hot reads about 5.3 counts for 20 ps (Rf 12% low, ramp 17% longer), short
+       of the 6 counts that a difference of four floored counts needs.
+     - serious
+     - The count comes from chopping, which doubles it.
+     - sensor_chain at every corner.
+   * - A second measurement in the sense deck doubles its 50 CPU minutes a corner, and a full-conversion
+       mismatch row adds about 300 CPU minutes.
+     - serious
+     - The sense measurements run as separate processes, the idle-offset row is a short run with a
+       bisection of each comparator, and the design notes keep a CPU table per bench and corner.
+     - CPU table in the design notes; .ci/run prints its time.
+   * - S taken from the tt sense run makes skew_ps at tt 20.0 ps by construction.
+     - serious
+     - S is the ideal 0.63 mV/ps scaled by the chain bench's Q gain at tt against its ideal 45 mV/uA.
+     - sensor_skew at every corner, tt included.
+   * - The sigma(I)/I band of 0.75% to 1.3% fails at ss_cold on landing.
+     - serious
+     - The lower bound (0.75%, for the mapping gain) holds at every corner, and the upper end is what
+       the digitizer window holds beside the measured offsets at full sensor gain.
+     - rows array_sigma_amp and sensor_window_room, with two fixed seeds at every corner.
+   * - The blocks table still gave VRST = VCM - 128 mV and 1 mV per count.
+     - minor
+     - The table follows the built ramp, VCM +- 192 mV over 256 counts.
+     - row ramp_window.
+   * - A 60 dB DC gain fails at ff_hot (59.6 dB), although the virtual ground it leaves costs under 1%
+       of conversion gain.
+     - minor
+     - The TIA bench prints dc_gain_db and the virtual-ground impedance vg_ohm. The DC gain is not the
+       limit: the single-stage TIA's 2/gm term (about 4 kOhm) is, and it costs 41% of the conversion
+       gain at tt.
+     - tia bench; chain bench.
