@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, and the first circuit and the revised plan once each, by reading and hand calculation. Each finding
-below was checked against the PDK data or the plan, and the plan or the design was changed. No limit of
-the specification was eased.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first
+circuit and the plan revised after it were reviewed once each. Each finding below was checked against
+the PDK data, the plan or a simulation, and the plan or the design was changed. No limit of the
+specification was eased.
 
 First review
 ------------
