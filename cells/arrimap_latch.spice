@@ -37,8 +37,8 @@ XMq_p q q_bar VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.730
 * SWITCH DRIVER
 * The cross-coupled NANDs have strong pull-ups, so the falling gate starts only once the rising one
 * is well up, and G and GB cross near 89% of VDDD at every corner. Both switches then conduct at the
-* crossover. Stacked pull-downs of 0.6 um crossed at 94% but gave a slow fall that followed their threshold
-* spread.
+* crossover. Stacked pull-downs of 0.6 um crossed at 94% but gave a slow fall whose timing followed
+* their threshold spread.
 XMdrv_g_in G q_bar VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16-unit switch pair plus wire
 XMdrv_g_fb G GB VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdrv_g_n1 G q_bar drv_g_mid VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; sets the crossing, 80% at tt with W=3
