@@ -65,20 +65,94 @@ Latch
 -----
 
 The latch is a static master-slave flip-flop with local clock phases, followed by two cross-coupled
-NANDs that drive G and GB. The NAND pull-ups are strong (W=4) and the pull-downs weak (W=0.6
-stacked), so the falling gate starts only once the rising one is high, and G and GB cross near the
-top rail. From a cold supply ramp with CLK low the slave comes up low (G low) at any D.
+NANDs that drive G and GB. The NAND pull-ups are strong (W=4), so the falling gate starts only once
+the rising one is well up, and G and GB cross near 89% of VDDD at every corner. Both switches then
+conduct at the crossover. At ss_cold this needs a crossing above about 80% of VDDD, the tail (about
+0.64 V) plus the switch threshold.
 
-One latch driving a 16-unit cell with 10 fF on each gate, CLK and D through 1 kOhm with 100 ps edges
-(scratch testbench on the schematic), from CLK at half VDDD to the G/GB crossing:
+The cells' timing spread sets most sizes. A stage's delay moves by its edge time times sigma(I)/I of
+the device that drives it, so every device between CLK and the switch gates is wider than minimum.
+The data input, the master's pass gate and both keepers stay small, because they settle long before
+the clock edge or only hold a state.
 
-=========  ===================  ==============
-Corner     Delay (rise, fall)   Crossing
-=========  ===================  ==============
-tt         0.34 ns, 0.33 ns     1.69 V (94%)
-ss_cold    0.45 ns, 0.43 ns     1.61 V (94%)
-ff_hot     0.27 ns, 0.28 ns     1.77 V (93%)
-=========  ===================  ==============
+================================  ======================  ======================================
+Device                            W/L (um)                Reason
+================================  ======================  ======================================
+Clock phase inverters             1.68/0.15, 3.36/0.15    phase spread
+Master output inverter            1.0/0.15, 2.0/0.15      writes the slave at the clock edge
+Slave pass gate                   1.0/0.15 each
+Slave inverter                    0.84/0.15, 1.68/0.15    power-up state, see below
+Q inverter                        1.26/0.15, 2.52/0.15
+Driver pull-ups                   4/0.15                  16-unit switch pair plus wire
+Driver pull-downs, two stacked    1.2/0.15                sets the crossing
+================================  ======================  ======================================
+
+The pull-downs set the crossing. At 0.6 um they crossed at 94% of VDDD but made a slow fall whose
+timing followed their threshold spread, and at 3 um the crossing fell to 80% at tt.
+
+From a cold supply ramp with CLK low the slave comes up low, so G is low at power-up. The state comes
+from a race of small currents in the slave loop. A wider slave inverter brought the slave up high
+(1.26/2.52 at ss_cold, 1.68/3.36 at tt and ss_cold), so it stays at 0.84/1.68 and the Q inverter
+carries the drive.
+
+One latch driving unary cell 0 of an array, 10 fF on each gate, CLK and D through 1 kOhm with 100 ps
+edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low (scratch testbench on
+the schematic, run with signoff's model header of each corner and no mismatch). Delay is from CLK at
+half VDDD to the G/GB crossing:
+
+=========  ===================  ==============  ================
+Corner     Delay (rise, fall)   Crossing        G after ramp
+=========  ===================  ==============  ================
+tt         272 ps, 286 ps       1.59 V (89%)    0 V
+ss_cold    346 ps, 361 ps       1.52 V (89%)    0 V
+ff_hot     226 ps, 242 ps       1.67 V (88%)    0 V
+=========  ===================  ==============  ================
+
+Power
+~~~~~
+
+One latch with its cell and 10 fF on each gate, clocked at 100 MHz with D toggling at every edge
+(scratch testbench at tt, schematic), draws 25.2 uW from VDDD, CLK and D together. Twenty latches
+switching at every clock edge would take 0.50 mW, inside the 1.5 mW of the power budget for latches,
+drivers and clock. The previous latch took 0.41 mW on the same testbench. The nyquist testbench was
+not rerun with this latch.
+
+Timing spread
+~~~~~~~~~~~~~
+
+array_timing with two samples, schematic, ``signoff sim signoff/arrimap.toml array_timing --corner C
+--samples 2``:
+
+=========  ==============  =====================  =====================  ==========================
+Corner     sigma_t_ps      Rising (ps)            Falling (ps)           Mean delay rise/fall (ps)
+=========  ==============  =====================  =====================  ==========================
+tt         12.8, 9.7       12.8, 9.7              2.4, 2.7               469/365, 463/365
+ss_cold    10.1, 9.8       10.1, 9.8              3.6, 4.1               559/435, 548/435
+ff_hot     8.0, 7.7        8.0, 7.7               1.8, 2.2               454/329, 452/329
+=========  ==============  =====================  =====================  ==========================
+
+Each pair of figures is seed 1, seed 2. The previous latch gave 17.8 and 16.9 ps at tt, 14.0 and
+14.7 ps at ss_cold and 8.4 and 8.5 ps at ff_hot.
+
+The falling edge passes through the same latch stages and the mirror half of the driver, and it now
+spreads 1.8 to 4.1 ps. The rising edge still misses the row. Its spread has two parts that we do not
+take to be the latch:
+
+- The OUTP current starts to rise only about 100 ps after G and GB cross. While a cell is off, its
+  switch drain (sw_p) creeps up through the output cascode, to about 1.56 V at tt, and the tail
+  current must first pull it down to about 1.0 V. At tt the rising delay grows by 0.9 to 1.5 ps per
+  cell index, that is, with the off time before the edge (20 to 320 ns). The falling edge has no
+  such trend.
+- In every run one to six of the 32 cells stand 20 to 42 ps from their array's median rising delay,
+  late at tt and early at ss_cold and ff_hot. Without them the rising edges spread 6.5 and 7.0 ps at
+  tt, 5.7 and 7.4 ps at ss_cold and 3.0 and 3.6 ps at ff_hot (pooled as in the row's script, for
+  diagnosis only). The group appeared with both drivers tried, and no falling edge has such cells.
+  Its cause is not isolated.
+
+The delays of each cell are read from the run logs of these runs. The sw_p levels come from a
+waveform of a copy of the tt deck of seed 1 run directly in ngspice. That copy ran without the kit's
+compatibility setting, so its mismatch draw is not the bench's, and it is used for the shape of the
+edge only.
 
 Mixer
 -----
@@ -435,6 +509,20 @@ Design failures
   low at ss_cold. Rsens was shortened, and the shortfall is now 4.4%.
 - Slow slave (latch). A slave written from both sides through pass gates took 0.71 ns at ss_cold,
   because the pass gates fought the keepers. The clocked-keeper slave was kept, at 0.45 ns.
+- Timing spread of the cells (latch). sigma_t_ps was 17.8 and 16.9 ps at tt against at most
+  6.7 ps. The driver's stacked pull-downs (0.6/0.15) made a slow falling gate whose timing followed
+  their threshold spread, and the latch path was minimum size. The pull-downs were widened to 1.2 um
+  and the clock phases, master output, slave pass gate and Q inverter were widened. The falling edge
+  now spreads 2.4 to 2.7 ps at tt, but the rising edge still misses (see Latch).
+- Slow clock to switch with a delayed pull-down (latch). A driver whose pull-downs were enabled by
+  the other gate through two inverters crossed at 94% of VDDD, but took 494 ps at ss_cold against
+  the 0.5 ns limit (scratch testbench with the kit's library file rather than signoff's header) and
+  gave sigma_t_ps of 15.6 and 12.7 ps at tt. It was dropped for the plain NAND with wider
+  pull-downs.
+- Slave up high at power-up (latch). With the slave inverter at 1.68/3.36 or 1.26/2.52 the slave
+  came up high from a cold ramp at tt and ss_cold, so G started high (same scratch testbench). An
+  NMOS gate capacitor on the slave node fixed tt but not ss_cold. The slave inverter went back to 0.84/1.68, and the Q inverter
+  (1.26/2.52) carries the drive.
 - Mixer switch off at ss_cold with VCM = 1.0 V. VCM moved to 0.6 V with an lvt PMOS TIA pair, and the
   bias string was shortened to match.
 - TIA tail out of saturation with the lvt PMOS pair's body at VDDA. The pair now sits in its own well
