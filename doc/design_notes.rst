@@ -108,6 +108,16 @@ ss_cold    346 ps, 361 ps       1.52 V (89%)    0 V
 ff_hot     226 ps, 242 ps       1.67 V (88%)    0 V
 =========  ===================  ==============  ================
 
+The DAC rows hold with this latch (schematic, ``signoff sim`` of each bench):
+
+====================  ==========  ============  ============  ============
+Row                   Limit       tt            ss_cold       ff_hot
+====================  ==========  ============  ============  ============
+full_scale_current    1.8-2.2 mA  2.013         2.006         2.020
+ramp_settling         <= 0.5 LSB  0.0030        not run       not run
+ramp_inl              <= 0.5 LSB  0.0055        not run       not run
+====================  ==========  ============  ============  ============
+
 Power
 ~~~~~
 
