@@ -637,7 +637,13 @@ sigma rising / falling (ps)                     17.8 / 5.6,   14.0 / 8.6,   8.4 
                                                 16.9 / 4.7    14.7 / 6.9    8.5 / 3.4
 Mean delay rising / falling (ps)                559 / 400     667 / 495     505 / 346
 sigma_room_pct (%)                  >= 1.65     -0.97, 1.30   -1.30, 1.53   -0.79, 0.79
+sigma_t_ps, widened latch (ps)      <= 6.7      12.8, 9.7     10.1, 9.8     8.0, 7.7
+sigma_room_pct, TIA with mult (%)   >= 1.65     1.84, 1.91    1.52, 1.43    1.91, 2.21
 ==================================  ==========  ============  ============  ============
+
+The first five rows are from the first latch and from the TIA and mixer transistors without mult.
+The last two are from the latch with wider pull-downs and clock path (see Latch) and from the TIA and
+mixer with mult equal to m, the cells of this revision.
 
 The sensor_offsets runs in detail, in mV unless marked. Seed 1 and seed 2 at each corner, the TIA
 figures from the window with the LO running and the comparator offsets from the bisection.
@@ -686,17 +692,19 @@ Findings
   rising G and 14.4 ps on the falling GB against 17.2 ps at the output, but a fit of the output
   crossing on both leaves 16 ps unexplained. Most of the spread probably arises while the switch
   pair splits the current with GB still near the rail, where threshold errors of the switch and
-  cascode devices shift the split along a slow edge. Which devices dominate is not isolated yet. A
-  faster GB fall near the rail (a stronger pull-down) is the first change to try.
+  cascode devices shift the split along a slow edge. Which devices dominate is not isolated yet.
+  The widened latch (twice the pull-down width, a wider clock path) brought the falling edge to 1.8
+  to 4.1 ps and the worse edge to 7.7 to 12.8 ps, still over the bound (see Latch).
 - sigma(I)/I reaches 1.61% at ss_cold (seed 2), above the 1.3% of the plan and the 1.36% that the
   second review estimated. Three seeds at tt give 1.13% (the earlier probe run, seed 20240), 1.30%
   and 1.49%. The lower bound holds everywhere, and the window bound was set from these figures.
 - The Q TIA output common mode sits 0.25 V to 0.27 V above VCM with seed 1 at every corner (about
   0.17 V already at the operating point with the LO stopped), which puts both Q trip levels outside
   the window and makes sigma_room_pct negative. With seed 2 it sits 75 mV to 101 mV below VCM. The
-  CMFB steers two of eleven sink units per side, so its range is small against the draw. Note that
-  the TIA's devices carry m without mult, so the kit gives each of them the mismatch of one finger
-  and the spread is larger than the drawn devices will have.
+  CMFB steers two of eleven sink units per side, so its range is small against the draw. The TIA's
+  and mixer's devices carried m without mult, so the kit gave each of them the mismatch of one
+  finger. With mult equal to m the common mode stays within 20 mV of VCM and sigma_room_pct reads
+  1.43% to 2.21%, missed only at ss_cold.
 - Comparator offsets reach 43 mV at ff_hot (the VQP comparator, seed 2) against the 15 mV of the
   plan, and 22 mV at tt. With the Q outputs 75 mV below VCM in the same draw this leaves 54 mV to
   VRST, room for 0.79% only. The comparators' latch devices are minimum size, and their offset
