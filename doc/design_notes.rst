@@ -424,7 +424,13 @@ Ratio to the ideal 45.0 mV/uA                              0.59      0.69      0
 Rotation (deg)                                             5.3       4.4       6.5
 I output (mV/uA)                                           2.45      2.39      2.46
 Ripple at the Q TIA inputs, peak to peak (mV)              0.28      0.26      0.29
+Q conversion gain, extracted array (mV/uA)                 25.41     29.86     20.59
+Rotation, extracted array (deg)                            2.4       1.5       3.6
 =========================================================  ========  ========  ========
+
+The last two rows are from the chain testbench on the extracted array (``signoff sim
+signoff/arrimap.toml chain --corner tt,ss_cold,ff_hot``, 2026-12-20); the rest are from the schematic
+array.
 
 The capacitor cut the LO ripple at the TIA inputs from 2.50 mV to 0.28 mV, and the gain rose from
 20.6 to 26.6 mV/uA at tt. It is still 59% of the ideal and moves +17% and -19% with the corners,
@@ -443,8 +449,10 @@ over process and temperature. A TIA whose feedback current comes from a second s
 larger input transconductance, is needed before the gain is a ratio of passives. It is not built.
 
 The skew scale is the ideal 4·Rf·I_u·fm = 0.6275 mV/ps scaled by the tt chain gain against its
-ideal: S = 0.6275 x 26.64 / 45.0 = 0.3715 mV/ps, from the chain run at tt on 2026-12-20
-(schematic). The sense run at tt is not used to set it.
+ideal: S = 0.6275 x 25.405 / 45.0 = 0.3543 mV/ps, from the chain run at tt on the extracted array
+(2026-12-20). The sense run is not used to set it. On the schematic array the chain gave 26.64 mV/uA
+at tt, and the sense testbench at tt then read dvq_mv = 7.41 against 0.6275 x 26.64 / 45.0 x 20 =
+7.43 mV predicted from it (``signoff sim signoff/arrimap.toml sense --corner tt``, schematic).
 
 Ramp
 ----
@@ -808,7 +816,7 @@ Figure                 Definition
 dvq_mv                 VQP - VQN before the conversion with chop low, skewed minus unskewed
 dvq_chopped_mv         half the difference of the readings with chop low and high, skewed minus
                        unskewed
-skew_ps                dvq_mv over S = 0.3715 mV/ps (see Sensor chain)
+skew_ps                dvq_mv over S = 0.3543 mV/ps (see Sensor chain)
 code_dq                (qp - qn) with chop low minus (qp - qn) with chop high, skewed minus
                        unskewed
 ramp_span_mv           rise over counts 5 to 85 of a conversion, scaled to 256 counts, smallest
