@@ -69,7 +69,9 @@ def limit_text(row):
 def record(config, limits, runs, benches):
     rows = binding_rows(limits)
     corners = config["corner"]
-    lines = ["Crossings (schematic, no mismatch; vddd follows vdd):", ""]
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    source = f"{', '.join(drawn)} extracted, the other blocks schematic" if drawn else "schematic"
+    lines = [f"Crossings ({source}, no mismatch; vddd follows vdd):", ""]
     lines.append(f"  {'crossing':<16}{'process':<9}{'vdd (V)':<9}{'temp (C)':<10}R and C")
     for corner in corners:
         rc = corner.get("res", "typical")

@@ -89,6 +89,16 @@ def test_record_marks_met_and_missed(tmp_path):
     assert lines[-1] == "Missed: current at cold; phase at cold"
 
 
+def test_record_says_which_blocks_are_extracted(tmp_path):
+    write_run(tmp_path, "fullscale", "hot", "ifs_ma = 2.01\n")
+    write_run(tmp_path, "fullscale", "cold", "ifs_ma = 2.02\n")
+    plain = record_crossed.record(CONFIG, LIMITS, tmp_path, ["fullscale"])
+    drawn = record_crossed.record(dict(CONFIG, cell=[{"name": "arrimap_array", "layout": "a.gds"}]), LIMITS,
+                                  tmp_path, ["fullscale"])
+    assert plain.startswith("Crossings (schematic,")
+    assert drawn.startswith("Crossings (arrimap_array extracted, the other blocks schematic,")
+
+
 def test_missing_run_or_figure_fails(tmp_path):
     write_run(tmp_path, "fullscale", "hot", "ifs_ma = 2.01\n")
     with pytest.raises(ValueError):
