@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-import math
 import re
 import sys
+
+from log_values import finite_value, pooled_sigma
 
 CELL_LINE = re.compile(r"^cell_(\d+)_(\d+)\s*=\s*(\S*)")
 ARRAYS = 4
@@ -15,12 +16,7 @@ def parse_currents(log_text):
         match = CELL_LINE.match(line.strip())
         if not match:
             continue
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise ValueError(f"cannot read the current in '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise ValueError(f"current is not finite in '{line.strip()}'")
+        value = finite_value(match.group(3), line, "current")
         cells = arrays.setdefault(int(match.group(1)), {})
         if int(match.group(2)) in cells:
             raise ValueError(f"cell printed twice in '{line.strip()}'")
@@ -29,17 +25,16 @@ def parse_currents(log_text):
 
 
 def sigma_pct(arrays):
-    """Pooled sigma of each cell's deviation from its own array's mean, in percent."""
-    errors = []
-    for cells in arrays.values():
+    """Pooled sigma of each cell's deviation from its own array's mean, in percent, and the cell count."""
+    relative = {}
+    for array, cells in arrays.items():
         if len(cells) < 2:
             raise ValueError("an array has fewer than two cells")
         mean = sum(cells.values()) / len(cells)
         if not mean > 0:
             raise ValueError("cell currents must be positive")
-        errors += [current / mean - 1 for current in cells.values()]
-    variance = sum(error * error for error in errors) / (len(errors) - len(arrays))
-    return 100 * math.sqrt(variance), len(errors)
+        relative[array] = {cell: current / mean for cell, current in cells.items()}
+    return 100 * pooled_sigma(relative), sum(len(cells) for cells in arrays.values())
 
 
 def sigma_from_log(log_text, arrays_expected=ARRAYS, cells_expected=CELLS):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-import math
 import re
 import sys
+
+from log_values import finite_value, pooled_sigma
 
 EDGE_LINE = re.compile(r"^(rise|fall)_(\d+)_(\d+)\s*=\s*(\S*)")
 ARRAYS = 2
@@ -15,28 +16,14 @@ def parse_delays(log_text):
         match = EDGE_LINE.match(line.strip())
         if not match:
             continue
-        try:
-            value = float(match.group(4))
-        except ValueError:
-            raise ValueError(f"cannot read the delay in '{line.strip()}'") from None
-        if not math.isfinite(value) or not 0 < value < 10e-9:
+        value = finite_value(match.group(4), line, "delay")
+        if not 0 < value < 10e-9:
             raise ValueError(f"delay out of its 10 ns window in '{line.strip()}'")
         cells = delays[match.group(1)].setdefault(int(match.group(2)), {})
         if int(match.group(3)) in cells:
             raise ValueError(f"edge printed twice in '{line.strip()}'")
         cells[int(match.group(3))] = value
     return delays
-
-
-def pooled_sigma(arrays):
-    """Pooled sigma of each cell's deviation from its own array's mean, in the input's unit."""
-    deviations = []
-    for cells in arrays.values():
-        if len(cells) < 2:
-            raise ValueError("an array has fewer than two cells")
-        mean = sum(cells.values()) / len(cells)
-        deviations += [value - mean for value in cells.values()]
-    return math.sqrt(sum(d * d for d in deviations) / (len(deviations) - len(arrays)))
 
 
 def figures(log_text, arrays_expected=ARRAYS, cells_expected=CELLS):

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+from log_values import finite_value
 
 # A figure line ends at its value or goes on with the measure's own "from=", "at=" or "to=" fields,
 # which leaves out ngspice's closing statistics such as "Stack = 0 bytes."
@@ -17,13 +18,7 @@ def read_figures(text):
         match = FIGURE_LINE.match(line.strip())
         if not match:
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"cannot read the value in '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise ValueError(f"value is not finite in '{line.strip()}'")
-        figures.setdefault(match.group(1), []).append(value)
+        figures.setdefault(match.group(1), []).append(finite_value(match.group(2), line))
     return figures
 
 

@@ -3,6 +3,8 @@ import math
 import re
 import sys
 
+from log_values import finite_value
+
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S*)")
 I_UNIT = 16 * 2e-3 / 255            # unary cell current (A)
 RAMP_SPAN = 0.384                   # ramp rise over 256 counts held by the ramp_window row (V)
@@ -17,13 +19,7 @@ def read_values(log_text):
         match = FIGURE_LINE.match(line.strip())
         if not match:
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"cannot read the value in '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise ValueError(f"value is not finite in '{line.strip()}'")
-        values[match.group(1)] = value
+        values[match.group(1)] = finite_value(match.group(2), line)
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise ValueError("the run printed no " + ", ".join(missing))

@@ -1,0 +1,27 @@
+"""Numbers read from ngspice run logs, and the spread of cells about their own array's mean."""
+
+import math
+
+
+def finite_value(text, line, what="value"):
+    """The number in text, read from a log line; one that does not parse or is not finite raises ValueError."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"cannot read the {what} in '{line.strip()}'") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite in '{line.strip()}'")
+    return value
+
+
+def pooled_sigma(arrays):
+    """Pooled sigma of each cell's deviation from its own array's mean, in the input's unit.
+
+    arrays is {array: {cell: value}}. Each array's mean takes one degree of freedom."""
+    deviations = []
+    for cells in arrays.values():
+        if len(cells) < 2:
+            raise ValueError("an array has fewer than two cells")
+        mean = sum(cells.values()) / len(cells)
+        deviations += [value - mean for value in cells.values()]
+    return math.sqrt(sum(d * d for d in deviations) / (len(deviations) - len(arrays)))
