@@ -66,9 +66,8 @@ ss_cold    173 mV    180 mV          501 mV                  0.79 V
 ff_hot     71 mV     532 mV          not run                 1.12 V
 =========  ========  ==============  ======================  =========
 
-The mismatch run (``make sigma``, recorded in doc/array_sigma.txt: tt_mm, seed 20240, four arrays,
-64 unary cells) gives sigma(I)/I = 1.13%, inside the 0.75% to 1.3% window. It was not run at ss_cold,
-where it will be higher.
+The first mismatch run (tt_mm, seed 20240, four arrays, 64 unary cells) gave sigma(I)/I = 1.13%. The
+row array_sigma_amp now measures it at every corner with two seeds (see Mismatch).
 
 Layout
 ------
@@ -951,8 +950,11 @@ Open items
   TIA's input impedance (see Sensor chain). With S from tt the skew estimate moves the same way.
 - The comparators shift the TIA outputs by 3.7 to 4.4 mV during a conversion, over the 0.5 mV of the
   comparator_kick row.
-- The sense testbench has no complete run on this netlist. The tt run failed at its last measures
-  (see Design failures), and ss_cold and ff_hot were not run (see the CPU table).
+- The sense rows depend on the chain gain, which moves +17% and -19% over the corners, so the
+  skew estimate reads about 23.5 ps at ss_cold and 16.2 ps at ff_hot, inside the specification's
+  15 to 25 ps but outside the 17 to 23 ps aimed at as margin. A two-stage TIA is the fix.
+- The cells' timing spread (array_sigma_t) and the window room at ss_cold (sensor_window_room) miss
+  their rows (see Mismatch and Latch).
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
   current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns
   later at tt. The ramp bench judges every step against its static level, including this tail.

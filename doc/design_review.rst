@@ -22,7 +22,7 @@ First review
      - fatal
      - Sources are counts of a 1-LSB unit of 0.45/0.7 um (0.32 um2). A unary cell is 16 units, near
        1.0% at tt. The array is sized for 0.75% to 1.3%.
-     - ``make sigma`` (doc/array_sigma.txt); later the mapping bench's sigma_amp_pct and gain_db.
+     - row array_sigma_amp (64 cells, two seeds, every corner); later the mapping bench's gain_db.
    * - Binary sources scaled in W fall into other model bins and come out 9% to 24% low, giving about
        1 LSB of INL and DNL and a model that disagrees by several dB.
      - fatal

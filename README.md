@@ -30,62 +30,28 @@ logic can reorder the switching sequence.
                                 |________________________________________|    CMP[3:0] -> logic
 ```
 
-The state of the design: every analog block exists as a first-cut transistor schematic, and the
-decoder and sensing logic run with it in ngspice. The array is not drawn yet, the real-number model,
-the sorter and the calibration sequencer are not built, and so the mapping rows are open. The list of
-open items is `signoff/pending`.
+The state of the design: every analog block is a transistor schematic, and the unit-cell array with
+its switches is drawn in Magic from the kit's device generators and signed off on its own (DRC, LVS,
+extraction and its full-scale row). Every bench simulates the extracted array. The decoder and the
+sensing logic, with chopping, run with the transistors in ngspice. The real-number model, the sorter
+and the calibration sequencer are not built, and so the mapping rows are open. The list of open items
+is `signoff/pending`.
+
+![Layout of the drawn array](doc/arrimap_array_layout.png)
+
+The array is 236 x 322 um: 16 unary cells in a 4 x 4 grid in point-symmetric pairs, the binary cells
+in the middle row, a ring of 260 dummy units, and H-tree buses to OUTP, OUTN, MEASP and MEASN
+(`make layout-png`, from `build/layout/arrimap_array.gds`).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim
-signoff/arrimap.toml BENCH --corner C` on 2026-12-19 with the cells of this revision. The same
-benches run in CI through `signoff run`. tt is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with
-resistors and capacitors high, ff_hot 1.89 V and 85 C with both low.
+RESULTS_TABLE
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Full-scale differential current (mA) | 1.8 to 2.2 | 2.013 | 2.006 | 2.020 | fullscale |
-| Ramp settling at 8 ns, every step (LSB) | at most 0.5 | 0.016 | 0.015 | 0.017 | ramp |
-| Ramp INL, endpoint (LSB) | at most 0.5 | 0.026 | 0.025 | 0.027 | ramp |
-| Ramp DNL, endpoint (LSB) | printed | -0.016 | -0.016 | -0.014 | ramp |
-| Skew estimate for +20 ps (ps) | 15 to 25 | 20.0 | 23.7 | 14.4 (missed) | sense |
-| TIA quadrature difference for +20 ps (mV) | at least 3 | 5.44 | 6.43 | 3.92 | sense |
-| Digitised quadrature difference (counts) | at least 4 | 4 | 4 | 0 (missed) | sense |
-| Ramp rise over 256 counts (mV), own row | at least 384 | 439 | 372 (missed) | 515 | sense |
-| Ramp rise over 256 counts (mV), own ramp | printed | 462 | 392 | 543 | kick |
-| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 4.14 (missed) | 3.74 (missed) | 4.41 (missed) | kick |
-| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 26.64 | 31.27 | 21.57 | chain |
-| Sensor rotation (deg) | printed | 5.3 | 4.4 | 6.5 | chain |
-| TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 80.2 | 81.3 | 79.1 | tia |
-| TIA common-mode phase margin (deg) | at least 60 | 86.2 | 86.6 | 86.1 | tia |
-| TIA virtual-ground impedance, differential (Ohm) | printed | 4094 | 3688 | 4610 | tia |
-| TIA input tail margin (mV) | printed | 490 | 206 | 789 | tia |
-| Power, full-scale 40 MHz tone, sensor idle (mW) | at most 12 | 4.54 | | | nyquist |
-| SFDR, 256-sample full-scale tone at 40.2 MHz (dBc) | at least 55 | 58.0 | | | nyquist |
-| SFDR, 256-sample tone at 5.08 MHz (dBc) | printed | 60.5 | | | tone |
-| Model against transistor SFDR (dB) | at most 3 | model not built | | | tone |
-| Median mapping gain over 200 seeds (dB) | at least 3 | model not built | | | mapping |
-| RTL unit testbenches, reset test (failures, unknown bits) | 0 | 0, 0 | | | rtl, reset |
-
-The sense rows above are from the first circuit. The sensor has since changed: a 10 pF capacitor
-across each TIA's inputs, a 5.4 pF ramp, CLKT loaded like CLK, and a sense testbench that reads each
-run as a chopped pair. The chain, kick and tia rows are from this revision (2026-12-20). The skew
-estimate now divides by S = 0.3715 mV/ps, the ideal 0.6275 mV/ps scaled by the chain gain at tt
-against its ideal 45.0 mV/uA. The sense testbench has no complete run on this revision: the tt run
-failed at its last count measures, which has been fixed but not rerun. The missed figures stand on
-the pending list with their causes.
-
-The power figure holds both supplies, the output loads, IREF and the clock sources, but not the
-logic, whose share comes from OpenSTA once the logic has its flow. The 256-sample tones sit at the
-quantization floor of their own code records (58.9 dBc from the ideal codes). The TIA's input noise
-is an estimate from .noise (2.4 nA rms at tt, against a 10 nA budget), because ngspice has no
-periodic noise analysis. Two recorded runs: the ramp at reltol 1e-5 changes no figure by more than
-4e-6 LSB (`doc/tolerance.txt`), and the array's unary cells have sigma(I)/I = 1.13% over 64 cells at
-tt (`doc/array_sigma.txt`).
+RESULTS_NOTES
 
 ![Spectrum of the whole DAC at 40.2 MHz](doc/nyquist_spectrum.png)
 
-The spectrum is from the nyquist bench at tt on the schematic (`make demo`).
+The spectrum is from the nyquist bench at tt on the schematic of the first circuit (`make demo`).
 
 ## Using it
 
@@ -96,32 +62,38 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. Most of its time is the sense testbench, about an hour of wall time a corner with
-two ngspice processes:
+or SIGNOFF OPEN. It took CI_MINUTES minutes on eight cores for this revision, over the 45 minutes
+aimed at, most of it in the sense and ramp benches:
 
     make check
 
-Other targets: `make` builds the logic image for the co-simulation, `make tolerance` reruns the ramp
-bench at reltol 1e-5 and records the change in `doc/tolerance.txt`, `make sigma` runs the array's
-mismatch at tt and records sigma(I)/I in `doc/array_sigma.txt`, and `make stim` regenerates the code
+Other targets: `make` builds the logic image for the co-simulation, the array's GDS from
+`layout/arrimap_array.tcl` and the merged extraction that the benches simulate; `make layout-png`
+redraws the layout picture; `make tolerance` reruns the ramp bench at reltol 1e-5 and records the
+change in `doc/tolerance.txt`; `make sigma` runs the three mismatch benches at tt; `make crossed` runs
+each block's shortest bench at the crossings of process, supply and temperature that the locked
+corners leave out and records them in `doc/crossed_corners.txt`; and `make stim` regenerates the code
 patterns in `benches/stim/` from `scripts/stimulus.py`.
 
 ## Tools
 
-The project needs ngspice with the Icarus bridge of d_cosim (`ivlng.so`), Icarus Verilog, Python 3
-with NumPy, pytest and Matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command installed on the machine. `signoff` runs the benches at the corners of the locked limits and
-holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice with the Icarus bridge of d_cosim (`ivlng.so`), Icarus Verilog, Magic,
+Netgen and KLayout, Python 3 with NumPy, pytest and Matplotlib, the sky130A PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command installed on the machine. `signoff` runs the benches at the
+corners of the locked limits, checks the drawn array, and holds each figure to the specification.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file, hand-written SPICE. `arrimap.spice` wires them with the estimated wire loads |
+| `cells/` | One block a file, hand-written SPICE. `arrimap.spice` wires them with the estimated wire loads outside the array |
+| `layout/` | `arrimap_array.tcl`, the Magic script that draws the array |
 | `rtl/` | Decoder, sensing sequence and the d_cosim wrapper, SystemVerilog |
 | `benches/` | ngspice testbenches, one per figure group, with shared parts in `benches/common/` |
-| `scripts/` | Measurement code (settling, linearity, SFDR), stimulus generator, plots |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurement code and the RTL, planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes and recorded runs |
+| `scripts/` | Measurement code, the part runner of the long benches, the extraction merge, stimulus generator, plots |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `corners/` | The configuration of the crossed corners, run by `make crossed` and never by CI |
+| `tests/` | Unit tests of the scripts and the RTL, planted faults in `tests/faults/` |
+| `doc/` | Design review, design notes, recorded runs and pictures |
