@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import spice_parts
+from log_values import finite_value
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sense.sp"
@@ -28,12 +29,12 @@ LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.I)
 # RESULTS
 
 def read_values(text, names=VALUES):
-    """Figures printed by one run; a name missing or unparsed raises ValueError."""
+    """Figures printed by one run; a name missing, unparsed or not finite raises ValueError."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = float(match.group(2))
+            found[match.group(1).lower()] = finite_value(match.group(2), line)
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"missing from the run: {', '.join(missing)}")
