@@ -96,11 +96,11 @@ Second review
    * - The digitizer window left out the amplified TIA offset and the slower ramp at ss_cold, so a die
        with a few mV of TIA offset saturates a count.
      - serious
-     - The ramp is sized to cover VCM +- 192 mV at every corner (5.7 pF, 1.7 mV per count at tt). In the
-       whole macro it still falls short at ss_cold (372 mV against 384 mV), which is pending. TIA and
-       comparator offsets per die and the corner's ramp slope go into the sensor model when it is built.
-     - row ramp_window (ramp rise over 256 counts at every corner, from the sense bench); pending
-       (sensor_model_offsets).
+     - The ramp is sized to cover VCM +- 192 mV at every corner (5.4 pF, 1.8 mV per count at tt). The
+       sense bench reads 392 mV over 256 counts at ss_cold. TIA and comparator offsets per die and the
+       corner's ramp slope go into the sensor model when it is built.
+     - row ramp_window (ramp rise over 256 counts at every corner, from the sense bench); row
+       sensor_window_room; pending (sensor_model_offsets).
 
 Review of the first circuit
 ---------------------------
@@ -139,7 +139,7 @@ finding was reproduced with a short testbench before the design was changed.
        at 2fm, and the sense bench reads each skew as a chopped pair, which doubles the signal and
        cancels static offsets. The kick is a slow common-mode shift of 3.7 to 4.4 mV while the
        comparators are clocked and is not cut yet (row comparator_kick, pending).
-     - sensor_chain at every corner (at least 6 counts on the schematic); kick bench.
+     - sensor_chain at every corner; kick bench (row comparator_kick).
    * - Cell 0's latch clock CLKT drove one latch through 100 Ohm while CLK drove nineteen, so cell 0
        switched a few ps early and the unskewed run read -4.3 mV on Q.
      - minor

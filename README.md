@@ -45,9 +45,48 @@ in the middle row, a ring of 260 dummy units, and H-tree buses to OUTP, OUTN, ME
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Full-scale differential current (mA), extracted array | 1.8 to 2.2 | 2.009 | 2.003 | 2.015 | fullscale |
+| Skew estimate for +20 ps (ps) | 15 to 25 | 19.9 | 23.3 | 16.4 | sense |
+| TIA quadrature difference for +20 ps (mV) | at least 3 | 7.05 | 8.25 | 5.82 | sense |
+| Digitised quadrature difference, chopped (counts) | at least 4 | 8 | 8 | 4 | sense |
+| Ramp rise over 256 counts (mV), own row | at least 384 | 462 | 392 | 543 | sense |
+| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 4.14 | 3.74 | 4.41 | kick |
+| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 25.41 | 29.86 | 20.59 | chain (1) |
+| Sensor rotation (deg) | printed | 2.4 | 1.5 | 3.6 | chain (1) |
+| TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 80.2 | 81.3 | 79.1 | tia |
+| TIA common-mode phase margin (deg) | at least 60 | 86.2 | 86.6 | 86.1 | tia |
+| TIA virtual-ground impedance, differential (Ohm) | printed | 4094 | 3688 | 4610 | tia |
+| TIA input noise, .noise estimate (nA rms) | printed | 4.6 | 3.8 | 5.7 | tia |
+| Unary sigma(I)/I over 64 cells (%), seeds 1, 2, own row | at least 0.75 | 1.42, 1.33 | 1.53, 1.44 | 1.30, 1.20 | array_sigma |
+| Cell timing spread sigma_t (ps), seeds 1, 2, own row | at most 6.7 | 41.2, 38.3 | 25.5, 24.4 | 5.7, 37.6 | array_timing |
+| sigma(I)/I that the window holds at full gain (%), seeds 1, 2, own row | at least 1.65 | 1.91, 1.84 | 1.52, 1.43 | 2.21, 1.91 | sensor_offsets |
 
-RESULTS_NOTES
+(1) From `signoff sim signoff/arrimap.toml chain --corner tt,ss_cold,ff_hot` on the extracted array
+(2026-12-20), because CI runs no bench that no row uses.
+
+Every other figure is from a clean-clone CI run (`.ci/run`, `signoff run`, 2026-12-20) of this
+revision before its time-outs were raised, on the extracted array (signoff's extraction with the parallel units merged, see
+`doc/design_notes.rst`), with every other block on its schematic. tt is 1.80 V and 27 C, ss_cold 1.71 V
+and -20 C with resistors and capacitors high, ff_hot 1.89 V and 85 C with both low. The own rows with
+seeds run the kit's mismatch models with two fixed seeds at each corner.
+
+In that CI run the ramp, nyquist and tone benches reached their time-outs, because every bench and
+corner started at once on eight cores, so they have no figure on the extracted array yet. The time-outs
+have been raised since. Their latest figures are from single runs: the ramp at tt on the schematic
+array with this revision's latch gave a settling error of 0.0030 LSB and an INL of 0.0055 LSB (limit
+0.5 LSB each), and the nyquist bench of the first circuit gave 58.0 dBc and 4.54 mW at tt (schematic).
+
+The skew estimate divides the TIA quadrature difference by S = 0.3543 mV/ps, the ideal 0.6275 mV/ps
+scaled by the chain bench's Q gain at tt on the extracted array (25.41 mV/uA) against its ideal
+45.0 mV/uA. The sensor gain is 56% of the ideal and moves +18% and -19% over the corners, set by the
+single-stage TIA's input impedance, so the estimate follows it. The missed rows stand on the pending
+list with their causes: the comparator kick, the cells' timing spread (whose rising edge also depends
+on how long the cell was off before it, which the extracted array's switch-drain wiring makes worse),
+and the window room at ss_cold. The TIA's input noise is an estimate from .noise, because ngspice has
+no periodic noise analysis. The power figure holds the supplies, loads, IREF and clock sources, not
+the logic, whose share comes from OpenSTA once the logic has its flow.
 
 ![Spectrum of the whole DAC at 40.2 MHz](doc/nyquist_spectrum.png)
 
@@ -62,8 +101,9 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. It took CI_MINUTES minutes on eight cores for this revision, over the 45 minutes
-aimed at, most of it in the sense and ramp benches:
+or SIGNOFF OPEN. Its simulations take about 620 CPU minutes, about 80 minutes on eight
+cores, over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU table in
+`doc/design_notes.rst`):
 
     make check
 
