@@ -771,8 +771,17 @@ Results today (fullscale and tia, schematic, ``make crossed CROSSED_BENCHES="ful
 - With resistors low at ss_cold, VCM falls to 0.50 V and the TIA output common mode to 0.54 V. With
   them high at ff_hot, VCM rises to 0.72 V. The TIA still keeps 354 mV of tail margin at the first.
 
-The chain and kick benches are not in the record yet. The fullscale runs take about 1.8 CPU minutes
-a crossing and the tia runs a few seconds.
+- The chain gain follows the resistor corner against the transistors: 20.2 mV/uA with resistors low at
+  ss_cold and 30.7 mV/uA with them high at ff_hot, against 25.4 at tt (extracted array). The skew
+  estimate with the tt scale would read about 15.9 ps and 24.2 ps there, inside 15 to 25 ps with
+  under 1 ps of margin. The sense bench itself is too long for the crossings and was not run there.
+- The comparator kick reads 3.3 to 5.0 mV at the crossings, as at the locked corners (row
+  comparator_kick, pending), and the ramp spans 419 to 506 mV over 256 counts.
+
+The record holds fullscale, tia, chain and kick at every crossing, on the extracted array. The
+fullscale runs take about 2 CPU minutes a crossing, chain about 3.5, kick about 2 and tia a few
+seconds.
+
 Simulation time
 ---------------
 
