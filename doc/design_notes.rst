@@ -810,7 +810,7 @@ Bench               tt         ss_cold    ff_hot     Note
 fullscale           2.2        2          2          code 255 and code 0, static gates
 ramp                45 (s)     about 45   about 45   four processes of 10 to 12 minutes each
 nyquist             26 (s)                           256 samples, one process
-tone                26 (s)                           256 samples, one process
+tone                26 (s)                           256 samples, one process, out of CI for now
 sense               110 (s)    about 110  about 110  four processes of about 27 minutes each
 tia                 0.1        0.1        0.1        operating points, AC and noise
 chain               3.5        3.6        3.5        2.02 us transient, array static
@@ -820,15 +820,16 @@ array_timing        2 x 5.2    2 x 5.9    2 x 5.3    two seeds, 32 cells each
 sensor_offsets      2 x 1.3    2 x 1.3    2 x 1.3    two seeds, operating point and bisection
 ==================  =========  =========  =========  ==============================================
 
-The configuration of the whole macro takes about 590 CPU minutes, 330 of them in the sense bench,
+The configuration of the whole macro takes about 560 CPU minutes without the tone testbench, 330 of them in the sense bench,
 and the array's own configuration about 30 (DRC, LVS and three fullscale runs on signoff's unmerged
-extraction). On eight cores that is about 80 minutes of wall time, against the 45 minutes aimed at.
+extraction). On eight cores that is about 75 minutes of wall time, against the 45 minutes aimed at.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice
 processes on eight cores, and the ramp, nyquist and tone runs reached their time-outs (40 and 60
 minutes of wall time) before they finished. The time-outs now allow for a third of a core per
-process.
+process, and the tone testbench, whose only row (model_agreement) waits for the model, is left out
+of the configuration until then, which saves 26 CPU minutes.
 
 Sense testbench
 ---------------

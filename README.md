@@ -74,7 +74,8 @@ seeds run the kit's mismatch models with two fixed seeds at each corner.
 
 In that CI run the ramp, nyquist and tone benches reached their time-outs, because every bench and
 corner started at once on eight cores, so they have no figure on the extracted array yet. The time-outs
-have been raised since. Their latest figures are from single runs: the ramp at tt on the schematic
+have been raised since, and the tone bench, whose only row waits for the model, is out of CI until
+the model exists. Their latest figures are from single runs: the ramp at tt on the schematic
 array with this revision's latch gave a settling error of 0.0030 LSB and an INL of 0.0055 LSB (limit
 0.5 LSB each), and the nyquist bench of the first circuit gave 58.0 dBc and 4.54 mW at tt (schematic).
 
@@ -101,7 +102,7 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. Its simulations take about 620 CPU minutes, about 80 minutes on eight
+or SIGNOFF OPEN. Its simulations take about 590 CPU minutes, about 75 minutes on eight
 cores, over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU table in
 `doc/design_notes.rst`):
 
