@@ -75,9 +75,10 @@ seeds run the kit's mismatch models with two fixed seeds at each corner.
 In that CI run the ramp, nyquist and tone benches reached their time-outs, because every bench and
 corner started at once on eight cores, so they have no figure on the extracted array yet. The time-outs
 have been raised since, and the tone bench, whose only row waits for the model, is out of CI until
-the model exists. Their latest figures are from single runs: the ramp at tt on the schematic
-array with this revision's latch gave a settling error of 0.0030 LSB and an INL of 0.0055 LSB (limit
-0.5 LSB each), and the nyquist bench of the first circuit gave 58.0 dBc and 4.54 mW at tt (schematic).
+the model exists. Their latest figures are from single runs: the ramp at tt on the extracted array (`signoff sim
+signoff/arrimap.toml ramp --corner tt`) gave a settling error of 0.017 LSB at the mid-scale carry and
+an INL of 0.020 LSB (limit 0.5 LSB each), and the nyquist bench of the first circuit gave 58.0 dBc and
+4.54 mW at tt (schematic).
 
 The skew estimate divides the TIA quadrature difference by S = 0.3543 mV/ps, the ideal 0.6275 mV/ps
 scaled by the chain bench's Q gain at tt on the extracted array (25.41 mV/uA) against its ideal
