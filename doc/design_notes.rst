@@ -207,7 +207,9 @@ of 14 and the 260 dummies), and all 2127 wire capacitors stay. Both configuratio
 netlist as the array's extraction (``extracted``). The fullscale testbench on it reads the same
 2.0088 mA at tt as on the unmerged extraction, in 2.2 CPU minutes against 9.0, and
 ``signoff run signoff/arrimap_array.toml`` passes on it (2.0031 to 2.0147 mA over the corners, DRC,
-LVS and the layout fault caught, 8 CPU minutes in all).
+LVS and the layout fault caught, 8 CPU minutes in all). The ramp testbench at tt on the merged
+netlist gives settle_lsb = 0.0169 at the mid-scale carry and inl_lsb = 0.0200, in four parts of about
+12 CPU minutes each (``signoff sim signoff/arrimap.toml ramp --corner tt``, extracted array).
 
 Failures met in the layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
