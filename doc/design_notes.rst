@@ -204,10 +204,12 @@ model and size, and drain and source in either order, become one instance with m
 mean of their junction areas. m sets the current and junctions, and mult divides the kit's threshold
 mismatch by sqrt(N), as N separate units would. The 2548 transistors become 281 instances (20 cells
 of 14 and the 260 dummies), and all 2127 wire capacitors stay. Both configurations name the merged
-netlist as the array's extraction (``extracted``). The fullscale testbench on it reads the same
-2.0088 mA at tt as on the unmerged extraction, in 2.2 CPU minutes against 9.0, and
-``signoff run signoff/arrimap_array.toml`` passes on it (2.0031 to 2.0147 mA over the corners, DRC,
-LVS and the layout fault caught, 8 CPU minutes in all). The ramp testbench at tt on the merged
+netlist as the array's extraction (``extracted``), while the array's own configuration keeps
+signoff's extraction, from which the merged netlist is made. The fullscale testbench on the merged
+netlist reads the same 2.0088 mA at tt as on the unmerged one, in 2.2 CPU minutes against 9.0, and
+``signoff run signoff/arrimap_array.toml`` passed on it once (2.0031 to 2.0147 mA over the corners,
+DRC, LVS and the layout fault caught, 8 CPU minutes in all) before the configuration went back to
+signoff's own extraction. The ramp testbench at tt on the merged
 netlist gives settle_lsb = 0.0169 at the mid-scale carry and inl_lsb = 0.0200, in four parts of about
 12 CPU minutes each (``signoff sim signoff/arrimap.toml ramp --corner tt``, extracted array).
 
