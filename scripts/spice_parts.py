@@ -62,11 +62,12 @@ def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice"):
     missing = [str(name) for name in stimuli if not Path(name).is_file()]
     if missing:
         raise PartError(f"no such stimulus: {', '.join(missing)}")
+    deck_text = deck.read_text()
     runs = []
     for stimulus in stimuli:
         folder = Path(work) / Path(stimulus).stem
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(part_deck(deck.read_text(), deck.parent, header, netlist, stimulus))
+        (folder / "run.sp").write_text(part_deck(deck_text, deck.parent, header, netlist, stimulus))
         link = folder / "cosim.vvp"
         if not link.exists():
             link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
