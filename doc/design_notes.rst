@@ -835,6 +835,29 @@ minutes of wall time) before they finished. The time-outs now allow for a third 
 process, and the tone testbench, whose only row (model_agreement) waits for the model, is left out
 of the configuration until then, which saves 26 CPU minutes.
 
+Where the time goes. The first 500 ns of the unskewed sense run at tt (extracted array, reltol
+1e-4, ngspice ``rusage all``) took 248 s of analysis for 10117 timepoints (2120 rejected) and 34896
+iterations. 191 s of it is the device load, 27 s the factorisation and 6 s the solve. The load is
+about 5.5 ms an iteration for about 1200 transistors, more than half of them in the 20 latches
+(32 each). The time therefore follows the number of clocked latches and the timepoints that each
+clock edge costs (about 200), not the matrix.
+
+Attempts at the 45-minute aim, each recorded with its figures:
+
+- Attempt 1, parts. The ramp and sense benches run as several processes (above). This moved the
+  wall time of a bench, not the CPU total.
+- Attempt 2, a looser tolerance for the sense bench alone. The sense bench at tt with reltol = 1e-3
+  (``signoff sim signoff/arrimap.toml sense --corner tt -D reltol=1e-3``, extracted array) took 58
+  CPU minutes against about 110, but read skew_ps = 18.2 against 19.9, dvq_mv = 6.44 against 7.05
+  and code_dq = 6 against 8, with the unskewed Q output at -1.82 mV against -0.04 mV. The error
+  changes sign with the chop, so it is a timing error of the integration, not an offset. The
+  tolerance stays at 1e-4.
+- Attempt 3, Gear integration. The same 500 ns slice with ``method=gear`` took 329 s of analysis
+  for 12960 timepoints, against 248 s and 10117 with the trapezoidal rule, so it was not pursued.
+
+The aim is therefore not met. Under the present circuit the sense bench alone needs about 330 CPU
+minutes over three corners, 41 minutes of eight cores, before any other bench runs.
+
 Sense testbench
 ---------------
 
