@@ -70,7 +70,7 @@ cl_cmp3 CMP3 0 5f
 .tran 0.5n {t_stop}
 .control
 set num_threads=1
-save v(VQP) v(VQN) v(VIP) v(VIN) v(RAMP) v(CMP0) v(CMP1) v(CMP2) v(CMP3)
+save v(VQP) v(VQN) v(VIP) v(VIN) v(VCM) v(RAMP) v(CMP0) v(CMP1) v(CMP2) v(CMP3)
 run
 
 * Settled levels over the 100 ns before the conversion
@@ -80,6 +80,7 @@ meas tran lvl_qp avg v(VQP) from=$&from0 to=$&to0
 meas tran lvl_qn avg v(VQN) from=$&from0 to=$&to0
 meas tran lvl_ip avg v(VIP) from=$&from0 to=$&to0
 meas tran lvl_in avg v(VIN) from=$&from0 to=$&to0
+meas tran lvl_cm avg v(VCM) from=$&from0 to=$&to0
 
 * Largest departure of each output while the comparators are clocked
 let dqp = abs(v(VQP) - lvl_qp)
@@ -94,18 +95,24 @@ meas tran kin max din from=$&convert to=$&stop
 meas tran kdq max ddq from=$&convert to=$&stop
 
 * Departure just before each comparator clock edge, where the next decision is taken
+* The TIAs' common mode follows VCM, so its departure at the same instants is printed beside it.
 let worst = 0
+let worst_cm = 0
 let edge = convert + 10e-9 - 0.2e-9
 while edge < stop
   meas tran at_qp find v(VQP) at=$&edge
   meas tran at_qn find v(VQN) at=$&edge
   meas tran at_ip find v(VIP) at=$&edge
   meas tran at_in find v(VIN) at=$&edge
+  meas tran at_cm find v(VCM) at=$&edge
   foreach step qp qn ip in
     let departure = abs(at_$step - lvl_$step)
     if departure > worst
       let worst = departure
     end
+  end
+  if abs(at_cm - lvl_cm) > worst_cm
+    let worst_cm = abs(at_cm - lvl_cm)
   end
   let edge = edge + 10e-9
 end
@@ -131,6 +138,7 @@ foreach step kqn kip kin
   end
 end
 let kick_dq_mv = 1e3 * kdq
+let vcm_shift_mv = 1e3 * worst_cm
 let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
 let mv_per_count = ramp_span_mv / 256
 let count_qp = floor((t_qp - convert) / 10e-9)
@@ -138,6 +146,6 @@ let count_qn = floor((t_qn - convert) / 10e-9)
 let count_ip = floor((t_ip - convert) / 10e-9)
 let count_in = floor((t_in - convert) / 10e-9)
 let vq_mv = 1e3 * (lvl_qp - lvl_qn)
-print kick_mv kick_peak_mv kick_dq_mv ramp_span_mv mv_per_count vq_mv count_qp count_qn count_ip count_in
+print kick_mv kick_peak_mv kick_dq_mv vcm_shift_mv ramp_span_mv mv_per_count vq_mv count_qp count_qn count_ip count_in
 .endc
 .end

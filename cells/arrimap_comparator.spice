@@ -7,14 +7,28 @@ XMclk_p clkb CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * STRONGARM CORE
 * CLK high evaluates, CLK low discharges dp, dn, xp and xn to VSS. xn rises when INP > INN.
 XMtail tail clkb VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt pair keeps 0.3 V of overdrive at 0.9 V input, ss_cold. At W=1 the 1 mV decisions became
-* sensitive to the simulator step, so the pair stays at W=1.5.
-XMin_p dp INP tail VDDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMin_n dn INN tail VDDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMlat_pp xp xn dp VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlat_pn xn xp dn VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlat_np xp xn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlat_nn xn xp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lvt pair for 0.3 V of overdrive at 0.9 V input, ss_cold. At 2 um2 a device it adds about 6 mV rms
+* of input offset, and the four comparators take about 1% of the ramp's slope.
+XMin_p dp INP tail VDDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin_n dn INN tail VDDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* KICK NEUTRALISATION
+* The pair's channel forms in every evaluation and vanishes in reset, which moved each input by about
+* 2 mV at every edge. A copy of each input device with source and drain on the inverted clock takes
+* back the same charge with the opposite sign and the same dependence on the input level. Its
+* driver pulls down weakly, because the pair's channel fills only as dp and dn rise.
+XMneutral_dn neutral CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMneutral_up neutral CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMneutral_p neutral INP neutral VDDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMneutral_n neutral INN neutral VDDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LATCH
+* At minimum size the PMOS pair gave about 9 mV rms of input offset at tt and the NMOS pair
+* about 10 mV at ff_hot.
+XMlat_pp xp xn dp VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlat_pn xn xp dn VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlat_np xp xn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlat_nn xn xp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET
 XMrst_xp xp clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -481,56 +481,144 @@ ff_hot     543 mV               2.12
 Comparator
 ----------
 
-The comparator is a StrongARM latch with a pfet_01v8_lvt input pair (W=1.5 L=0.35), a PMOS tail
-(W=4) on the inverted clock and four NMOS reset devices, followed by two inverters per side into a
-NOR SR latch. The inputs sit between 0.35 V and 0.9 V over the corners, where an NMOS pair cannot
-work at ss_cold and a pfet_01v8 pair is off at 0.9 V. A ``.nodeset`` inside the cell starts the SR
+The comparator is a StrongARM latch with a pfet_01v8_lvt input pair (W=2 L=0.5, two fingers), a
+PMOS tail (W=4) on the inverted clock and four NMOS reset devices, followed by two inverters per
+side into a NOR SR latch. The inputs sit between 0.35 V and 0.9 V over the corners, where an NMOS
+pair cannot work at ss_cold and a pfet_01v8 pair is off at 0.9 V (a pfet_01v8 pair of the same size
+decided only at 0.4 V at ss_cold in a scratch run). A ``.nodeset`` inside the cell starts the SR
 latch with OUT low.
 
-Decisions at +-1 mV (schematic, scratch bench, each input through 1 kOhm and 1 pF, 0.1 ns maximum
-step):
+Each input device has a neutralising copy of the same size whose source and drain sit on a node
+driven from the inverted clock. The input pair's channel forms in every evaluation and vanishes in
+reset, so each input gave up about 3 fC at one edge and took it back at the next. The copy has its
+channel in reset and not in evaluation, so it moves the opposite charge, and both follow the input
+level in the same way (the channel charge of either is set by VDDD minus the input minus the lvt
+threshold). The copy's driver has a weak pull-down (0.42/0.6), because the pair's channel fills
+only as dp and dn rise. Both inputs carry a copy, so that the ramp and the TIA output see the same
+charge and the comparator stays symmetric.
 
-=========  ================================  =========================  ==================
-Corner     Decisions at 0.35, 0.6, 0.9 V     Slowest CLK to OUT (ns)    Kick on INN (mV)
-=========  ================================  =========================  ==================
-tt         30 of 30 correct                  0.75                       -3.0
-ss_cold    30 of 30 correct                  1.53                       -2.2
-ff_hot     30 of 30 correct                  0.52                       -4.0
-=========  ================================  =========================  ==================
+The latch devices are well above minimum size (PMOS W=4, NMOS W=2, L=0.15). At minimum size the
+PMOS latch pair gave about 9 mV rms of input offset at tt and the NMOS pair about 10 mV at ff_hot,
+more than the input pair. The pair's own share is about 6 to 8 mV rms at 2 um2 a device (the kit's
+lvt mismatch is 10.9 mV um).
 
-Against the ramp with four comparators, every comparator flips at the crossing count or one count
-later. At ss_cold the threshold lies between +0.11 and +0.67 mV (ramp above INN), because the
-shared ramp node is kicked less than a single TIA output. This is common to every cell's
-measurement and cancels in the difference between cells.
+Decisions at +-1 mV (schematic, scratch testbench, each input through 1 kOhm and 1 pF, 20 ps maximum
+step, INP stepped between +1 mV and -1 mV every clock so that every decision changes OUT):
+
+=========  ==========================  ======================  =========================
+Corner     Input levels (V)            Decisions correct       Slowest CLK to OUT (ns)
+=========  ==========================  ======================  =========================
+tt         0.35, 0.6, 0.9              30 of 30                0.99
+ss_cold    0.35, 0.4, 0.6, 0.8, 0.9    50 of 50                2.14
+ff_hot     0.35, 0.6, 0.9              30 of 30                0.70
+=========  ==========================  ======================  =========================
+
+The supply current with the clock stopped is leakage only (0.04 nA at ss_cold, 1.4 nA at tt and
+0.23 uA at ff_hot, about as in the first comparator), so the comparator still draws no static
+current and needs no enable.
+
+Input offset from a scratch testbench of 16 comparators, each its own draw, bisected to 0.05 mV
+against an input held through 1 kOhm and 1 pF (schematic, seeds 11, 12 and 13, 48 comparators at
+each corner):
+
+=========  ==================  ==================
+Corner     First comparator    This revision
+=========  ==================  ==================
+tt         20.7 mV rms         7.5 mV rms
+ss_cold    17.8 mV rms         8.3 mV rms
+ff_hot     29.4 mV rms         7.3 mV rms
+=========  ==================  ==================
+
+The four comparators load the ramp more than before, so its rise over 256 counts in the kick
+testbench fell from 462 to 456 mV at tt, from 392 to 388 mV at ss_cold and from 543 to 535 mV at
+ff_hot. ss_cold keeps 3.6 mV over the 384 mV of the ramp_window row, which is why the pair was not
+made larger (see the attempts below).
+
+Once the latch regenerates, its growing mode has a time constant of about 30 ps. The trapezoidal
+rule reverses such a mode when the step exceeds twice that, so decisions within 1 mV depend on the
+simulator step. With a 0.1 ns maximum step a band of wrong decisions up to 0.5 mV wide remained in
+the first comparator, and a 20 ps step removes it. The sense testbench does not limit the step, to
+keep its run time, so its counts can be off by a fraction of a count. code_dq is a difference of
+counts, so a common error cancels.
+
+Kick
+~~~~
 
 The kick testbench holds both TIAs at fixed outputs (about 0.9 uA through 1 MOhm into each input,
 VQP - VQN near 90 mV) and clocks the four comparators against the ramp. kick_mv is the largest
 departure of any TIA output, taken 0.2 ns before each comparator clock edge, from its level over
 the 100 ns before the conversion. kick_peak_mv is the largest departure at any time and
-kick_dq_mv the largest departure of VQP - VQN.
+kick_dq_mv the largest departure of VQP - VQN. vcm_shift_mv is the largest departure of VCM at the
+same instants as kick_mv.
 
-=========  =========  ===============  =============
-Corner     kick_mv    kick_peak_mv     kick_dq_mv
-=========  =========  ===============  =============
-tt         4.14       4.38             0.21
-ss_cold    3.74       3.85             0.14
-ff_hot     4.41       4.81             0.23
-=========  =========  ===============  =============
+The kick has two causes, and the larger one is not in the comparator.
 
-The kick is almost entirely common mode and does not die out between clock edges. The four
-outputs move together by 0 to 3.5 mV over the conversion, which is a slow shift at the rate of the
-TIA's common-mode loop (its crossover with the mixer open is about 0.4 MHz) and not the charge of
-one edge. With 4 pF on each TIA output in place of 1 pF the sampled kick fell only from 4.15 mV to
-3.46 mV at tt (with VQP - VQN near 115 mV), so the capacitor was not kept. The shift is common to VQP and VQN at any instant,
-but VQP and VQN flip at different counts, so up to about two counts enter each single-ended
-reading, and it is well over the half count that the comparator_kick row allows.
+- While RAMP_RST is high, the ramp's source current (about 1 uA) flows through the reset switch into
+  VRST. At the release of the ramp it stops, and VRST and VCM, which come from the same string, fall
+  by about 3 mV with a time constant of about 0.3 us. The TIAs follow VCM through their common-mode
+  loop. A scratch run at tt with the comparators never clocked gave the same 3.1 mV fall of all
+  four outputs, and a run with the comparators clocked but the ramp held gave under 0.2 mV.
+- Each comparator's input pair moves about 3 fC at every edge (see above). The TIA output
+  recovers slowly, so each output sits about 1 mV below its level at the end of every reset phase,
+  which is where the next decision is taken. This is the comparator's own kick.
 
-Once the latch regenerates, its growing mode has a time constant of about 30 ps. The trapezoidal
-rule reverses such a mode when the step exceeds twice that, so decisions within 1 mV depend on the
-simulator step. With a 0.1 ns maximum step a band of wrong decisions up to 0.5 mV wide remains, and
-a 20 ps step removes it. The sense testbench does not limit the step, to keep its run time, so its
-counts can be off by a fraction of a count. code_dq is a difference of counts, so a common error
-cancels.
+The testbench measures what the row describes. The settled level is taken with the TIAs settled
+and the ramp held, and the instants are those of the decisions, so it was left as it is apart from
+the added vcm_shift_mv. The top level joins the ramp, VRST and the TIAs in the same way, so the VCM
+fall also moves the TIA outputs in a real conversion. Figures from ``signoff sim signoff/arrimap.toml kick --corner C``
+(schematic):
+
+=========  =========================  =============  ===============  =============  ==============
+Corner     Comparator                 kick_mv        kick_peak_mv     kick_dq_mv     vcm_shift_mv
+=========  =========================  =============  ===============  =============  ==============
+tt         first                      4.14           4.38             0.21
+ss_cold    first                      3.74           3.85             0.14
+ff_hot     first                      4.41           4.81             0.23
+tt         this revision              3.10           5.54             0.75           3.11
+ss_cold    this revision              3.18           4.56             0.41           3.23
+ff_hot     this revision              2.80           4.51             0.90           2.90
+=========  =========================  =============  ===============  =============  ==============
+
+What remains is the VCM fall. The comparator's own part was measured in scratch copies of the same
+testbench in which the ramp's source current is steered to VSS by an NMOS switch while RAMP_RST is
+high and reaches RAMP through a PMOS switch otherwise. These copies change the ramp cell, which this
+revision does not change.
+
+=========  =========================  =========================
+Corner     First comparator           This revision
+=========  =========================  =========================
+tt         1.02 mV                    0.08 mV
+ss_cold    0.49 mV                    0.12 mV
+ff_hot     1.72 mV                    0.11 mV
+=========  =========================  =========================
+
+kick_peak_mv and kick_dq_mv rose, because the copies' charge and the pair's do not arrive at
+exactly the same time. Each edge leaves a spike of up to 2 mV at tt and 4.4 mV at ff_hot for about
+0.5 ns, and the ramp carries nearly the same spike (within 0.6 mV at tt and 1 mV at ff_hot). The
+scratch offset testbench gives a mean of 1.0 to 1.3 mV over 48 comparators at each corner, against
+7 to 8 mV rms, and the +-1 mV decisions above hold, so the systematic offset stays under about
+1 mV.
+
+Attempts at comparator_kick (row figure kick_mv, at most 0.5 mV):
+
+- Attempt 1. Neutralising copies on both inputs, driven from the tail's inverted clock, with the
+  first input pair. 0.03 mV at tt with the ramp current steered in scratch. The row itself was not
+  run, because the VCM fall of about 3.1 mV is left unchanged.
+- Attempt 2. Input pair of 3 um2 a device (W=3 L=0.5, two fingers) for offset, with the copies on
+  their own driver with a weak pull-down. 0.07, 0.13 and 0.22 mV at tt, ss_cold and ff_hot with the
+  ramp current steered in scratch, but the ramp in the same copies rose only 383.9 mV over 256
+  counts at ss_cold (390.8 mV with the first comparator), under the 384 mV of ramp_window. Without
+  the copy on the ramp input the ramp kept 389.8 mV, but the comparator then decided -1 mV as +1 at
+  ss_cold, because only one input was neutralised.
+- Attempt 3, kept. Input pair of 2 um2 a device and the latch above. kick_mv = 3.10, 3.18 and
+  2.80 mV at tt, ss_cold and ff_hot, against 3.11, 3.23 and 2.90 mV of VCM fall. The comparator's
+  own part is 0.08 to 0.12 mV.
+
+The row stays missed until the ramp stops feeding VRST during reset. Steering the source current
+to VSS in the ramp cell, as in the scratch copies, leaves VCM within about 0.05 mV and the
+comparator's 0.08 to 0.12 mV. The ramp then rose 455, 386 and 534 mV over 256 counts at tt, ss_cold
+and ff_hot, so ss_cold keeps only 2.3 mV over 384 mV and the ramp capacitor may need to shrink by
+about 1%.
 
 Logic
 -----
@@ -650,11 +738,15 @@ Mean delay rising / falling (ps)                559 / 400     667 / 495     505 
 sigma_room_pct (%)                  >= 1.65     -0.97, 1.30   -1.30, 1.53   -0.79, 0.79
 sigma_t_ps, widened latch (ps)      <= 6.7      12.8, 9.7     10.1, 9.8     8.0, 7.7
 sigma_room_pct, TIA with mult (%)   >= 1.65     1.84, 1.91    1.52, 1.43    1.91, 2.21
+sigma_room_pct, new comparator (%)  >= 1.65     1.96, 1.77    1.63, 1.42    2.29, 2.06
+Same, ideal comparators (%)                     1.95, 2.03    1.62, 1.65    2.27, 2.16
 ==================================  ==========  ============  ============  ============
 
 The first five rows are from the first latch and from the TIA and mixer transistors without mult.
-The last two are from the latch with wider pull-downs and clock path (see Latch) and from the TIA and
-mixer with mult equal to m, the cells of this revision.
+The next two are from the latch with wider pull-downs and clock path (see Latch) and from the TIA and
+mixer with mult equal to m. The last two are from the comparator of this revision (see Comparator),
+and the very last is the same runs with every comparator offset taken as zero, worked out from
+their figures.
 
 The sensor_offsets runs in detail, in mV unless marked. Seed 1 and seed 2 at each corner, the TIA
 figures from the window with the LO running and the comparator offsets from the bisection.
@@ -677,6 +769,27 @@ Least room                -74.6   99.1    -109.4   128.2    -54.0   54.1
 ========================  ======  ======  =======  =======  ======  ======
 
 The outputs settle within 0.8 mV between the two last windows of six LO periods in every run.
+
+The same runs with the TIA and mixer with mult and the comparator of this revision, in mV unless
+marked:
+
+========================  ======  ======  =======  =======  ======  ======
+Figure                    tt 1    tt 2    ss 1     ss 2     ff 1    ff 2
+========================  ======  ======  =======  =======  ======  ======
+VCM                       600.1   661.2   653.6    726.2    541.6   591.2
+VCM minus VRST            196.8   209.0   214.4    229.6    177.7   186.9
+Rf (kOhm)                 50.4    50.0    55.3     54.8     45.1    44.7
+VIP minus VIN             20.6    1.9     22.3     2.6      18.7    1.3
+VQP minus VQN             -17.2   0.0     -19.0    0.7      -15.1   -0.4
+I outputs, mean - VCM     26.6    18.0    21.4     15.4     39.9    22.9
+Q outputs, mean - VCM     28.6    -54.0   23.5     -68.0    42.8    -39.6
+Comparator on VIP         -0.2    10.7    -0.7     10.4     -0.3    10.3
+Comparator on VIN         -14.4   22.8    -16.4    21.9     -12.6   25.2
+Comparator on VQP         -6.8    2.8     -8.7     1.9      -6.6    0.6
+Comparator on VQN         -12.4   -5.4    -13.2    -3.7     -14.7   -7.2
+Least room                150.5   135.1   137.7    118.4    157.4   140.4
+Least room, no offsets    150.0   155.0   136.6    137.8    156.0   147.2
+========================  ======  ======  =======  =======  ======  ======
 
 CPU minutes per run, one sample at one corner:
 
@@ -716,11 +829,35 @@ Findings
   and mixer's devices carried m without mult, so the kit gave each of them the mismatch of one
   finger. With mult equal to m the common mode stays within 20 mV of VCM and sigma_room_pct reads
   1.43% to 2.21%, missed only at ss_cold.
-- Comparator offsets reach 43 mV at ff_hot (the VQP comparator, seed 2) against the 15 mV of the
-  plan, and 22 mV at tt. With the Q outputs 75 mV below VCM in the same draw this leaves 54 mV to
-  VRST, room for 0.79% only. The comparators' latch devices are minimum size, and their offset
-  referred to the input grows where the lvt pair runs with little gain at ff_hot. This too is read
-  from the figures and the netlist, not isolated by a run.
+- Comparator offsets reached 43 mV at ff_hot (the VQP comparator, seed 2) against the 15 mV of the
+  plan, and 22 mV at tt. With the Q outputs 75 mV below VCM in the same draw this left 54 mV to
+  VRST, room for 0.79% only. A scratch testbench of 48 comparators at each corner put the first
+  comparator at 18 to 29 mV rms, with the input pair (0.53 um2 a device, lvt mismatch 10.9 mV um)
+  and the minimum latch devices both large. The comparator of this revision gives 7 to 8 mV rms
+  (see Comparator).
+- The window room at ss_cold cannot reach 1.65% through the comparators. With every comparator
+  offset taken as zero the two ss_cold runs give 1.62% and 1.65%, because VCM sits 214 and 230 mV
+  above VRST against the 192 mV of the window's centre (Rf and the string resistors are at their
+  high corner), and the I outputs sit another 15 to 21 mV above VCM. The highest trip level then
+  has only about 137 mV to the top of the window against the 138 mV that 1.65% needs. Either VRST
+  must sit 192 mV below VCM at this corner, or the TIA output common mode must be closer to the
+  window's centre. Neither is in the comparator.
+- The eight comparators of the two fixed draws read 0.2 to 25 mV (11.7 mV rms at tt), above the 7.5
+  mV rms of the 48-comparator testbench. The worst is the VIN comparator of seed 2 (22 to 25 mV),
+  and a scratch copy of that run with every other comparator device made mismatch-free (mult raised)
+  gives 15.4 mV from its input pair and 7.4 mV from its latch at tt. Its TIA output replaced by a
+  source through 1 kOhm and 1 pF gives the same 22.8 mV, so the offset is the comparator's own draw.
+
+Attempts at sensor_window_room (figure sigma_room_pct, at least 1.65%, seeds 1 and 2,
+``signoff sim signoff/arrimap.toml sensor_offsets --corner C``, schematic):
+
+- Before. 1.84 and 1.91% at tt, 1.52 and 1.43% at ss_cold, 1.91 and 2.21% at ff_hot.
+- Attempt 1. Input pair of 2 um2 a device with the neutralising copies, latch at minimum size.
+  1.95 and 1.69% at tt, 1.63 and 1.38% at ss_cold, 2.30 and 1.90% at ff_hot. The new draws put
+  29 mV on the VIN comparator of seed 2, and the latch PMOS pair turned out to give about 9 mV rms.
+- Attempt 2, kept. The latch PMOS pair widened to W=4 and the NMOS pair to W=2. 1.96 and 1.77% at
+  tt, 1.63 and 1.42% at ss_cold, 2.29 and 2.06% at ff_hot. The row still misses at ss_cold, by less
+  than what ideal comparators would leave (1.62 and 1.65%).
 - VCM moves by up to 10% between draws (600 and 661 mV at tt), through the mirror that feeds the
   string. VRST and the TIA outputs follow it, so the room is measured from VRST in each run.
 
@@ -914,7 +1051,7 @@ Design failures
   was made smaller, and the checks drive the inputs through 1 kOhm and 1 pF like a TIA output.
 - The NMOS-input comparator could not work once VCM moved to 0.6 V. It was rebuilt with a
   pfet_01v8_lvt pair. A W=1 pair there made 1 mV decisions depend on the simulator step, so the pair
-  is W=1.5.
+  became W=1.5 (since widened to 2 um2 a device for offset).
 - The cosim hung with no output. The Icarus shim keeps 32 bits a port, and the 79-bit output
   overran it. ngspice also lower-cases the sim_args path, so a path with capitals is not found. The
   output is split into three ports, and signoff links the image into each run folder.
@@ -967,8 +1104,16 @@ Design failures
 - Ramp span of 372 mV at ss_cold against 384 mV. The capacitor went from 5.7 pF to 5.4 pF, and the
   kick testbench reads 392 mV there.
 - Comparator kick of 3.7 to 4.4 mV on the TIA outputs (kick testbench). A 4 pF output capacitor in
-  place of 1 pF cut it only to 3.5 mV at tt, because the kick is a slow common-mode shift of the
-  TIAs and not the step of one edge. It is open.
+  place of 1 pF cut it only to 3.5 mV at tt, because about 3 mV of it is VCM falling when the ramp's
+  source current stops flowing into VRST at the release of the ramp, and not the comparators at all.
+  The comparators' own part (about 1 mV) is now neutralised (see Kick). The VCM fall is open.
+- The comparators' input offset was 18 to 29 mV rms. The input pair is now 2 um2 a device and the
+  latch devices are wider, which gives 7 to 8 mV rms (see Comparator).
+- A larger input pair (3 um2 a device) took the ramp under 384 mV over 256 counts at ss_cold. A
+  neutralising copy on the TIA input alone kept the ramp's slope but made the comparator decide -1 mV
+  as +1 at ss_cold. The pair stays at 2 um2 with a copy on both inputs.
+- The first offset estimates of the new comparator came from one seed of 16 comparators, which gave
+  5.4 mV rms at tt where three seeds give 7.5 mV. Every offset figure now pools three seeds.
 - The kick testbench first held VQP at VCM + 60 mV, which the ss_cold ramp (1.53 mV per count) did
   not reach inside the run, so a measure failed. The input currents were cut to about 0.9 uA and the
   conversion lengthened to 220 counts.
@@ -989,13 +1134,16 @@ Open items
 
 - The sensor gain is 59% of the ideal at tt and moves +17% and -19% over the corners, set by the
   TIA's input impedance (see Sensor chain). With S from tt the skew estimate moves the same way.
-- The comparators shift the TIA outputs by 3.7 to 4.4 mV during a conversion, over the 0.5 mV of the
-  comparator_kick row.
+- The TIA outputs fall by 2.8 to 3.2 mV during a conversion (kick_mv), over the 0.5 mV of the
+  comparator_kick row. VCM falls by the same amount once the ramp's source current stops flowing into
+  VRST. Steering that current to VSS during reset in the ramp cell leaves the comparators' own 0.08
+  to 0.12 mV (scratch runs, see Kick).
 - The sense rows depend on the chain gain, which moves +17% and -19% over the corners, so the
   skew estimate reads about 23.5 ps at ss_cold and 16.2 ps at ff_hot, inside the specification's
   15 to 25 ps but outside the 17 to 23 ps aimed at as margin. A two-stage TIA is the fix.
 - The cells' timing spread (array_sigma_t) and the window room at ss_cold (sensor_window_room) miss
-  their rows (see Mismatch and Latch).
+  their rows (see Mismatch and Latch). At ss_cold the window room would miss even with ideal
+  comparators (1.62% with seed 1), because VCM sits 214 to 230 mV above VRST there.
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
   current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns
   later at tt. The ramp bench judges every step against its static level, including this tail.
