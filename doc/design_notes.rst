@@ -532,7 +532,9 @@ ff_hot     29.4 mV rms         7.3 mV rms
 The four comparators load the ramp more than before, so its rise over 256 counts in the kick
 testbench fell from 462 to 456 mV at tt, from 392 to 388 mV at ss_cold and from 543 to 535 mV at
 ff_hot. ss_cold keeps 3.6 mV over the 384 mV of the ramp_window row, which is why the pair was not
-made larger (see the attempts below).
+made larger (see the attempts below). The sense testbench, which carries that row, has not been run
+with this comparator. The chain testbench at tt still reads 25.405 mV/uA with it as the TIAs' load
+(``signoff sim signoff/arrimap.toml chain --corner tt``, extracted array).
 
 Once the latch regenerates, its growing mode has a time constant of about 30 ps. The trapezoidal
 rule reverses such a mode when the step exceeds twice that, so decisions within 1 mV depend on the
