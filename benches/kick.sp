@@ -70,7 +70,7 @@ cl_cmp3 CMP3 0 5f
 .tran 0.5n {t_stop}
 .control
 set num_threads=1
-save v(VQP) v(VQN) v(VIP) v(VIN) v(VCM) v(RAMP) v(CMP0) v(CMP1) v(CMP2) v(CMP3)
+save v(VQP) v(VQN) v(VIP) v(VIN) v(VCM) v(VRST) v(RAMP) v(CMP0) v(CMP1) v(CMP2) v(CMP3)
 run
 
 * Settled levels over the 100 ns before the conversion
@@ -81,6 +81,7 @@ meas tran lvl_qn avg v(VQN) from=$&from0 to=$&to0
 meas tran lvl_ip avg v(VIP) from=$&from0 to=$&to0
 meas tran lvl_in avg v(VIN) from=$&from0 to=$&to0
 meas tran lvl_cm avg v(VCM) from=$&from0 to=$&to0
+meas tran lvl_rst avg v(VRST) from=$&from0 to=$&to0
 
 * Largest departure of each output while the comparators are clocked
 let dqp = abs(v(VQP) - lvl_qp)
@@ -141,11 +142,15 @@ let kick_dq_mv = 1e3 * kdq
 let vcm_shift_mv = 1e3 * worst_cm
 let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
 let mv_per_count = ramp_span_mv / 256
+
+* How far 256 counts reach above VCM, which must be at least 192 mV
+let vcm_above_vrst_mv = (lvl_cm - lvl_rst) * 1000
+let reach_above_vcm_mv = ramp_span_mv - vcm_above_vrst_mv
 let count_qp = floor((t_qp - convert) / 10e-9)
 let count_qn = floor((t_qn - convert) / 10e-9)
 let count_ip = floor((t_ip - convert) / 10e-9)
 let count_in = floor((t_in - convert) / 10e-9)
 let vq_mv = 1e3 * (lvl_qp - lvl_qn)
-print kick_mv kick_peak_mv kick_dq_mv vcm_shift_mv ramp_span_mv mv_per_count vq_mv count_qp count_qn count_ip count_in
+print kick_mv kick_peak_mv kick_dq_mv vcm_shift_mv ramp_span_mv mv_per_count vcm_above_vrst_mv reach_above_vcm_mv vq_mv count_qp count_qn count_ip count_in
 .endc
 .end

@@ -30,9 +30,9 @@ XMr_diode VBR VBR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 * VCM sits at 0.6 V because the lvt mixer switches need the gate drive and the TIA's lvt PMOS pair
 * keeps its tail in saturation there at ss_cold.
 XMp_string VCM VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16 ; 16 LSB
-XRtop VCM VRST VSS sky130_fd_pr__res_high_po w=1 l=3.49 ; 192 mV
-XRbot1 VRST string1 VSS sky130_fd_pr__res_high_po w=1 l=3.737
-XRbot2 string1 VSS VSS sky130_fd_pr__res_high_po w=1 l=3.737
+XRtop VCM VRST VSS sky130_fd_pr__res_high_po w=1 l=4.05 ; 217 mV
+XRbot1 VRST string1 VSS sky130_fd_pr__res_high_po w=1 l=3.457
+XRbot2 string1 VSS VSS sky130_fd_pr__res_high_po w=1 l=3.457
 
 * CASCODE GATE
 * The output cascodes take their gate from VDDA, the highest level available, because their

@@ -19,9 +19,10 @@ from this branch, so the block needs no start-up circuit.
 - VBR is the gate of 8 ramp devices (pfet_01v8 W=1 L=4) fed by one unit sink, with no cascode
   because VBR is only 0.35 V at ss_cold.
 - VBO is VDDA through an on PMOS, because the output cascode's source sets the switch headroom.
-- VCM is 0.6 V and VRST sits 192 mV below it on the same res_high_po string. Both follow the
+- VCM is 0.6 V and VRST sits 217 mV below it on the same res_high_po string. Both follow the
   resistor corner (about +9% at ss_cold and -9% at ff_hot), because the string current comes from
-  IREF.
+  IREF. The drop is set so that it stays above 192 mV at ff_hot (196 mV), and the ramp reaches 192 mV
+  above VCM at ss_cold, where the drop is largest (237 mV).
 - MIM decoupling is 50 pF on VRST (the ramp reset dumps about 2.5 pC there), 20 pF on VCM and 0.8 pF
   on each of VBN, VBC and VBO.
 
@@ -363,8 +364,8 @@ Mixer switch Ron (40/0.35)             1.7 kOhm        61 Ohm
 An NMOS pair at 1.0 V has tail margin, but the mixer switch does not turn on at ss_cold, because its
 threshold with the source at 1.0 V is 0.74 V against 0.71 V of gate drive. Both limits hold at ss_cold
 only for VCM between 0.40 V and 0.75 V with an lvt PMOS pair in its own well. We chose VCM = 0.6 V.
-The ramp window (VRST to VRST + 384 mV) then sits at 0.41 V to 0.79 V, so the comparators have a PMOS
-input pair.
+The ramp window (VRST to VRST + 440 mV at least) then sits at about 0.38 V to 0.82 V, so the
+comparators have a PMOS input pair.
 
 TIA
 ---
@@ -460,23 +461,35 @@ at tt, and the sense testbench at tt then read dvq_mv = 7.41 against 0.6275 x 26
 Ramp
 ----
 
-The ramp is a 5.4 pF MIM capacitor (cap_mim_m3_1, 52.2 x 52.2 um) charged by one pfet_01v8 W=1
-L=4 at VBR (0.98 uA). An nfet_01v8 switch (W=4 L=0.15) holds RAMP at VRST while RAMP_RST is high.
-At L = 4 um the source current moves only 0.35% over the window (0.45% at ss_cold), so it has no
-cascode. The capacitor follows the cap corner while the current does not, so the slope moves with
-the corner. ss_cold sets the size, because the MIM is 11% high there and the VBR current is 3.9% low.
+The ramp is a 4.6 pF MIM capacitor (cap_mim_m3_1, 48 x 48 um) charged by one pfet_01v8 W=1
+L=4 at VBR (0.98 uA). An nfet_01v8 switch (W=4 L=0.15) holds RAMP at VRST while RAMP_RST is high,
+and the source current is steered to VSS meanwhile, so it never flows into VRST. At L = 4 um the
+source current moves only 0.35% over the window (0.45% at ss_cold), so it has no cascode. The
+capacitor follows the cap corner while the current does not, so the slope moves with the corner.
+ss_cold sets the size, because the MIM is 11% high there, the VBR current is 3.9% low, and VRST sits
+furthest below VCM.
 
 The kick testbench (``benches/kick.sp``) runs its own ramp with the bias block and four comparators
 and prints the rise over counts 5 to 85, scaled to 256 counts. It is the shortest testbench of the
 ramp and the comparators.
 
-=========  ===================  ==============
-Corner     Span in 256 counts   mV per count
-=========  ===================  ==============
-tt         462 mV               1.81
-ss_cold    392 mV               1.53
-ff_hot     543 mV               2.12
-=========  ===================  ==============
+The window must cover VCM +- 192 mV at every corner. The rows window_below_vcm and
+window_above_vcm take VCM - VRST and the ramp's reach above VCM from the kick testbench, and the
+ramp_window row holds the rise at 440 mV or more, which the window-room figure takes as the window.
+Figures from ``signoff sim signoff/arrimap.toml kick --corner C`` (schematic):
+
+=========  ===================  ==============  ==============  ===================
+Corner     Span in 256 counts   mV per count    VCM - VRST      Reach above VCM
+=========  ===================  ==============  ==============  ===================
+tt         537 mV               2.10            217.5 mV        319.3 mV
+ss_cold    456 mV               1.78            237.0 mV        219.1 mV
+ff_hot     629 mV               2.46            196.2 mV        432.7 mV
+=========  ===================  ==============  ==============  ===================
+
+The first ramp (5.4 pF, VRST 192 mV below VCM at tt) spanned 462, 392 and 543 mV. It met the 384 mV
+that ramp_window asked then, but VCM sat 212 mV above VRST at ss_cold, so the ramp reached only
+176 mV above VCM there, and VRST sat only 175 mV below VCM at ff_hot. The string drop and the
+capacitor were changed together, and the two window rows were added with them.
 
 Comparator
 ----------
@@ -531,8 +544,9 @@ ff_hot     29.4 mV rms         7.3 mV rms
 
 The four comparators load the ramp more than before, so its rise over 256 counts in the kick
 testbench fell from 462 to 456 mV at tt, from 392 to 388 mV at ss_cold and from 543 to 535 mV at
-ff_hot. ss_cold keeps 3.6 mV over the 384 mV of the ramp_window row, which is why the pair was not
-made larger (see the attempts below). The sense testbench, which carries that row, has not been run
+ff_hot. ss_cold then kept 3.6 mV over the 384 mV that the ramp_window row asked at the time, which
+is why the pair was not made larger (see the attempts below). The ramp was resized afterwards (see
+Ramp). The sense testbench, which carries that row, has not been run
 with this comparator. The chain testbench at tt still reads 25.405 mV/uA with it as the TIAs' load
 (``signoff sim signoff/arrimap.toml chain --corner tt``, extracted array).
 
@@ -616,11 +630,19 @@ Attempts at comparator_kick (row figure kick_mv, at most 0.5 mV):
   2.80 mV at tt, ss_cold and ff_hot, against 3.11, 3.23 and 2.90 mV of VCM fall. The comparator's
   own part is 0.08 to 0.12 mV.
 
-The row stays missed until the ramp stops feeding VRST during reset. Steering the source current
-to VSS in the ramp cell, as in the scratch copies, leaves VCM within about 0.05 mV and the
-comparator's 0.08 to 0.12 mV. The ramp then rose 455, 386 and 534 mV over 256 counts at tt, ss_cold
-and ff_hot, so ss_cold keeps only 2.3 mV over 384 mV and the ramp capacitor may need to shrink by
-about 1%.
+The ramp cell now steers its source current to VSS during reset through an NMOS switch and into
+RAMP through an NMOS switch driven from the inverted RAMP_RST, which keeps the switch on over the
+whole window at ss_cold. VCM then moves by under 0.05 mV, and the row is met with the comparator's
+own kick (``signoff sim signoff/arrimap.toml kick --corner C``, schematic, the TIA before its
+two-stage revision):
+
+=========  =============  ===============  =============  ==============
+Corner     kick_mv        kick_peak_mv     kick_dq_mv     vcm_shift_mv
+=========  =============  ===============  =============  ==============
+tt         0.079          2.39             0.74           0.035
+ss_cold    0.118          1.43             0.43           0.026
+ff_hot     0.111          5.07             1.01           0.046
+=========  =============  ===============  =============  ==============
 
 Logic
 -----
@@ -716,7 +738,7 @@ Sensor window (``benches/sensor_offsets.sp``, figure sigma_room_pct)
   point level, within a few tens of mV of their level with the LO running.
 - A copy of the Rf resistor with 0.1 V across it gives this corner's Rf.
 - ``scripts/sensor_room.py`` takes each side's trip level (TIA output plus comparator offset) and its
-  room to the nearer edge of the window, VRST to VRST + 384 mV. The smallest room is divided by the
+  room to the nearer edge of the window, VRST to VRST + 440 mV. The smallest room is divided by the
   swing per side of a 3 sigma cell-to-reference error at the ideal gain, 12·I_u·Rf/π² per unit of
   sigma(I)/I (99 mV at 1.3% and 50 kOhm). A comparator offset at the edge of the search fails the run.
 - The row's bound, 1.65%, sits above the largest sigma_amp_pct of any corner and sample (1.61% at
@@ -860,6 +882,10 @@ Attempts at sensor_window_room (figure sigma_room_pct, at least 1.65%, seeds 1 a
 - Attempt 2, kept. The latch PMOS pair widened to W=4 and the NMOS pair to W=2. 1.96 and 1.77% at
   tt, 1.63 and 1.42% at ss_cold, 2.29 and 2.06% at ff_hot. The row still misses at ss_cold, by less
   than what ideal comparators would leave (1.62 and 1.65%).
+- Attempt 3, kept. The window recentred (see Ramp): VRST 217 mV below VCM at tt, the ramp rising at
+  least 440 mV over 256 counts, and the ramp current kept out of VRST. The room is now taken in
+  VRST to VRST + 440 mV. 2.38 and 2.17% at tt, 2.00 and 1.75% at ss_cold, 2.80 and 2.39% at ff_hot
+  (seeds 1 and 2), with the TIA before its two-stage revision. The row is met at every corner.
 - VCM moves by up to 10% between draws (600 and 661 mV at tt), through the mirror that feeds the
   string. VRST and the TIA outputs follow it, so the room is measured from VRST in each run.
 

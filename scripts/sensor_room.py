@@ -7,7 +7,7 @@ from log_values import finite_value
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S*)")
 I_UNIT = 16 * 2e-3 / 255            # unary cell current (A)
-RAMP_SPAN = 0.384                   # ramp rise over 256 counts held by the ramp_window row (V)
+RAMP_SPAN = 0.440                   # ramp rise over 256 counts held by the ramp_window row (V)
 BISECTION_RANGE_MV = 128            # the bench searches each comparator offset within this
 SIDES = ("ip", "in", "qp", "qn")
 NEEDED = ["vrst_v", "rf_ohm"] + [f"side_{side}_v" for side in SIDES] + [f"cmp_{side}_mv" for side in SIDES]

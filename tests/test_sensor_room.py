@@ -11,7 +11,7 @@ import sensor_room  # noqa: E402
 
 
 def values(**changes):
-    base = {"vcm_v": 0.6, "vrst_v": 0.408, "rf_ohm": 5e4, "side_ip_v": 0.6, "side_in_v": 0.6,
+    base = {"vcm_v": 0.6, "vrst_v": 0.38, "rf_ohm": 5e4, "side_ip_v": 0.6, "side_in_v": 0.6,
             "side_qp_v": 0.6, "side_qn_v": 0.6, "cmp_ip_mv": 0.0, "cmp_in_mv": 0.0,
             "cmp_qp_mv": 0.0, "cmp_qn_mv": 0.0}
     base.update(changes)
@@ -29,21 +29,21 @@ def test_ideal_gain_matches_hand_figure():
 
 def test_centred_window_gives_known_sigma():
     result = sensor_room.room(values())
-    assert result["room_mv"] == pytest.approx(192, abs=1e-6)
-    assert result["sigma_room_pct"] == pytest.approx(1.3 * 192 / 99.18, rel=2e-3)
+    assert result["room_mv"] == pytest.approx(220, abs=1e-6)
+    assert result["sigma_room_pct"] == pytest.approx(1.3 * 220 / 99.18, rel=2e-3)
 
 
 def test_offset_direction_and_worst_side():
     high = sensor_room.room(values(side_qp_v=0.63))
     low = sensor_room.room(values(side_qp_v=0.57))
-    assert high["room_qp_mv"] == pytest.approx(162, abs=1e-6)
-    assert low["room_qp_mv"] == pytest.approx(162, abs=1e-6)
-    assert high["room_mv"] == pytest.approx(162, abs=1e-6)
+    assert high["room_qp_mv"] == pytest.approx(190, abs=1e-6)
+    assert low["room_qp_mv"] == pytest.approx(190, abs=1e-6)
+    assert high["room_mv"] == pytest.approx(190, abs=1e-6)
     comparator = sensor_room.room(values(side_in_v=0.61, cmp_in_mv=-25))
-    assert comparator["room_in_mv"] == pytest.approx(177, abs=1e-6)
+    assert comparator["room_in_mv"] == pytest.approx(205, abs=1e-6)
     first = sensor_room.room(values(side_ip_v=0.64, side_qn_v=0.62))
     second = sensor_room.room(values(side_ip_v=0.62, side_qn_v=0.64))
-    assert first["room_mv"] == pytest.approx(second["room_mv"]) == pytest.approx(152, abs=1e-6)
+    assert first["room_mv"] == pytest.approx(second["room_mv"]) == pytest.approx(180, abs=1e-6)
 
 
 def test_larger_rf_leaves_less_sigma():
@@ -70,4 +70,4 @@ def test_command_prints_figure(tmp_path):
     log.write_text(log_of(values()) + "\n")
     done = subprocess.run([sys.executable, SCRIPTS / "sensor_room.py", log], capture_output=True, text=True)
     assert done.returncode == 0
-    assert "sigma_room_pct = 2.51" in done.stdout
+    assert "sigma_room_pct = 2.88" in done.stdout
