@@ -87,12 +87,14 @@ meas tran ip find v(count_ip) at=$&read
 meas tran in find v(count_in) at=$&read
 meas tran sat find v(saturated) at=$&read
 
-* Ramp over counts 5 to 85, scaled to 256 counts
+* Ramp over counts 5 to 55, scaled to 256 counts
+* At ff_hot the ramp passes VCM near count 80 and the run stops at the last decision, so the
+* measured stretch ends well before it.
 let ramp_from = t_convert + 50e-9
-let ramp_to = t_convert + 850e-9
+let ramp_to = t_convert + 550e-9
 meas tran ramp_a find v(xmacro.ramp) at=$&ramp_from
 meas tran ramp_b find v(xmacro.ramp) at=$&ramp_to
-let ramp_span_mv = (ramp_b - ramp_a) * 3.2e3
+let ramp_span_mv = (ramp_b - ramp_a) * 5.12e3
 
 let vq_mv = vq * 1000
 let vi_mv = vi * 1000

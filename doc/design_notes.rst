@@ -1047,7 +1047,7 @@ dvq_chopped_mv         half the difference of the readings with chop low and hig
 skew_ps                dvq_mv over S = 0.3543 mV/ps (see Sensor chain)
 code_dq                (qp - qn) with chop low minus (qp - qn) with chop high, skewed minus
                        unskewed
-ramp_span_mv           rise over counts 5 to 85 of a conversion, scaled to 256 counts, smallest
+ramp_span_mv           rise over counts 5 to 55 of a conversion, scaled to 256 counts, smallest
                        of the four runs
 vq_idle_mv             VQP - VQN before the conversion of the unskewed run with chop low
 vq_chop_offset_mv      mean of the two unskewed readings, the static offset
