@@ -9,46 +9,49 @@ Cref iref 0 1p
 Xbias iref vbn vbc vbo vbt vbf vbr vcm vrst vdda 0 arrimap_bias
 
 * CLOCKS
-* Every latch takes one edge at 2 ns with D low, so all cells start on OUTN. Cell k is then clocked
-* at 20 + 20k ns with D high and 10 ns later with D low, and its clock stays high after that.
+* Every latch takes one edge at 2 ns with D low, so all cells start on OUTN. Cell k then has a
+* slot of four rising clock edges 10 ns apart from 20 + 40k ns, with D high, low, high and low.
+* The first pair turns the cell on and off, so every measured pair follows exactly 10 ns of off time
+* whatever the cell's place in the sequence. The clock stays high after the last edge.
 * Only the latches under test are clocked, because an edge on every latch costs about 200 timesteps.
 * Each latch has its own 1 kOhm to its clock source, as in the fullscale testbench, so the clock
 * nets do not interact.
-Vclk0 clk0_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 20n 0 20.1n {vddd} 25n {vddd} 25.1n 0 30n 0 30.1n {vddd})
-Vclk1 clk1_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 40n 0 40.1n {vddd} 45n {vddd} 45.1n 0 50n 0 50.1n {vddd})
-Vclk2 clk2_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 60n 0 60.1n {vddd} 65n {vddd} 65.1n 0 70n 0 70.1n {vddd})
-Vclk3 clk3_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 80n 0 80.1n {vddd} 85n {vddd} 85.1n 0 90n 0 90.1n {vddd})
-Vclk4 clk4_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 100n 0 100.1n {vddd} 105n {vddd} 105.1n 0 110n 0 110.1n {vddd})
-Vclk5 clk5_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 120n 0 120.1n {vddd} 125n {vddd} 125.1n 0 130n 0 130.1n {vddd})
-Vclk6 clk6_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 140n 0 140.1n {vddd} 145n {vddd} 145.1n 0 150n 0 150.1n {vddd})
-Vclk7 clk7_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 160n 0 160.1n {vddd} 165n {vddd} 165.1n 0 170n 0 170.1n {vddd})
-Vclk8 clk8_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 180n 0 180.1n {vddd} 185n {vddd} 185.1n 0 190n 0 190.1n {vddd})
-Vclk9 clk9_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 200n 0 200.1n {vddd} 205n {vddd} 205.1n 0 210n 0 210.1n {vddd})
-Vclk10 clk10_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 220n 0 220.1n {vddd} 225n {vddd} 225.1n 0 230n 0 230.1n {vddd})
-Vclk11 clk11_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 240n 0 240.1n {vddd} 245n {vddd} 245.1n 0 250n 0 250.1n {vddd})
-Vclk12 clk12_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 260n 0 260.1n {vddd} 265n {vddd} 265.1n 0 270n 0 270.1n {vddd})
-Vclk13 clk13_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 280n 0 280.1n {vddd} 285n {vddd} 285.1n 0 290n 0 290.1n {vddd})
-Vclk14 clk14_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 300n 0 300.1n {vddd} 305n {vddd} 305.1n 0 310n 0 310.1n {vddd})
-Vclk15 clk15_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 320n 0 320.1n {vddd} 325n {vddd} 325.1n 0 330n 0 330.1n {vddd})
+Vclk0 clk0_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 20n 0 20.1n {vddd} 25n {vddd} 25.1n 0 30n 0 30.1n {vddd} 35n {vddd} 35.1n 0 40n 0 40.1n {vddd} 45n {vddd} 45.1n 0 50n 0 50.1n {vddd})
+Vclk1 clk1_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 60n 0 60.1n {vddd} 65n {vddd} 65.1n 0 70n 0 70.1n {vddd} 75n {vddd} 75.1n 0 80n 0 80.1n {vddd} 85n {vddd} 85.1n 0 90n 0 90.1n {vddd})
+Vclk2 clk2_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 100n 0 100.1n {vddd} 105n {vddd} 105.1n 0 110n 0 110.1n {vddd} 115n {vddd} 115.1n 0 120n 0 120.1n {vddd} 125n {vddd} 125.1n 0 130n 0 130.1n {vddd})
+Vclk3 clk3_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 140n 0 140.1n {vddd} 145n {vddd} 145.1n 0 150n 0 150.1n {vddd} 155n {vddd} 155.1n 0 160n 0 160.1n {vddd} 165n {vddd} 165.1n 0 170n 0 170.1n {vddd})
+Vclk4 clk4_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 180n 0 180.1n {vddd} 185n {vddd} 185.1n 0 190n 0 190.1n {vddd} 195n {vddd} 195.1n 0 200n 0 200.1n {vddd} 205n {vddd} 205.1n 0 210n 0 210.1n {vddd})
+Vclk5 clk5_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 220n 0 220.1n {vddd} 225n {vddd} 225.1n 0 230n 0 230.1n {vddd} 235n {vddd} 235.1n 0 240n 0 240.1n {vddd} 245n {vddd} 245.1n 0 250n 0 250.1n {vddd})
+Vclk6 clk6_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 260n 0 260.1n {vddd} 265n {vddd} 265.1n 0 270n 0 270.1n {vddd} 275n {vddd} 275.1n 0 280n 0 280.1n {vddd} 285n {vddd} 285.1n 0 290n 0 290.1n {vddd})
+Vclk7 clk7_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 300n 0 300.1n {vddd} 305n {vddd} 305.1n 0 310n 0 310.1n {vddd} 315n {vddd} 315.1n 0 320n 0 320.1n {vddd} 325n {vddd} 325.1n 0 330n 0 330.1n {vddd})
+Vclk8 clk8_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 340n 0 340.1n {vddd} 345n {vddd} 345.1n 0 350n 0 350.1n {vddd} 355n {vddd} 355.1n 0 360n 0 360.1n {vddd} 365n {vddd} 365.1n 0 370n 0 370.1n {vddd})
+Vclk9 clk9_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 380n 0 380.1n {vddd} 385n {vddd} 385.1n 0 390n 0 390.1n {vddd} 395n {vddd} 395.1n 0 400n 0 400.1n {vddd} 405n {vddd} 405.1n 0 410n 0 410.1n {vddd})
+Vclk10 clk10_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 420n 0 420.1n {vddd} 425n {vddd} 425.1n 0 430n 0 430.1n {vddd} 435n {vddd} 435.1n 0 440n 0 440.1n {vddd} 445n {vddd} 445.1n 0 450n 0 450.1n {vddd})
+Vclk11 clk11_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 460n 0 460.1n {vddd} 465n {vddd} 465.1n 0 470n 0 470.1n {vddd} 475n {vddd} 475.1n 0 480n 0 480.1n {vddd} 485n {vddd} 485.1n 0 490n 0 490.1n {vddd})
+Vclk12 clk12_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 500n 0 500.1n {vddd} 505n {vddd} 505.1n 0 510n 0 510.1n {vddd} 515n {vddd} 515.1n 0 520n 0 520.1n {vddd} 525n {vddd} 525.1n 0 530n 0 530.1n {vddd})
+Vclk13 clk13_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 540n 0 540.1n {vddd} 545n {vddd} 545.1n 0 550n 0 550.1n {vddd} 555n {vddd} 555.1n 0 560n 0 560.1n {vddd} 565n {vddd} 565.1n 0 570n 0 570.1n {vddd})
+Vclk14 clk14_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 580n 0 580.1n {vddd} 585n {vddd} 585.1n 0 590n 0 590.1n {vddd} 595n {vddd} 595.1n 0 600n 0 600.1n {vddd} 605n {vddd} 605.1n 0 610n 0 610.1n {vddd})
+Vclk15 clk15_src 0 pwl(0n 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 620n 0 620.1n {vddd} 625n {vddd} 625.1n 0 630n 0 630.1n {vddd} 635n {vddd} 635.1n 0 640n 0 640.1n {vddd} 645n {vddd} 645.1n 0 650n 0 650.1n {vddd})
 
 * DATA
-* D of cell k rises with the falling edge of cell k-1, which saves the timesteps of a separate event.
-Vdata0 data0_src 0 pwl(0n 0 10n 0 10.1n {vddd} 25n {vddd} 25.1n 0)
-Vdata1 data1_src 0 pwl(0n 0 30n 0 30.1n {vddd} 45n {vddd} 45.1n 0)
-Vdata2 data2_src 0 pwl(0n 0 50n 0 50.1n {vddd} 65n {vddd} 65.1n 0)
-Vdata3 data3_src 0 pwl(0n 0 70n 0 70.1n {vddd} 85n {vddd} 85.1n 0)
-Vdata4 data4_src 0 pwl(0n 0 90n 0 90.1n {vddd} 105n {vddd} 105.1n 0)
-Vdata5 data5_src 0 pwl(0n 0 110n 0 110.1n {vddd} 125n {vddd} 125.1n 0)
-Vdata6 data6_src 0 pwl(0n 0 130n 0 130.1n {vddd} 145n {vddd} 145.1n 0)
-Vdata7 data7_src 0 pwl(0n 0 150n 0 150.1n {vddd} 165n {vddd} 165.1n 0)
-Vdata8 data8_src 0 pwl(0n 0 170n 0 170.1n {vddd} 185n {vddd} 185.1n 0)
-Vdata9 data9_src 0 pwl(0n 0 190n 0 190.1n {vddd} 205n {vddd} 205.1n 0)
-Vdata10 data10_src 0 pwl(0n 0 210n 0 210.1n {vddd} 225n {vddd} 225.1n 0)
-Vdata11 data11_src 0 pwl(0n 0 230n 0 230.1n {vddd} 245n {vddd} 245.1n 0)
-Vdata12 data12_src 0 pwl(0n 0 250n 0 250.1n {vddd} 265n {vddd} 265.1n 0)
-Vdata13 data13_src 0 pwl(0n 0 270n 0 270.1n {vddd} 285n {vddd} 285.1n 0)
-Vdata14 data14_src 0 pwl(0n 0 290n 0 290.1n {vddd} 305n {vddd} 305.1n 0)
-Vdata15 data15_src 0 pwl(0n 0 310n 0 310.1n {vddd} 325n {vddd} 325.1n 0)
+* D of cell k rises with the last edge of cell k-1 and then changes half way through each high
+* clock phase of its own, while the master is closed.
+Vdata0 data0_src 0 pwl(0n 0 10n 0 10.1n {vddd} 22.5n {vddd} 22.6n 0 32.5n 0 32.6n {vddd} 42.5n {vddd} 42.6n 0)
+Vdata1 data1_src 0 pwl(0n 0 50n 0 50.1n {vddd} 62.5n {vddd} 62.6n 0 72.5n 0 72.6n {vddd} 82.5n {vddd} 82.6n 0)
+Vdata2 data2_src 0 pwl(0n 0 90n 0 90.1n {vddd} 102.5n {vddd} 102.6n 0 112.5n 0 112.6n {vddd} 122.5n {vddd} 122.6n 0)
+Vdata3 data3_src 0 pwl(0n 0 130n 0 130.1n {vddd} 142.5n {vddd} 142.6n 0 152.5n 0 152.6n {vddd} 162.5n {vddd} 162.6n 0)
+Vdata4 data4_src 0 pwl(0n 0 170n 0 170.1n {vddd} 182.5n {vddd} 182.6n 0 192.5n 0 192.6n {vddd} 202.5n {vddd} 202.6n 0)
+Vdata5 data5_src 0 pwl(0n 0 210n 0 210.1n {vddd} 222.5n {vddd} 222.6n 0 232.5n 0 232.6n {vddd} 242.5n {vddd} 242.6n 0)
+Vdata6 data6_src 0 pwl(0n 0 250n 0 250.1n {vddd} 262.5n {vddd} 262.6n 0 272.5n 0 272.6n {vddd} 282.5n {vddd} 282.6n 0)
+Vdata7 data7_src 0 pwl(0n 0 290n 0 290.1n {vddd} 302.5n {vddd} 302.6n 0 312.5n 0 312.6n {vddd} 322.5n {vddd} 322.6n 0)
+Vdata8 data8_src 0 pwl(0n 0 330n 0 330.1n {vddd} 342.5n {vddd} 342.6n 0 352.5n 0 352.6n {vddd} 362.5n {vddd} 362.6n 0)
+Vdata9 data9_src 0 pwl(0n 0 370n 0 370.1n {vddd} 382.5n {vddd} 382.6n 0 392.5n 0 392.6n {vddd} 402.5n {vddd} 402.6n 0)
+Vdata10 data10_src 0 pwl(0n 0 410n 0 410.1n {vddd} 422.5n {vddd} 422.6n 0 432.5n 0 432.6n {vddd} 442.5n {vddd} 442.6n 0)
+Vdata11 data11_src 0 pwl(0n 0 450n 0 450.1n {vddd} 462.5n {vddd} 462.6n 0 472.5n 0 472.6n {vddd} 482.5n {vddd} 482.6n 0)
+Vdata12 data12_src 0 pwl(0n 0 490n 0 490.1n {vddd} 502.5n {vddd} 502.6n 0 512.5n 0 512.6n {vddd} 522.5n {vddd} 522.6n 0)
+Vdata13 data13_src 0 pwl(0n 0 530n 0 530.1n {vddd} 542.5n {vddd} 542.6n 0 552.5n 0 552.6n {vddd} 562.5n {vddd} 562.6n 0)
+Vdata14 data14_src 0 pwl(0n 0 570n 0 570.1n {vddd} 582.5n {vddd} 582.6n 0 592.5n 0 592.6n {vddd} 602.5n {vddd} 602.6n 0)
+Vdata15 data15_src 0 pwl(0n 0 610n 0 610.1n {vddd} 622.5n {vddd} 622.6n 0 632.5n 0 632.6n {vddd} 642.5n {vddd} 642.6n 0)
 Rlow 0 gate_low 1k
 Rhigh vddd gate_high 1k
 
@@ -242,7 +245,7 @@ XCpad_n1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XRmeas_p1 vdda measp1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRmeas_n1 vdda measn1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 
-.tran 0.5n 340n
+.tran 0.5n 660n
 
 * CROSSING TIMES
 * Each edge is timed where the port current crosses half way between its settled levels before
@@ -252,7 +255,7 @@ set num_threads=1
 run
 let k = 0
 while k < 16
-  let rise_edge = 20n + 20n*k
+  let rise_edge = 40n + 40n*k
   let fall_edge = rise_edge + 10n
   let before = rise_edge - 3n
   let settled = rise_edge + 6n
