@@ -231,25 +231,28 @@ Latch
 -----
 
 The latch is a static master-slave flip-flop with local clock phases, followed by two cross-coupled
-NANDs that drive G and GB. The NAND pull-ups are strong (W=4), so the falling gate starts only once
-the rising one is well up, and G and GB cross near 89% of VDDD at every corner. Both switches then
+NANDs that drive G and GB. The NAND pull-ups are strong (W=6), so the falling gate starts only once
+the rising one is well up, and G and GB cross near 91% of VDDD at every corner. Both switches then
 conduct at the crossover. At ss_cold this needs a crossing above about 80% of VDDD, the tail (about
 0.64 V) plus the switch threshold.
 
 The cells' timing spread sets most sizes. A stage's delay moves by its edge time times sigma(I)/I of
 the device that drives it, so every device between CLK and the switch gates is wider than minimum.
 The data input, the master's pass gate and both keepers stay small, because they settle long before
-the clock edge or only hold a state.
+the clock edge or only hold a state. Note that the kit scales the threshold mismatch of nfet_01v8
+(not of the pfet or the lvt nfet) by a factor that grows for short and narrow devices, 2.6 for
+0.84/0.15 and 2.2 for 1.2/0.15, so a small NMOS in the latch spreads far more than 3.356 mV um over
+the square root of its area.
 
 ================================  ======================  ======================================
 Device                            W/L (um)                Reason
 ================================  ======================  ======================================
 Clock phase inverters             1.68/0.15, 3.36/0.15    phase spread
-Master output inverter            1.0/0.15, 2.0/0.15      writes the slave at the clock edge
-Slave pass gate                   1.0/0.15 each
-Slave inverter                    0.84/0.15, 1.68/0.15    power-up state, see below
+Master output inverter            2.0/0.15, 4.0/0.15      writes the slave at the clock edge
+Slave pass gate                   2.0/0.15 each           steep slave edge
+Slave inverter                    1.26/0.15, 1.68/0.15    rising spread, power-up state
 Q inverter                        1.26/0.15, 2.52/0.15
-Driver pull-ups                   4/0.15                  16-unit switch pair plus wire
+Driver pull-ups                   6/0.15                  fast first gate, short contest
 Driver pull-downs, two stacked    1.2/0.15                sets the crossing
 ================================  ======================  ======================================
 
@@ -257,78 +260,161 @@ The pull-downs set the crossing. At 0.6 um they crossed at 94% of VDDD but made 
 timing followed their threshold spread, and at 3 um the crossing fell to 80% at tt.
 
 From a cold supply ramp with CLK low the slave comes up low, so G is low at power-up. The state comes
-from a race of small currents in the slave loop. A wider slave inverter brought the slave up high
-(1.26/2.52 at ss_cold, 1.68/3.36 at tt and ss_cold), so it stays at 0.84/1.68 and the Q inverter
-carries the drive.
+from a race of small currents in the slave loop. A slave inverter of 1.26/2.52 (ss_cold) or
+1.68/3.36 (tt and ss_cold) brought the slave up high, so only its NMOS is widened, to 1.26, and its
+PMOS stays at 1.68. The power-up check runs without mismatch.
 
-One latch driving unary cell 0 of an array, 10 fF on each gate, CLK and D through 1 kOhm with 100 ps
-edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low (scratch testbench on
-the schematic, run with signoff's model header of each corner and no mismatch). Delay is from CLK at
-half VDDD to the G/GB crossing:
+One latch driving unary cell 0 of the extracted array, 10 fF on each gate, CLK and D through 1 kOhm
+with 100 ps edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low (scratch
+testbench, run with signoff's model header of each corner and no mismatch). Delay is from CLK at half
+VDDD to the G/GB crossing, and the crossing is the lower of the two edges. The previous latch is in
+brackets, on the same testbench:
 
-=========  ===================  ==============  ================
-Corner     Delay (rise, fall)   Crossing        G after ramp
-=========  ===================  ==============  ================
-tt         272 ps, 286 ps       1.59 V (89%)    0 V
-ss_cold    346 ps, 361 ps       1.52 V (89%)    0 V
-ff_hot     226 ps, 242 ps       1.67 V (88%)    0 V
-=========  ===================  ==============  ================
+=========  ===============================  ========================  ================
+Corner     Delay (rise, fall)               Crossing                  G after ramp
+=========  ===============================  ========================  ================
+tt         245 ps, 305 ps (311, 325)        1.64 V, 91% (88%)         0 V
+ss_cold    305 ps, 384 ps (396, 411)        1.57 V, 92% (88%)         0 V
+ff_hot     208 ps, 260 ps (258, 273)        1.72 V, 91% (88%)         0 V
+=========  ===============================  ========================  ================
 
-The DAC rows hold with this latch (schematic, ``signoff sim`` of each bench):
+The extracted G and GB wiring makes the previous latch 40 to 50 ps slower here than on the schematic
+array, where it gave 272 and 286 ps at tt and 346 and 361 ps at ss_cold with an 89% crossing.
+
+The DAC rows with this latch (``signoff sim signoff/arrimap.toml fullscale``, extracted array):
 
 ====================  ==========  ============  ============  ============
 Row                   Limit       tt            ss_cold       ff_hot
 ====================  ==========  ============  ============  ============
-full_scale_current    1.8-2.2 mA  2.013         2.006         2.020
-ramp_settling         <= 0.5 LSB  0.0030        not run       not run
-ramp_inl              <= 0.5 LSB  0.0055        not run       not run
+full_scale_current    1.8-2.2 mA  2.0091        not run       not run
+ramp_settling         <= 0.5 LSB  not run       not run       not run
+ramp_inl              <= 0.5 LSB  not run       not run       not run
 ====================  ==========  ============  ============  ============
+
+The previous latch gave 2.0088 mA at tt on the extracted array. OUTP carries 6.9 uA at code 0 with
+this latch (7.2 uA before). The ramp testbench was not rerun with
+this latch. Its settling is judged 8 ns after each step, and the latch moves the switching edges by
+less than 0.1 ns, so we expect no change there, but that is not a measured result.
 
 Power
 ~~~~~
 
 One latch with its cell and 10 fF on each gate, clocked at 100 MHz with D toggling at every edge
-(scratch testbench at tt, schematic), draws 25.2 uW from VDDD, CLK and D together. Twenty latches
-switching at every clock edge would take 0.50 mW, inside the 1.5 mW of the power budget for latches,
-drivers and clock. The previous latch took 0.41 mW on the same testbench. The nyquist testbench was
-not rerun with this latch.
+(the scratch testbench above, extracted array), draws 32.7 uW from VDDD at tt and 39.4 uW at ff_hot,
+and 0.4 uW from CLK and D. Twenty latches switching at every clock edge would take 0.66 mW at tt and
+0.80 mW at ff_hot, inside the 1.5 mW of the power budget for latches, drivers and clock. The previous
+latch drew 29.3 uW at tt and 34.5 uW at ff_hot on the same testbench (25.2 uW at tt on the schematic
+array). The nyquist testbench was not rerun with this latch.
 
 Timing spread
 ~~~~~~~~~~~~~
 
-array_timing with two samples, schematic, ``signoff sim signoff/arrimap.toml array_timing --corner C
---samples 2``:
+The first timing testbench clocked every cell off at 2 ns and cell k on at 20 + 20k ns, so the off
+time before each measured rising edge grew with k. While a cell is off, its switch drain sw_p creeps
+up through the off output cascode's subthreshold current, and at turn-on the tail current must first
+pull it down before the OUTP current rises. The rising delay therefore grew with the cell index, and
+in the extracted array, whose switch drain tracks add about 60 fF to sw_p, the spread reached 41.2
+and 38.3 ps at tt. The testbench now gives every cell the same history (see Mismatch), and the
+history is measured on its own below.
 
-=========  ==============  =====================  =====================  ==========================
-Corner     sigma_t_ps      Rising (ps)            Falling (ps)           Mean delay rise/fall (ps)
-=========  ==============  =====================  =====================  ==========================
-tt         12.8, 9.7       12.8, 9.7              2.4, 2.7               469/365, 463/365
-ss_cold    10.1, 9.8       10.1, 9.8              3.6, 4.1               559/435, 548/435
-ff_hot     8.0, 7.7        8.0, 7.7               1.8, 2.2               454/329, 452/329
-=========  ==============  =====================  =====================  ==========================
+History dependence
+^^^^^^^^^^^^^^^^^^
 
-Each pair of figures is seed 1, seed 2. The previous latch gave 17.8 and 16.9 ps at tt, 14.0 and
-14.7 ps at ss_cold and 8.4 and 8.5 ps at ff_hot.
+Unary cell 0 of the extracted array with its latch, no mismatch, turned on after off times of 10 ns
+to 2.56 us and off after on times of the same lengths (scratch testbench, signoff's model header of
+each corner). Delay is from the clock edge to the half-way crossing of the OUTP current, and sw_p is
+read just before the rising edge:
 
-The falling edge passes through the same latch stages and the mirror half of the driver, and it now
-spreads 1.8 to 4.1 ps. The rising edge still misses the row. Its spread has two parts that we do not
-take to be the latch:
+=========  ======================  ======================  ==============  ==================
+Corner     Rise after 10 ns off    Rise after 2.56 us off  Per doubling    sw_p, 10 ns/2.56 us
+=========  ======================  ======================  ==============  ==================
+tt         606 ps                  713 ps                  13.4 ps         1.27 V / 1.47 V
+ss_cold    674 ps                  770 ps                  12.0 ps         1.07 V / 1.23 V
+ff_hot     570 ps                  698 ps                  16.0 ps         1.48 V / 1.72 V
+=========  ======================  ======================  ==============  ==================
 
-- The OUTP current starts to rise only about 100 ps after G and GB cross. While a cell is off, its
-  switch drain (sw_p) creeps up through the output cascode, to about 1.56 V at tt, and the tail
-  current must first pull it down to about 1.0 V. At tt the rising delay grows by 0.9 to 1.5 ps per
-  cell index, that is, with the off time before the edge (20 to 320 ns). The falling edge has no
-  such trend.
-- In every run one to six of the 32 cells stand 20 to 42 ps from their array's median rising delay,
-  late at tt and early at ss_cold and ff_hot. Without them the rising edges spread 6.5 and 7.0 ps at
-  tt, 5.7 and 7.4 ps at ss_cold and 3.0 and 3.6 ps at ff_hot (pooled as in the row's script, for
-  diagnosis only). The group appeared with both drivers tried, and no falling edge has such cells.
-  Its cause is not isolated.
+The table is for the previous latch. With the latch of this revision the run at tt gives 552 ps and
+658 ps, the same growth of 106 ps, because the latch does not touch sw_p.
 
-The delays of each cell are read from the run logs of these runs. The sw_p levels come from a
-waveform of a copy of the tt deck of seed 1 run directly in ngspice. That copy ran without the kit's
-compatibility setting, so its mismatch draw is not the bench's, and it is used for the shape of the
-edge only.
+The rising delay grows with the logarithm of the off time, as the subthreshold charging of sw_p
+does, by about 25 mV and 13.4 ps per doubling at tt. The falling delay stays within 1 ps of 459 ps
+(tt) for every on time, because the testbench reads the OUTP current. The N side's drain sw_n creeps
+up the same way while the cell is on (1.26 V after 10 ns, 1.46 V after 2.56 us at tt), so the OUTN
+current should rise late after a long on time as well. That was not measured.
+
+This is a code-dependent dynamic error of the DAC, not a mismatch. A unary cell that turns on after a
+long idle time (2.56 us) switches 96 ps (ss_cold) to 128 ps (ff_hot) later than one that was off
+for one sample. With I_u = 125.5 uA, 107 ps is 13 fC, or 1.7 LSB ns, so a cell's step after a long idle
+carries about 0.17 LSB less charge in its first 10 ns sample than after a short one. The sensor reads
+each cell's delay under the history of its measurement pattern, and this error moves with the data.
+A keep-alive current in each switch half that holds sw_p at its on level would remove it, but that is
+a change of the drawn array and was not simulated.
+
+Latch sensitivity
+^^^^^^^^^^^^^^^^^
+
+With equal histories, the row still missed at ss_cold with the previous latch (6.94 ps, seed 1).
+The same deck with the latch's mismatch removed (mult of every latch device at 1e6, run directly in
+ngspice) gave 3.39 ps rising and 2.12 ps falling, so the latch carried most of the rising spread.
+
+A scratch testbench (one latch on cell 0 of the extracted array, the testbench's equal history,
+ss_cold, no mismatch) shifts the gate of one latch device at a time by three times its kit threshold
+sigma through a series source and takes the change of both delays, divided by three, as that
+device's share. The shares add in quadrature to the latch's own sigma. With one-sigma shifts the
+changes were buried in the timestep noise (about 1 ps, and not monotonic with the shift), so the
+final runs use three sigma and trtol=1.
+
+==========================  ====================  ====================
+Device                      Rising (ps)           Falling (ps)
+==========================  ====================  ====================
+Slave NMOS                  3.55 (1.61)           0.09 (0.05)
+Slave PMOS                  0.16 (0.11)           1.83 (2.24)
+Slave pass PMOS             1.57 (1.01)           0.14 (0.10)
+G pull-up                   1.56 (0.88)           0.14 (0.13)
+GB lower pull-down          1.56 (0.96)           0.04 (0.04)
+GB pull-up                  0.03 (0.04)           1.64 (0.99)
+Q inverter NMOS             0.05 (0.02)           1.42 (1.67)
+CLK inverter NMOS           0.89 (0.84)           0.65 (0.83)
+Latch, all devices          4.61 (2.47)           3.17 (3.20)
+==========================  ====================  ====================
+
+The figures are for the previous latch, with this latch in brackets. The rising edge depends on the
+slave NMOS (0.84/0.15, 24 mV sigma with the kit's scale factor), which pulls q_bar down, on the slave
+write, and on the G pull-up and the GB pull-down that follows it. A larger master inverter and slave
+pass gate alone (2/4 and 2/2) took the rising share to 3.92 ps. Widening the slave NMOS to 1.26 and
+the driver pull-ups to 6 um as well took it to 2.47 ps. Four other variants (a buffer between q_bar
+and the G driver, a wider master keeper, a separate inverter to write the slave, wider pull-downs)
+were screened only with one-sigma shifts, inside the timestep noise, and are not used.
+
+Spread at the row
+^^^^^^^^^^^^^^^^^
+
+array_timing with two samples on the extracted array, latch and bias on their schematics,
+``signoff sim signoff/arrimap.toml array_timing --corner C --samples 2``:
+
+==================================  ==============  ==============  ==============
+Figure (seed 1, seed 2)             tt              ss_cold         ff_hot
+==================================  ==============  ==============  ==============
+First testbench, previous latch     41.2, 38.3      25.5, 24.4      5.7, 37.6
+Equal history, previous latch       5.38, 5.12      6.94, 6.20      4.47, 4.17
+Rising / falling                    5.38 / 3.05,    6.94 / 4.12,    4.47 / 2.81,
+                                    5.12 / 3.72     6.20 / 4.95     4.17 / 3.06
+Mean delay rise/fall (ps)           600/457         669/529         566/420
+Equal history, this latch           4.09, 3.69      4.91, 4.87      3.96, 3.27
+Rising / falling                    4.09 / 2.99,    4.91 / 4.07,    3.96 / 2.88,
+                                    3.69 / 3.41     4.31 / 4.87     3.27 / 3.21
+Mean delay rise/fall (ps)           547/442         593/506         526/410
+==================================  ==============  ==============  ==============
+
+The row's bound is 6.7 ps. The first line is from the project's results table (clean-clone CI run).
+The equal-history testbench was run with the previous latch at every corner, and the sensitivity
+analysis above was done at ss_cold, where it missed. This latch is attempt 1 at the row on that
+testbench.
+
+The one to six cells per run that stood 20 to 42 ps from their array's median in the first
+testbench are gone with equal histories. The largest deviation from a median is now 21 ps with the
+previous latch and 13 ps with this latch (ss_cold, seed 1), about three sigma. Which draw set the
+outliers under unequal histories was not isolated.
 
 Mixer
 -----
@@ -597,19 +683,27 @@ Cell timing (``benches/array_timing.sp``, figure sigma_t_ps)
 
 - Two arrays with a latch on each unary cell. CLK and D reach every latch through 1 kOhm with
   100 ps edges, and each gate carries 10 fF of wire.
-- Every latch is clocked once at 2 ns with D low. Cell k is then clocked with D high and 10 ns
-  later with D low, and each edge is timed where the OUTP port current crosses half way between its
-  settled levels before and after the edge.
+- Every latch is clocked once at 2 ns with D low. Cell k then takes four clock edges 10 ns apart
+  from 20 + 40k ns, with D high, low, high and low. The first pair turns the cell on and off, so
+  the timed pair follows exactly 10 ns of off time in every cell. A cell's rising delay grows with
+  its off time before the edge (see Latch), and the first testbench, which timed a single pair per
+  cell after an off time that grew with k, measured that history as spread.
+- Each timed edge is read where the OUTP port current crosses half way between its settled levels
+  before and after the edge.
 - Only the latch under test is clocked, from its own source. Clocking all latches at every edge
   would cost about 200 timesteps per edge. The clock nets have a resistor each, as in the fullscale
   testbench, so they do not interact.
 - ``scripts/array_timing.py`` pools each edge's deviations from its array's mean. sigma_t_ps is the
   worse of the rising and falling spreads, and the mean delays are printed beside it.
-- Without mismatch (the tt deck of seed 2 run with the kit's mismatch switch off) the same bench
-  gives 0.06 ps rising and 0.11 ps falling, so the timestep adds nothing that matters.
-- The bench stops at 32 cells a sample. One run takes about 5 CPU minutes, and 64 cells would add
-  about 30 CPU minutes to CI over the row's six runs. Two samples give 64 cells per corner, but
-  each sample is judged alone.
+- Without mismatch (the tt deck of seed 2 run with the kit's mismatch switch off) the first
+  testbench gave 0.06 ps rising and 0.11 ps falling, so the timestep adds nothing that matters.
+  On the extracted array the equal-history testbench without mismatch (same deck, tt, seed 2, run
+  directly in ngspice with signoff's settings) gives 0.86 ps rising and 1.54 ps falling, with the
+  same delay for each cell in both arrays. That is the layout's own skew between cells, at most
+  3.3 ps from the median (falling edge of cells 2 and 10), and it stays in the row's figure.
+- The bench stops at 32 cells a sample. One run takes about 8 to 10 CPU minutes (user time of the
+  ``signoff sim`` command per sample), and 64 cells would add about 50 CPU minutes to CI over the
+  row's six runs. Two samples give 64 cells per corner, but each sample is judged alone.
 
 Sensor window (``benches/sensor_offsets.sp``, figure sigma_room_pct)
 
@@ -652,6 +746,10 @@ sigma_t_ps, widened latch (ps)      <= 6.7      12.8, 9.7     10.1, 9.8     8.0,
 sigma_room_pct, TIA with mult (%)   >= 1.65     1.84, 1.91    1.52, 1.43    1.91, 2.21
 ==================================  ==========  ============  ============  ============
 
+These rows come from the first timing testbench on the schematic array. On the extracted array with
+equal cell histories and the latch of this revision, sigma_t_ps reads 4.09 and 3.69 ps at tt, 4.91
+and 4.87 ps at ss_cold and 3.96 and 3.27 ps at ff_hot (see Latch, Timing spread).
+
 The first five rows are from the first latch and from the TIA and mixer transistors without mult.
 The last two are from the latch with wider pull-downs and clock path (see Latch) and from the TIA and
 mixer with mult equal to m, the cells of this revision.
@@ -684,28 +782,27 @@ CPU minutes per run, one sample at one corner:
 Bench               tt        ss_cold   ff_hot
 ==================  ========  ========  ========
 array_sigma         0.8       0.5       0.5
-array_timing        4.9       4.9       4.9
+array_timing        8.1       7.5       7.5
 sensor_offsets      1.3       1.3       1.3
 ==================  ========  ========  ========
 
-The three rows add about 40 CPU minutes to CI over their 18 runs, three quarters of it in
+The array_timing figures are for the equal-history testbench (user time of the ``signoff sim``
+command per sample, two samples at once). With the previous latch it took 9.1 to 9.8 CPU minutes on
+a busier machine, and the first testbench 4.9. The three rows add about 70 CPU minutes to CI over their 18 runs, most of it in
 array_timing.
 
 Findings
 ~~~~~~~~
 
-- Timing spread over its bound at every corner (array_sigma_t). 3 sigma_t is 25 to 53 ps against
-  the 20 ps skew that the sensor is proven to read. The rising edge of the OUTP current spreads 1.6
-  to 3.6 times as much as the falling edge, and the rising edge is the one where G is already high
-  and the current moves while GB falls slowly from the top rail through the weak stacked pull-down
-  of the driver (nfet_01v8 0.6/0.15, two in series). A copy of the tt deck of seed 1 that also
-  times G and GB at half VDDD (array 0, 16 cells, run directly in ngspice) gives 7.4 ps on the
-  rising G and 14.4 ps on the falling GB against 17.2 ps at the output, but a fit of the output
-  crossing on both leaves 16 ps unexplained. Most of the spread probably arises while the switch
-  pair splits the current with GB still near the rail, where threshold errors of the switch and
-  cascode devices shift the split along a slow edge. Which devices dominate is not isolated yet.
-  The widened latch (twice the pull-down width, a wider clock path) brought the falling edge to 1.8
-  to 4.1 ps and the worse edge to 7.7 to 12.8 ps, still over the bound (see Latch).
+- Timing spread over its bound at every corner in the first testbench (array_sigma_t), 7.7 to
+  17.8 ps on the schematic array and up to 41.2 ps on the extracted one, with the rising edge of the
+  OUTP current the worse. Two causes were found. The testbench turned each cell on after an off time
+  that grew with its index, and the rising delay grows with the off time, because the off switch's
+  drain creeps up through the output cascode. With equal histories the previous latch gave 4.2 to
+  6.9 ps on the extracted array, still over the bound at ss_cold. The rest came from the latch, mostly
+  its slave NMOS (0.84/0.15) and the driver pull-ups. The latch of this revision gives 3.27 to
+  4.91 ps over the corners (see Latch, Timing spread). The history dependence itself remains as a
+  code-dependent delay of up to about 100 ps (see Open items).
 - sigma(I)/I reaches 1.61% at ss_cold (seed 2), above the 1.3% of the plan and the 1.36% that the
   second review estimated. Three seeds at tt give 1.13% (the earlier probe run, seed 20240), 1.30%
   and 1.49%. The lower bound holds everywhere, and the window bound was set from these figures.
@@ -820,11 +917,11 @@ tia                 0.1        0.1        0.1        operating points, AC and no
 chain               3.5        3.6        3.5        2.02 us transient, array static
 kick                1.5        1.8        2.0        2.8 us transient, four comparators clocked
 array_sigma         2 x 0.8    2 x 0.5    2 x 0.5    two seeds, DC sweep
-array_timing        2 x 5.2    2 x 5.9    2 x 5.3    two seeds, 32 cells each
+array_timing        2 x 8.1    2 x 7.5    2 x 7.5    two seeds, 32 cells each, four edges a cell
 sensor_offsets      2 x 1.3    2 x 1.3    2 x 1.3    two seeds, operating point and bisection
 ==================  =========  =========  =========  ==============================================
 
-The configuration of the whole macro takes about 560 CPU minutes without the tone testbench, 330 of them in the sense bench,
+The configuration of the whole macro takes about 575 CPU minutes without the tone testbench, 330 of them in the sense bench,
 and the array's own configuration about 30 (DRC, LVS and three fullscale runs on signoff's unmerged
 extraction). On eight cores that is about 75 minutes of wall time, against the 45 minutes aimed at.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
@@ -882,6 +979,19 @@ Design failures
   low at ss_cold. Rsens was shortened, and the shortfall is now 4.4%.
 - Slow slave (latch). A slave written from both sides through pass gates took 0.71 ns at ss_cold,
   because the pass gates fought the keepers. The clocked-keeper slave was kept, at 0.45 ns.
+- Timing spread measured as history (mismatch testbench). The first timing testbench clocked cell k
+  on after an off time of 20k ns, and the rising delay grows with the off time, so the spread reached
+  41.2 ps at tt on the extracted array. Every cell is now turned on and off once before its timed
+  pair, which gives the timed rising edge exactly 10 ns of off time, and the previous latch read 5.1
+  to 5.4 ps at tt.
+- Sensitivity runs lost in the timestep noise (latch). One-sigma gate shifts of single devices moved
+  the delays by no more than the timestep noise of about 1 ps, which with the kit's scale factor on
+  small NMOS devices gave shares of up to 5 ps that did not follow the shift. The runs now shift by
+  three sigma with trtol=1.
+- Timing spread of the cells at ss_cold with equal histories (latch). The slave NMOS (0.84/0.15,
+  24 mV sigma) and the driver's G pull-up and GB pull-down set the rising edge. The master inverter,
+  slave pass gate, slave NMOS and driver pull-ups were widened, and the row reads 4.87 and 4.91 ps at
+  ss_cold.
 - Timing spread of the cells (latch). sigma_t_ps was 17.8 and 16.9 ps at tt against at most
   6.7 ps. The driver's stacked pull-downs (0.6/0.15) made a slow falling gate whose timing followed
   their threshold spread, and the latch path was minimum size. The pull-downs were widened to 1.2 um
@@ -994,8 +1104,13 @@ Open items
 - The sense rows depend on the chain gain, which moves +17% and -19% over the corners, so the
   skew estimate reads about 23.5 ps at ss_cold and 16.2 ps at ff_hot, inside the specification's
   15 to 25 ps but outside the 17 to 23 ps aimed at as margin. A two-stage TIA is the fix.
-- The cells' timing spread (array_sigma_t) and the window room at ss_cold (sensor_window_room) miss
-  their rows (see Mismatch and Latch).
+- The window room at ss_cold (sensor_window_room) misses its row (see Mismatch).
+- A unary cell's rising delay grows with its off time before the edge, by about 13.4 ps per doubling
+  at tt, from 606 ps after 10 ns to 713 ps after 2.56 us (extracted array, see Latch, History
+  dependence). This is a code-dependent dynamic error that the sensor reads as part of each cell's
+  delay under its own measurement pattern. A keep-alive current in each switch half of the array
+  cell would hold the switch drains near their on level, but that changes the drawn array and has
+  not been simulated.
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
   current. With 19 cells turning off at once, OUTP still carries about 2.6 uA (0.33 LSB) 6 to 10 ns
   later at tt. The ramp bench judges every step against its static level, including this tail.
