@@ -80,12 +80,26 @@ echo "vcm_v = $&v(vcm)"
 echo "out_cm_v = $&v(outp)"
 
 * VIRTUAL GROUND
-* Differential input voltage per unit of DC input current. A single-stage OTA must deliver the
-* feedback current from its input pair, so this is about 2/gm of the pair plus 2*Rf over the DC gain.
+* Differential input voltage per unit of DC input current, which the mixer commutates back onto
+* the plates against the 2 kOhm loads.
 alter iin_d dc = 1u
 op
 let vg_ohm = (v(iip) - v(iin)) / 1u
 echo "vg_ohm = $&vg_ohm"
+
+* OUTPUT SWING
+* 4 uA through Rf moves each output about 0.2 V. The margins are Vds over vdsat of the driver on
+* the low output and of the load on the high output.
+alter iin_d dc = 4u
+op
+let swing_mv = 1000*(v(outp) - v(outn))/2
+let vg_swing_ohm = (v(iip) - v(iin)) / 4u
+let low_margin_mv = 1000*(v(outn) - @m.xti.xmdrv_p.msky130_fd_pr__nfet_01v8[vdsat])
+let high_margin_mv = 1000*(v(vdda) - v(outp) - abs(@m.xti.xmload_n.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "swing_mv = $&swing_mv"
+echo "vg_swing_ohm = $&vg_swing_ohm"
+echo "low_margin_mv = $&low_margin_mv"
+echo "high_margin_mv = $&high_margin_mv"
 alter iin_d dc = 0
 
 * LOOP GAIN
