@@ -60,7 +60,7 @@ XMload_n OUTP vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 a
 XMcm_tail cmtail vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcm_sp vcmfb INP cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sets the loop's crossover
 XMcm_sn vcmfb INN cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMcm_r cm_ref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcm_r cm_ref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcm_dr cm_ref cm_ref VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMcm_d vcmfb vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsink_cmp fold_p vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sense.sp"
 
 # Skew scale: the ideal 4*Rf*I_u*fm = 0.6275 mV/ps times the chain bench's Q conversion gain at tt
-# against its ideal 45.0 mV/uA (chain, extracted array, tt, two-stage TIA: 40.737 mV/uA).
-S_MV_PER_PS = 0.6275 * 40.737 / 45.0
+# against its ideal 45.0 mV/uA (chain, extracted array, tt, two-stage TIA: 40.663 mV/uA).
+S_MV_PER_PS = 0.6275 * 40.663 / 45.0
 SKEW_PS = 20.0
 
 RUNS = {"unskewed": 0.0, "skewed": SKEW_PS}

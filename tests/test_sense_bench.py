@@ -41,7 +41,7 @@ def test_negative_skew_reads_negative():
 
 
 def test_scale_follows_the_chain_gain():
-    assert sense_bench.S_MV_PER_PS == pytest.approx(0.6275 * 40.737 / 45.0)
+    assert sense_bench.S_MV_PER_PS == pytest.approx(0.6275 * 40.663 / 45.0)
 
 
 # WORST OF TWO, BOTH ORDERS
