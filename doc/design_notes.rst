@@ -341,6 +341,8 @@ Mixer
 - While SENSE_EN is low, nfet_01v8_lvt 4/0.35 switches hold both plates at VCM.
 - The LO harmonics of the commutated current return through a 10 pF capacitor across each TIA's
   inputs (see TIA), not through the TIA's loop.
+- The 25 pF coupling capacitors against the 2 kOhm loads cost about 8% of the ideal conversion gain
+  and give about 7 degrees of rotation, even behind an ideal virtual ground (see Sensor chain).
 
 TIA common mode and input pair
 ------------------------------
@@ -369,43 +371,112 @@ input pair.
 TIA
 ---
 
-- Folded cascode with a pfet_01v8_lvt input pair (6 fingers of 8/0.5 per side, well tied to the
-  tail), PMOS tail of 12 units (94 uA), NMOS sinks of 11 units per side and PMOS output sources of 5
-  units per side.
-- All currents come from VBT/VBF unit sinks and are mirrored in counts of one pfet_01v8 8/1 unit.
-  Each sink has an enable switch in series, and the bias nodes are parked at VDDA or VSS while
-  SENSE_EN is low.
-- Rf = 50 kOhm res_high_po (0.69/105) and Cf = 2 pF MIM on each side, and 1 pF MIM on each output.
-- A 10 pF MIM capacitor (five 31.47 x 31.47 um plates) sits across the inputs. It takes the LO
-  harmonics of the commutated current, which lowers the feedback factor at high frequency to
-  Cf/(Cf + C_bb), raises the phase margin and leaves Rf·Cf and the DC offset gain as they were.
-- The output common mode is sensed at the inputs, which follow it through Rf, by a differential
-  difference pair against VCM. It steers two of the eleven sink units on each side.
+The TIA is a two-stage Miller amplifier: a folded cascode followed by a common-source stage on each
+side. The feedback current through Rf comes from the second stage, so the input impedance is no
+longer the input pair's 2/gm but Rf and the second stage's output resistance over the open-loop
+gain, one or two ohms.
 
-The tia testbench measures the loop gain by Tian's double injection at the I outputs, differential
-and common mode. Rf and Cf sit inside the cell, so the testbench opens them with ``alter`` and closes
-the loop through a copy of the same devices behind the injection sources. The copy must be kept equal
-to the cell. The noise figure is the differential output noise from .noise referred to the input
-through the 1 kHz transimpedance. It is an estimate, because ngspice has no periodic noise analysis,
-and it leaves out the load noise near the LO harmonics that the commutation folds to baseband.
-The testbench also prints vg_ohm, the differential input voltage per unit of DC input current.
+- First stage: pfet_01v8_lvt input pair (8 fingers of 8/0.5 per side, well tied to the tail) on a
+  PMOS tail of 14 units (110 uA). Each fold node sinks ten units of nfet_01v8 3/2, two fixed and
+  eight steered by the common-mode loop, and the cascode branch carries three PMOS source units
+  (23 uA).
+- Second stage: an nfet_01v8 driver (four fingers of 5/1) per side with eight PMOS source units
+  (63 uA) as its load. The first stage sits at the drivers' gate level, 0.7 to 0.8 V, well inside
+  its output range.
+- Miller compensation from each first-stage output to the output that it drives: 1.4 pF MIM in
+  series with about 4.6 kOhm of res_high_po (0.69/10), which moves the zero into the left half
+  plane. The single stage's 1 pF output capacitors are gone.
+- All currents are mirrored from VBT/VBF in counts of one pfet_01v8 8/1 unit. Each bias sink has an
+  enable switch in series, and the bias nodes are parked at VDDA or VSS while SENSE_EN is low, so
+  the TIA draws nothing when idle.
+- Rf = 50 kOhm res_high_po (0.69/105) and Cf = 2 pF MIM on each side, and a 10 pF MIM capacitor
+  (five 31.47 x 31.47 um plates) across the inputs. The capacitor takes the LO harmonics of the
+  commutated current, which lowers the feedback factor at high frequency to Cf/(Cf + 2·C_bb) and
+  leaves Rf·Cf and the DC offset gain as they were.
+- Common mode: a differential difference pair (pfet_01v8_lvt 6/2, four fingers on each input and
+  six on VCM, 63 uA) compares the inputs, which follow the outputs through Rf, with VCM. Its diode
+  of four units drives the eight steered sink units on each side, so the loop runs through both
+  stages and sets the first stage's level as well. An input common mode above VCM lowers vcmfb,
+  which raises the first stage and lowers the outputs.
+- The VCM side of the sense pair has six fingers against eight, which sets the outputs 17 to 33 mV
+  above VCM. At ff_hot the ramp reaches VCM only after about 86 counts, and a conversion that ends
+  earlier leaves no ramp span to read over counts 5 to 85 in the sense testbench. The single stage
+  sat 35 to 49 mV above VCM by its own systematic offset.
 
-tia testbench, schematic, with the 10 pF baseband capacitor (2026-12-20):
+Only two sink units per side are fixed, fewer than the three source units, so that the amplifier
+has no latched state. With the pair cut off (inputs near VDDA) the fixed sinks alone then pull less
+than the sources give, the first stage rises and the outputs fall. With nine fixed units, as in the
+single stage, the operating point came out latched with the inputs and outputs at VDDA.
 
-=========  ===============  ===============  ===========  ========  ============  ============
-Corner     pm_deg (worst)   cm_pm_deg        dc_gain_db   vg_ohm    Tail margin   Input noise
-=========  ===============  ===============  ===========  ========  ============  ============
-tt         80.2             86.2             64.3         4094      490 mV        4.6 nA
-ss_cold    81.3             86.6             67.0         3688      206 mV        3.8 nA
-ff_hot     79.1             86.1             59.6         4610      789 mV        5.7 nA
-=========  ===============  ===============  ===========  ========  ============  ============
+The sinks dominate the noise of a folded cascode. At L = 1 um and eleven units per side they gave
+about three quarters of the output noise at ff_hot, thermal and flicker alike, so the sink unit is
+now 3/2 and the cascode branch carries three units instead of five.
 
-The virtual ground is not set by the DC gain. The folded cascode is a single stage, so the feedback
-current through Rf has to come from the input pair's own transconductance, and the input impedance
-is about 2/gm of the pair (1/gm = 1.9 kOhm at 45 uA) plus 2·Rf over the gain. The figure in the
-plan (Rf over the DC gain, 52 Ohm at ff_hot) leaves out the first term. 4.1 kOhm differential is of
-the order of the two 2 kOhm loads, so the baseband voltage that it leaves is commutated back onto
-the plates and drives part of the signal current into the loads (see Sensor chain).
+The tia testbench measures the loop gain by Tian's double injection at the outputs, differential
+and common mode, with LO0 held high (mixer conducting) and with every LO low (mixer open). Rf and
+Cf sit inside the cell, so the testbench opens them with ``alter`` and closes the loop through a copy
+of the same devices behind the injection sources. The copy must be kept equal to the cell. The
+common-mode loop is sensed at the inputs, so it passes through the same break. The noise figure is
+the differential output noise from .noise referred to the input through the 1 kHz transimpedance.
+It is an estimate, because ngspice has no periodic noise analysis, and it leaves out the load noise
+near the LO harmonics that the commutation folds to baseband. vg_ohm is the differential input
+voltage per unit of DC input current, and the swing figures repeat it with 4 uA, which moves each
+output about 0.2 V, together with the saturation margins of the driver on the low output and the
+load on the high output.
+
+tia testbench, schematic (``signoff sim signoff/arrimap.toml tia --corner C``). The phase margins
+are given with the mixer conducting and open.
+
+==================================  ============  ============  ============
+Figure                              tt            ss_cold       ff_hot
+==================================  ============  ============  ============
+pm_deg, two-stage                   92.4 / 80.2   99.0 / 85.6   83.6 / 74.2
+cm_pm_deg, two-stage                95.6 / 83.6   112.7 / 80.8  80.3 / 75.0
+dc_gain_db, two-stage               109.4         111.7         105.8
+vg_ohm, two-stage                   1.35          1.05          1.97
+vg_swing_ohm, two-stage             1.36          1.06          1.99
+Output margin low / high (mV)       281 / 813     329 / 675     225 / 958
+Output CM minus VCM (mV)            +25.7         +16.9         +32.7
+Tail margin (mV)                    514           232           815
+idd_ua, two-stage                   370           350           384
+noise_in_na, two-stage              5.60          4.54          7.13
+pm_deg, single stage                90.4 / 80.2   93.1 / 81.3   88.3 / 79.1
+cm_pm_deg, single stage             90.0 / 86.2   90.6 / 86.6   89.6 / 86.1
+vg_ohm, single stage                4094          3688          4610
+Output CM minus VCM, single         +40.9         +35.0         +49.0
+Tail margin, single stage           490           206           789
+idd_ua, single stage                232           219           241
+noise_in_na, single stage           4.62          3.82          5.70
+==================================  ============  ============  ============
+
+Every loop crosses 0 dB once, and the loop phase stays above -155 degrees below the crossover. The
+differential loop crosses at 3.9 to 6.2 MHz. The common-mode loop crosses at 2.5 to 3.1 MHz with the
+mixer conducting and at 24 to 47 MHz with it open, where its gain margin is smallest, 4.4 dB at
+ss_cold (7.2 dB at tt, 10 dB at ff_hot).
+
+Design attempts for the two-stage TIA, schematic, tia testbench at the three corners unless marked:
+
+- Attempt 1: the first stage kept, nine fixed and two steered sink units, the sense pair's diode
+  swapped to match the extra inversion. The operating point latched with inputs and outputs at VDDA
+  at every corner (see above).
+- Attempt 2: four fixed and seven steered units, Cc 1.4 pF, 6 fingers in the pair. vg_ohm 1.8 to
+  3.5, phase margins at least 65 and 74 degrees, but noise_in_na 9.39 at ff_hot against 10, with the
+  sinks first.
+- Attempt 3: Cc 2.7 pF to narrow the noise bandwidth. Noise fell to 6.95 nA at ff_hot, but pm_deg
+  fell to 56 degrees there, because the crossover moved into the dip of the feedback factor between
+  its pole at 1/(2π·Rf·(Cf + Cin)), about 0.14 MHz, and its zero at 1/(2π·Rf·Cf), 1.6 MHz.
+- Attempt 4: sinks at L = 2, three source units, 8 fingers in the pair, tail of 14 units. Noise
+  6.9 nA at ff_hot, but cm_pm_deg 58.8 with the mixer open, since eight steered units from a diode
+  of two raise the common-mode loop gain and load vcmfb.
+- Attempt 5: a sense pair of 63 uA into a diode of four units, single 6/1 fingers, Rz 4.6 kOhm.
+  Every margin at least 72.8 degrees and noise at most 7.1 nA. Its common-mode offset moved the
+  sensor window at ss_cold (see Design failures), so the sense pair was widened to four fingers of
+  6/2 per input and eight on VCM.
+- Attempt 6: that cell put the outputs 10 to 12 mV below VCM. The sense testbench at ff_hot then
+  converted only to count 75 to 80, so its ramp span measure (counts 5 to 85) failed and no sense
+  row was measured there. The VCM side went to six fingers (above). A diode of three or two units
+  instead gave +54 or +122 mV at tt but cm_pm_deg down to 55 and 41 degrees. Six fingers is the
+  cell in the table.
 
 Sensor chain
 ------------
@@ -418,44 +489,85 @@ differential test current of 1 uA amplitude at 25 MHz flows from MEASN to MEASP 
 each half, per uA. The ideal, a 25% mixer into a perfect virtual ground, is 2·Rf·sqrt(2)/pi = 45.0
 mV/uA.
 
+Q conversion gain, chain testbench on the extracted array (``signoff sim signoff/arrimap.toml chain
+--corner C``). The Rf row is one res_high_po 0.69/105 with 0.6 V across it, from an operating point
+with each corner's models.
+
 =========================================================  ========  ========  ========
-chain testbench, schematic (2026-12-20)                    tt        ss_cold   ff_hot
+Figure                                                     tt        ss_cold   ff_hot
 =========================================================  ========  ========  ========
-Q conversion gain, first circuit (mV/uA)                   20.59
-Q conversion gain, 10 pF baseband capacitor (mV/uA)        26.64     31.27     21.57
-Ratio to the ideal 45.0 mV/uA                              0.59      0.69      0.48
-Rotation (deg)                                             5.3       4.4       6.5
-I output (mV/uA)                                           2.45      2.39      2.46
-Ripple at the Q TIA inputs, peak to peak (mV)              0.28      0.26      0.29
-Q conversion gain, extracted array (mV/uA)                 25.41     29.86     20.59
-Rotation, extracted array (deg)                            2.4       1.5       3.6
+Q gain, single-stage TIA (mV/uA)                           25.41     29.86     20.59
+Change from tt, single stage                                         +17.5%    -19.0%
+Q gain, two-stage TIA (mV/uA)                              40.66     44.99     35.76
+Change from tt, two-stage                                            +10.6%    -12.1%
+Ratio to 45.0 mV/uA, two-stage                             0.903     0.999     0.794
+Rf (kOhm)                                                  49.98     54.83     44.74
+Change from tt, Rf                                                   +9.7%     -10.5%
+Rotation, two-stage (deg)                                  6.95      5.64      8.86
+I output, two-stage (mV/uA)                                4.96      4.44      5.57
+Q input DC, two-stage (uV per uA)                          0.97      2.17      1.00
 =========================================================  ========  ========  ========
 
-The last two rows are from the chain testbench on the extracted array (``signoff sim
-signoff/arrimap.toml chain --corner tt,ss_cold,ff_hot``, 2026-12-20); the rest are from the schematic
-array.
+The two-stage figures are from the cell as committed at tt and ff_hot. At ss_cold they are from the
+cell of attempt 5, whose sense pair had a single 6/1 finger on each input and two on VCM. That
+cell gave 40.73 mV/uA at tt against 40.66 for the committed one. ss_cold was not rerun with the
+committed cell.
 
-The capacitor cut the LO ripple at the TIA inputs from 2.50 mV to 0.28 mV, and the gain rose from
-20.6 to 26.6 mV/uA at tt. It is still 59% of the ideal and moves +17% and -19% with the corners,
-against +11% and -12% for Rf alone. Three scratch runs at tt (not kept) placed the remaining loss:
+On the schematic array the single stage gave 26.64, 31.27 and 21.57 mV/uA, and the first circuit,
+before the baseband capacitor, 20.59 mV/uA at tt.
 
-- 20 pF across the inputs gave 26.75 mV/uA, and 20 pF from each input to VSS gave 26.66 mV/uA, so
-  neither the LO ripple nor the input common mode sets it.
-- With the test current injected at the plates instead of MEAS the gain was 27.27 mV/uA, so the
-  coupling network costs only about 2%.
-- With the TIAs replaced by ideal virtual grounds at VCM the same injection gave 43.5 mV/uA (97%).
+Cause of the loss in the single stage. We checked it on the chain testbench at tt on the extracted
+array, with the TIA cell replaced in scratch copies of the same run (not kept):
 
-The Q TIA inputs carry 1.14 mV of differential DC per uA of test current while the outputs carry
-26.6 mV, a ratio of 23, and an operating point of the TIA alone with 0.3 uA injected gives the same
-ratio. The loss is therefore the TIA's input impedance (vg_ohm), which follows gm of the input pair
-over process and temperature. A TIA whose feedback current comes from a second stage, or a much
-larger input transconductance, is needed before the gain is a ratio of passives. It is not built.
+- The Q TIA inputs carried 1.085 mV of differential DC per uA of test current, 0.117 mV at 2fm and
+  0.014 mV at 4fm (ngspice fourier over the last LO period). The Q output was 25.41 mV, so the
+  baseband current was 0.254 uA and the TIA's DC input impedance 4.27 kOhm differential, about the
+  two 2 kOhm loads.
+- A behavioural single-stage amplifier of gm = 0.49 mS per side with Rf, Cf and the baseband
+  capacitor of the kit gave 25.36 mV/uA, against 25.41 for the transistors.
+- An ideal voltage amplifier of gain 1e5 with the same Rf, Cf and capacitor gave 41.42 mV/uA (92%)
+  with 7.1 degrees of rotation. This is the ceiling of the present mixer and coupling network. The
+  remaining 8% and the rotation come from the 25 pF coupling capacitors and the 2 kOhm loads, not
+  from the TIA.
+
+With the two-stage TIA the Q inputs carry under 1 uV of DC per uA and 0.16 mV at 2fm (fourier in
+a scratch copy of the tt run with a cell close to attempt 5), which the baseband capacitor takes, and the gain is within 2% of the ideal-amplifier ceiling. It now moves
+over the corners nearly as Rf does: the coupling network adds about 1% at ss_cold and 1.6% at
+ff_hot. The rotation grew from 2.4 to 7.0 degrees because the coupling network's phase is no longer
+masked by the TIA. It is common to every cell and changes no sort.
+
+The absolute Rf spread stays in the analog figure. The test current comes from IREF, a bench
+current, so a gain in mV per uA is a resistance and cannot become a ratio of two resistors of the
+same kind inside the sensor. It could cancel in counts only if the ramp current were set by a
+voltage over a resistor of the same kind, which is a change to the ramp and the bias block and was
+not made.
 
 The skew scale is the ideal 4·Rf·I_u·fm = 0.6275 mV/ps scaled by the tt chain gain against its
-ideal: S = 0.6275 x 25.405 / 45.0 = 0.3543 mV/ps, from the chain run at tt on the extracted array
-(2026-12-20). The sense run is not used to set it. On the schematic array the chain gave 26.64 mV/uA
-at tt, and the sense testbench at tt then read dvq_mv = 7.41 against 0.6275 x 26.64 / 45.0 x 20 =
-7.43 mV predicted from it (``signoff sim signoff/arrimap.toml sense --corner tt``, schematic).
+ideal: S = 0.6275 x 40.663 / 45.0 = 0.5670 mV/ps, from the chain run at tt on the extracted array
+with the two-stage TIA. The sense run is not used to set it. With the single stage it was
+0.6275 x 25.405 / 45.0 = 0.3543 mV/ps.
+
+Sense testbench with the two-stage TIA, extracted array (``signoff sim signoff/arrimap.toml sense
+--corner C``, four processes). The tt run used the cell of attempt 6 (eight fingers on the VCM side
+of the sense pair) and S = 0.6275 x 40.737 / 45.0 from its own chain run. Its dvq_mv over the
+committed S reads 19.81 ps.
+
+===================  ============  ==========  ==========  ==========
+Figure               Limit         tt          ss_cold     ff_hot
+===================  ============  ==========  ==========  ==========
+skew_ps              15 to 25      19.77       running   17.73
+dvq_mv               >= 3          11.23       running    10.06
+code_dq (counts)     >= 4          16          running   8
+ramp_span_mv         >= 384        462.3       running   542.8
+vq_idle_mv                         -2.57       running   -2.33
+vq_chop_offset_mv                  0.016       running    0.008
+saturated                          0           running    0
+===================  ============  ==========  ==========  ==========
+
+The skew estimate follows the gain over the corners, as expected from Rf. ff_hot reads 17.7 ps,
+inside the 17 to 23 ps aimed at by 0.7 ps. The unskewed run already reads about -2.4 mV on Q (about
+4 ps), the same with chop low and high and so a real difference between cell 0 and the reference in
+the extracted array, which the skewed-minus-unskewed figures remove.
 
 Ramp
 ----
@@ -654,7 +766,10 @@ sigma_room_pct, TIA with mult (%)   >= 1.65     1.84, 1.91    1.52, 1.43    1.91
 
 The first five rows are from the first latch and from the TIA and mixer transistors without mult.
 The last two are from the latch with wider pull-downs and clock path (see Latch) and from the TIA and
-mixer with mult equal to m, the cells of this revision.
+mixer with mult equal to m, the cells of this revision. The sigma_room_pct rows are from the single-stage TIA.
+The two-stage TIA (see TIA) was checked at ss_cold only, in copies of the two seeds' decks with the
+cell of attempt 6, and gave 1.48% and 1.26% (seeds 1 and 2) against 1.52% and 1.43%. The committed
+cell, whose outputs sit 17 mV higher at ss_cold, was not run on this testbench.
 
 The sensor_offsets runs in detail, in mV unless marked. Seed 1 and seed 2 at each corner, the TIA
 figures from the window with the LO running and the comparator offsets from the bisection.
@@ -856,7 +971,7 @@ Figure                 Definition
 dvq_mv                 VQP - VQN before the conversion with chop low, skewed minus unskewed
 dvq_chopped_mv         half the difference of the readings with chop low and high, skewed minus
                        unskewed
-skew_ps                dvq_mv over S = 0.3543 mV/ps (see Sensor chain)
+skew_ps                dvq_mv over S = 0.5670 mV/ps (see Sensor chain)
 code_dq                (qp - qn) with chop low minus (qp - qn) with chop high, skewed minus
                        unskewed
 ramp_span_mv           rise over counts 5 to 85 of a conversion, scaled to 256 counts, smallest
@@ -955,7 +1070,8 @@ Design failures
   single-stage TIA leaves about 4.1 kOhm of differential input impedance (2/gm of its input pair),
   so the baseband voltage commutated back onto the plates drives current into the loads. The tia
   testbench's dc_gain_db (64 dB) hid it, because the virtual ground was taken as 2·Rf over the DC
-  gain. The testbench now prints vg_ohm. A two-stage TIA is the fix and is not built.
+  gain. The testbench now prints vg_ohm. The TIA is now a two-stage amplifier (see TIA), and
+  the chain gives 40.74 mV/uA at tt on the extracted array.
 - Skew scale fitted to the figure that it judges. S came from the tt sense run, so skew_ps read
   20.0 ps at tt by construction. S is now the ideal 0.6275 mV/ps scaled by the chain gain at tt.
 - No count margin (code_dq exactly 4 at tt and ss_cold, 0 at ff_hot). The sensing logic now takes
@@ -983,17 +1099,48 @@ Design failures
 - The first sense decks written by the command bench left ``$ROOT`` in the included logic file,
   which ngspice does not expand there, so d_cosim found no image (port counts 22/0). The script now
   copies the shared bench includes into each deck.
+- Latched operating point in the first two-stage TIA (nine fixed and two steered sink units per
+  side). The tia testbench's operating point had the inputs and outputs at VDDA at every corner.
+  With the input pair and the sense pair cut off, the fixed sinks pulled the first stage down and
+  the second stage drove the outputs up, which kept the pairs off. Two units are now fixed and eight
+  steered, fewer fixed than the three source units, so that state pulls the outputs down.
+- TIA noise of 9.39 nA at ff_hot against 10 nA with the two-stage TIA (attempt 2). The sinks gave
+  about three quarters of it, thermal and flicker. The sink unit went from 3/1 to 3/2 and the
+  cascode branch from five units to three, which gave 7.1 nA. A larger Miller capacitor (2.7 pF)
+  gave 6.95 nA but only 56 degrees of margin, since the crossover fell into the dip of the feedback
+  factor below 1.6 MHz.
+- Common-mode margin of 58.8 degrees with the mixer open, with eight steered units from a diode of
+  two. The sense pair now carries twice the current into a diode of four units.
+- Sensor window at ss_cold of 1.12% and 0.86% (sensor_offsets, seeds 1 and 2) with the first
+  two-stage TIA, against 1.52% and 1.43% with the single stage on the same seeds. The sense pair
+  was then single 6/1 fingers. A common-mode offset between the I and Q TIA inputs drives a DC
+  current through the commutated plates, which act as a switched-capacitor resistor between the two
+  TIAs, and Rf turns it into common-mode shifts of the outputs about 13 times as large (8 mV at the
+  inputs gave ±53 mV at the outputs). Four and eight fingers of 6/2 in the sense pair gave 1.48% and
+  1.26%.
+- No sense row measured at ff_hot with the two-stage TIA whose outputs sat 10 to 12 mV below VCM.
+  The ramp reaches VCM there after about 86 counts, so the conversion ended at count 75 to 80 and
+  the run stopped before count 85, where the ramp span is read. The readings before the conversion
+  were complete (dvq_mv 10.09, 17.8 ps with the scale of that cell, code_dq 8, from the logs). The
+  VCM side of the TIA's sense pair now has six fingers against eight, which sets the outputs 17 to
+  33 mV above VCM.
 
 Open items
 ----------
 
-- The sensor gain is 59% of the ideal at tt and moves +17% and -19% over the corners, set by the
-  TIA's input impedance (see Sensor chain). With S from tt the skew estimate moves the same way.
-- The comparators shift the TIA outputs by 3.7 to 4.4 mV during a conversion, over the 0.5 mV of the
-  comparator_kick row.
-- The sense rows depend on the chain gain, which moves +17% and -19% over the corners, so the
-  skew estimate reads about 23.5 ps at ss_cold and 16.2 ps at ff_hot, inside the specification's
-  15 to 25 ps but outside the 17 to 23 ps aimed at as margin. A two-stage TIA is the fix.
+- The sensor gain is 90% of the ideal at tt on the extracted array and moves +10.6% and -12.1% over
+  the corners, against +9.7% and -10.5% for Rf. The rest of the loss and the 7 degrees of rotation
+  come from the coupling capacitors against the 2 kOhm loads (see Sensor chain). With S from tt the
+  skew estimate moves as the gain does.
+- The comparators shift the TIA outputs during a conversion: 3.23 mV at tt with the two-stage TIA
+  (kick testbench, schematic, the comparators of this revision) against 4.14 mV with the single
+  stage, over the 0.5 mV of the comparator_kick row.
+- The common-mode loop of the TIA has 4.4 dB of gain margin at ss_cold with the mixer open, although
+  its phase margin is 80.8 degrees.
+- The TIA's common mode is sensed at its inputs. A common-mode offset between the I and Q TIAs
+  returns through the commutated plates and appears about 13 times larger at the outputs, which
+  eats the sensor window. Sensing the output common mode directly would remove that gain, but the
+  tia testbench could then no longer break the common-mode loop at the outputs.
 - The cells' timing spread (array_sigma_t) and the window room at ss_cold (sensor_window_room) miss
   their rows (see Mismatch and Latch).
 - After a cell turns off, its switch drain charges up through the off cascode's subthreshold
