@@ -78,7 +78,7 @@ XCf_n OUTP INN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCbb INP INN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5 mult=5
 
 * MILLER COMPENSATION
-XRz_p stage_p miller_p VSS sky130_fd_pr__res_high_po w=0.69 l=10 ; about 4.6 kOhm, zero in the left half plane
+XRz_p stage_p miller_p VSS sky130_fd_pr__res_high_po w=0.69 l=10 ; about 5 kOhm, zero in the left half plane
 XRz_n stage_n miller_n VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XCc_p miller_p OUTN sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; 1.4 pF
 XCc_n miller_n OUTP sky130_fd_pr__cap_mim_m3_1 w=26 l=26

@@ -384,7 +384,7 @@ gain, one or two ohms.
   (63 uA) as its load. The first stage sits at the drivers' gate level, 0.7 to 0.8 V, well inside
   its output range.
 - Miller compensation from each first-stage output to the output that it drives: 1.4 pF MIM in
-  series with about 4.6 kOhm of res_high_po (0.69/10), which moves the zero into the left half
+  series with about 5 kOhm of res_high_po (0.69/10), which moves the zero into the left half
   plane. The single stage's 1 pF output capacitors are gone.
 - All currents are mirrored from VBT/VBF in counts of one pfet_01v8 8/1 unit. Each bias sink has an
   enable switch in series, and the bias nodes are parked at VDDA or VSS while SENSE_EN is low, so
@@ -449,12 +449,14 @@ idd_ua, single stage                232           219           241
 noise_in_na, single stage           4.62          3.82          5.70
 ==================================  ============  ============  ============
 
-Every loop crosses 0 dB once, and the loop phase stays above -155 degrees below the crossover. The
+In copies of the same runs with added measures, every loop crosses 0 dB once, and the loop phase
+stays above -155 degrees below the crossover. The
 differential loop crosses at 3.9 to 6.2 MHz. The common-mode loop crosses at 2.5 to 3.1 MHz with the
 mixer conducting and at 24 to 47 MHz with it open, where its gain margin is smallest, 4.4 dB at
 ss_cold (7.2 dB at tt, 10 dB at ff_hot).
 
-Design attempts for the two-stage TIA, schematic, tia testbench at the three corners unless marked:
+Design attempts for the two-stage TIA, schematic, each in copies of the tia testbench's runs at the
+three corners with the cell replaced:
 
 - Attempt 1: the first stage kept, nine fixed and two steered sink units, the sense pair's diode
   swapped to match the extra inversion. The operating point latched with inputs and outputs at VDDA
@@ -468,7 +470,7 @@ Design attempts for the two-stage TIA, schematic, tia testbench at the three cor
 - Attempt 4: sinks at L = 2, three source units, 8 fingers in the pair, tail of 14 units. Noise
   6.9 nA at ff_hot, but cm_pm_deg 58.8 with the mixer open, since eight steered units from a diode
   of two raise the common-mode loop gain and load vcmfb.
-- Attempt 5: a sense pair of 63 uA into a diode of four units, single 6/1 fingers, Rz 4.6 kOhm.
+- Attempt 5: a sense pair of 63 uA into a diode of four units, single 6/1 fingers, Rz about 5 kOhm.
   Every margin at least 72.8 degrees and noise at most 7.1 nA. Its common-mode offset moved the
   sensor window at ss_cold (see Design failures), so the sense pair was widened to four fingers of
   6/2 per input and eight on VCM.
