@@ -1135,8 +1135,9 @@ Open items
   come from the coupling capacitors against the 2 kOhm loads (see Sensor chain). With S from tt the
   skew estimate moves as the gain does.
 - The comparators shift the TIA outputs during a conversion: 3.23 mV at tt with the two-stage TIA
-  (kick testbench, schematic, the comparators of this revision) against 4.14 mV with the single
-  stage, over the 0.5 mV of the comparator_kick row.
+  of attempt 5 (kick testbench, schematic, the comparators of this revision) against 4.14 mV with
+  the single stage, over the 0.5 mV of the comparator_kick row. The committed cell was not run on
+  the kick testbench.
 - The common-mode loop of the TIA has 4.4 dB of gain margin at ss_cold with the mixer open, although
   its phase margin is 80.8 degrees.
 - The TIA's common mode is sensed at its inputs. A common-mode offset between the I and Q TIAs
