@@ -557,19 +557,19 @@ committed S reads 19.81 ps.
 ===================  ============  ==========  ==========  ==========
 Figure               Limit         tt          ss_cold     ff_hot
 ===================  ============  ==========  ==========  ==========
-skew_ps              15 to 25      19.77       running   17.73
-dvq_mv               >= 3          11.23       running    10.06
-code_dq (counts)     >= 4          16          running   8
-ramp_span_mv         >= 384        462.3       running   542.8
-vq_idle_mv                         -2.57       running   -2.33
-vq_chop_offset_mv                  0.016       running    0.008
-saturated                          0           running    0
+skew_ps              15 to 25      19.77       21.69       17.73
+dvq_mv               >= 3          11.23       12.30       10.06
+code_dq (counts)     >= 4          16          16          8
+ramp_span_mv         >= 384        462.3       392.2       542.8
+vq_idle_mv                         -2.57       -2.51       -2.33
+vq_chop_offset_mv                  0.016       0.064       0.008
+saturated                          0           0           0
 ===================  ============  ==========  ==========  ==========
 
-The skew estimate follows the gain over the corners, as expected from Rf. ff_hot reads 17.7 ps,
-inside the 17 to 23 ps aimed at by 0.7 ps. The unskewed run already reads about -2.4 mV on Q (about
-4 ps), the same with chop low and high and so a real difference between cell 0 and the reference in
-the extracted array, which the skewed-minus-unskewed figures remove.
+The skew estimate follows the gain over the corners, as expected from Rf. ss_cold reads 21.7 ps and
+ff_hot 17.7 ps, inside the 17 to 23 ps aimed at, ff_hot by 0.7 ps. The unskewed run already reads about -2.4 mV on Q (about
+4 ps). It changes sign with the chopped drive, so it is a real difference between cell 0 and the
+reference in the extracted array and not an offset, and the skewed-minus-unskewed figures remove it.
 
 Ramp
 ----
