@@ -122,9 +122,11 @@ finding was reproduced with a short testbench before the design was changed.
        amount set by the TIA's speed at each corner.
      - serious
      - A 10 pF MIM across each TIA's inputs returns the harmonics (0.28 mV peak to peak at the Q inputs
-       for 1 uA, from 2.5 mV). The gain rose to 26.6 mV/uA at tt, 59% of the ideal, and still moves +17%
-       and -19% over the corners, now set by the single-stage TIA's input impedance (about 4 kOhm
-       differential, 2/gm of its pair). A two-stage TIA is the remaining fix and is not built.
+       for 1 uA, from 2.5 mV). The gain then rose to 26.6 mV/uA at tt and moved +17% and -19% over the
+       corners, set by the single-stage TIA's input impedance (about 4 kOhm differential, 2/gm of its
+       pair). The TIA is now a two-stage Miller amplifier with an input impedance of 1 to 2 Ohm. The
+       gain is 40.66 mV/uA at tt on the extracted array, 90% of the ideal, and moves +10.6% and -12.1%
+       against +9.7% and -10.5% for Rf. The coupling capacitors against the 2 kOhm loads take the rest.
      - chain bench (conversion gain and rotation at every corner); sense rows.
    * - The skew scale S was taken from the tt sense run, so skew_ps at tt read 20.0 ps by construction
        with 43% of the ideal signal.
@@ -137,8 +139,10 @@ finding was reproduced with a short testbench before the design was changed.
      - serious
      - Chopping: arrimap_sense takes a chop input, which swaps the drive at fm and moves it one CLK later
        at 2fm, and the sense bench reads each skew as a chopped pair, which doubles the signal and
-       cancels static offsets. The kick is a slow common-mode shift of 3.7 to 4.4 mV while the
-       comparators are clocked and is not cut yet (row comparator_kick, pending).
+       cancels static offsets. The kick was mostly not the comparators': the ramp's source current
+       flowed into VRST during reset, and VCM, VRST and every TIA output fell by about 3 mV at the
+       release of the ramp. The ramp now steers that current to VSS during reset, and each comparator
+       input carries a neutralising copy of its device on the inverted clock. kick_mv is 0.07 to 0.17 mV.
      - sensor_chain at every corner; kick bench (row comparator_kick).
    * - Cell 0's latch clock CLKT drove one latch through 100 Ohm while CLK drove nineteen, so cell 0
        switched a few ps early and the unskewed run read -4.3 mV on Q.
@@ -159,8 +163,7 @@ finding was reproduced with a short testbench before the design was changed.
 Review of the revised plan
 --------------------------
 
-The plan as revised after the first circuit was reviewed again by hand calculation, by a reviewer who
-had no part in it.
+The plan as revised after the first circuit was checked again by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -198,12 +201,14 @@ had no part in it.
      - rows array_sigma_amp and sensor_window_room, with two fixed seeds at every corner.
    * - The blocks table still gave VRST = VCM - 128 mV and 1 mV per count.
      - minor
-     - The table follows the built ramp, VCM +- 192 mV over 256 counts.
-     - row ramp_window.
+     - The table follows the built ramp. The window must cover VCM +- 192 mV at every corner, and the
+       string drop moves with the resistor corner, so VRST now sits 217 mV below VCM at tt (196 to
+       237 mV over the corners) and the ramp rises at least 440 mV over 256 counts.
+     - rows ramp_window, window_below_vcm and window_above_vcm.
    * - A 60 dB DC gain fails at ff_hot (59.6 dB), although the virtual ground it leaves costs under 1%
        of conversion gain.
      - minor
-     - The TIA bench prints dc_gain_db and the virtual-ground impedance vg_ohm. The DC gain is not the
-       limit: the single-stage TIA's 2/gm term (about 4 kOhm) is, and it costs 41% of the conversion
-       gain at tt.
+     - The TIA bench prints dc_gain_db and the virtual-ground impedance vg_ohm. The DC gain was not the
+       limit: the single-stage TIA's 2/gm term (about 4 kOhm) was, and it cost 41% of the conversion
+       gain at tt. The two-stage TIA has 105.8 dB at ff_hot and 1 to 2 Ohm of virtual ground.
      - tia bench; chain bench.
