@@ -567,6 +567,47 @@ three corners with the cell replaced:
   instead gave +54 or +122 mV at tt but cm_pm_deg down to 55 and 41 degrees. Six fingers is the
   cell in the table.
 
+Output common-mode sensing, tried after this revision's CI run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell of this revision senses its common mode at its inputs. The I and Q TIAs share the mixer
+plates, and the commutated 25 pF capacitors pass DC current between the two TIAs' inputs, so a
+difference between the two loops' offsets drives current through the plates, and Rf turns it into
+an output common-mode shift about 13 times larger. In one draw at ss_cold the outputs sat up to
+80 mV above VCM, and sensor_window_room misses (see Mismatch).
+
+A copy of the cell that senses the outputs was tried in a separate working tree and is not in this
+revision, because it came after the revision's CI run and the sense testbench has not run with it:
+
+- Two 250 kOhm res_high_po resistors (0.69/525) from OUTP and OUTN to a sense node, each bypassed by
+  a 0.8 pF MIM (20 x 20 um), and a pfet_01v8_lvt pair (6/2) with nine fingers on the sense node
+  against eight on VCM in place of the differential difference pair. Eight against eight put the
+  outputs 10 to 12 mV below VCM.
+- The tia testbench opens the sense resistors and capacitors with ``alter`` and drives the sense
+  node by name from copies behind the injection sources. A break at the sense pair's gate alone
+  does not measure the loop, because the path from the outputs through Rf to the inputs and the
+  input pair's tail stays closed and is regenerative (return ratio -119 at 10 Hz at tt).
+
+Figures of the copy (``signoff sim signoff/arrimap.toml BENCH --corner C``, one run at a time):
+
+==================================  ============  ============  ============
+Figure                              tt            ss_cold       ff_hot
+==================================  ============  ============  ============
+sigma_room_pct, seeds 1 and 2 (%)   2.55, 2.43    2.23, 2.11    2.82, 2.96
+pm_deg, mixer on / open             90.6 / 77.5   97.0 / 82.7   82.0 / 71.7
+cm_pm_deg, mixer on / open          73.7 / 83.2   79.6 / 81.7   65.1 / 75.1
+dc_gain_db                          105.2         107.9         101.1
+Output CM minus VCM (mV)            +4.0          +0.2          +6.5
+noise_in_na                         5.33          4.27          6.88
+Q gain, chain, extracted (mV/uA)    40.77         45.01         35.82
+==================================  ============  ============  ============
+
+The outputs stay within 11.2 mV of VCM in every draw of the window testbench. kick_mv at tt is
+0.176 mV. The common-mode margin at ff_hot is 15 degrees below that of input sensing, and varying
+the bypass from 0.05 to 2 pF gave at most 66.9 degrees. Source degeneration in the sense pair
+raised it to 70.6 degrees but moved the outputs to -24 mV at ss_cold, so it was not kept. The copy
+still needs its sense testbench runs at the three corners before it replaces the cell.
+
 Sensor chain
 ------------
 
