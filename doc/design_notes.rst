@@ -232,28 +232,25 @@ Latch
 -----
 
 The latch is a static master-slave flip-flop with local clock phases, followed by two cross-coupled
-NANDs that drive G and GB. The NAND pull-ups are strong (W=6), so the falling gate starts only once
-the rising one is well up, and G and GB cross near 91% of VDDD at every corner. Both switches then
+NANDs that drive G and GB. The NAND pull-ups are strong (W=4), so the falling gate starts only once
+the rising one is well up, and G and GB cross near 89% of VDDD at every corner. Both switches then
 conduct at the crossover. At ss_cold this needs a crossing above about 80% of VDDD, the tail (about
 0.64 V) plus the switch threshold.
 
 The cells' timing spread sets most sizes. A stage's delay moves by its edge time times sigma(I)/I of
 the device that drives it, so every device between CLK and the switch gates is wider than minimum.
 The data input, the master's pass gate and both keepers stay small, because they settle long before
-the clock edge or only hold a state. Note that the kit scales the threshold mismatch of nfet_01v8
-(not of the pfet or the lvt nfet) by a factor that grows for short and narrow devices, 2.6 for
-0.84/0.15 and 2.2 for 1.2/0.15, so a small NMOS in the latch spreads far more than 3.356 mV um over
-the square root of its area.
+the clock edge or only hold a state.
 
 ================================  ======================  ======================================
 Device                            W/L (um)                Reason
 ================================  ======================  ======================================
 Clock phase inverters             1.68/0.15, 3.36/0.15    phase spread
-Master output inverter            2.0/0.15, 4.0/0.15      writes the slave at the clock edge
-Slave pass gate                   2.0/0.15 each           steep slave edge
-Slave inverter                    1.26/0.15, 1.68/0.15    rising spread, power-up state
+Master output inverter            1.0/0.15, 2.0/0.15      writes the slave at the clock edge
+Slave pass gate                   1.0/0.15 each
+Slave inverter                    0.84/0.15, 1.68/0.15    power-up state, see below
 Q inverter                        1.26/0.15, 2.52/0.15
-Driver pull-ups                   6/0.15                  fast first gate, short contest
+Driver pull-ups                   4/0.15                  16-unit switch pair plus wire
 Driver pull-downs, two stacked    1.2/0.15                sets the crossing
 ================================  ======================  ======================================
 
@@ -261,51 +258,68 @@ The pull-downs set the crossing. At 0.6 um they crossed at 94% of VDDD but made 
 timing followed their threshold spread, and at 3 um the crossing fell to 80% at tt.
 
 From a cold supply ramp with CLK low the slave comes up low, so G is low at power-up. The state comes
-from a race of small currents in the slave loop. A slave inverter of 1.26/2.52 (ss_cold) or
-1.68/3.36 (tt and ss_cold) brought the slave up high, so only its NMOS is widened, to 1.26, and its
-PMOS stays at 1.68. The power-up check runs without mismatch.
+from a race of small currents in the slave loop. A wider slave inverter brought the slave up high
+(1.26/2.52 at ss_cold, 1.68/3.36 at tt and ss_cold), so it stays at 0.84/1.68 and the Q inverter
+carries the drive.
 
-One latch driving unary cell 0 of the extracted array, 10 fF on each gate, CLK and D through 1 kOhm
-with 100 ps edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low (scratch
-testbench, run with signoff's model header of each corner and no mismatch). Delay is from CLK at half
-VDDD to the G/GB crossing, and the crossing is the lower of the two edges. The previous latch is in
-brackets, on the same testbench:
+One latch driving unary cell 0 of an array, 10 fF on each gate, CLK and D through 1 kOhm with 100 ps
+edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low (scratch testbench on
+the schematic, run with signoff's model header of each corner and no mismatch). Delay is from CLK at
+half VDDD to the G/GB crossing:
 
-=========  ===============================  ========================  ================
-Corner     Delay (rise, fall)               Crossing                  G after ramp
-=========  ===============================  ========================  ================
-tt         245 ps, 305 ps (311, 325)        1.64 V, 91% (88%)         0 V
-ss_cold    305 ps, 384 ps (396, 411)        1.57 V, 92% (88%)         0 V
-ff_hot     208 ps, 260 ps (258, 273)        1.72 V, 91% (88%)         0 V
-=========  ===============================  ========================  ================
+=========  ===================  ==============  ================
+Corner     Delay (rise, fall)   Crossing        G after ramp
+=========  ===================  ==============  ================
+tt         272 ps, 286 ps       1.59 V (89%)    0 V
+ss_cold    346 ps, 361 ps       1.52 V (89%)    0 V
+ff_hot     226 ps, 242 ps       1.67 V (88%)    0 V
+=========  ===================  ==============  ================
 
-The extracted G and GB wiring makes the previous latch 40 to 50 ps slower here than on the schematic
-array, where it gave 272 and 286 ps at tt and 346 and 361 ps at ss_cold with an 89% crossing.
-
-The DAC rows with this latch (``signoff sim signoff/arrimap.toml fullscale``, extracted array):
+The DAC rows hold with this latch (schematic, ``signoff sim`` of each bench):
 
 ====================  ==========  ============  ============  ============
 Row                   Limit       tt            ss_cold       ff_hot
 ====================  ==========  ============  ============  ============
-full_scale_current    1.8-2.2 mA  2.0091        not run       not run
-ramp_settling         <= 0.5 LSB  not run       not run       not run
-ramp_inl              <= 0.5 LSB  not run       not run       not run
+full_scale_current    1.8-2.2 mA  2.013         2.006         2.020
+ramp_settling         <= 0.5 LSB  0.0030        not run       not run
+ramp_inl              <= 0.5 LSB  0.0055        not run       not run
 ====================  ==========  ============  ============  ============
 
-The previous latch gave 2.0088 mA at tt on the extracted array. OUTP carries 6.9 uA at code 0 with
-this latch (7.2 uA before). The ramp testbench was not rerun with
-this latch. Its settling is judged 8 ns after each step, and the latch moves the switching edges by
-less than 0.1 ns, so we expect no change there, but that is not a measured result.
+Attempt 1 at the timing spread, not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A wider latch was tried against array_sigma_t: master output inverter 2/4, slave pass gate 2 um,
+slave NMOS 1.26 um and driver pull-ups 6 um. On a scratch testbench with one latch driving unary
+cell 0 of the extracted array (no mismatch) it gave the delays below, with the kept latch in
+brackets:
+
+=========  ===============================  ========================
+Corner     Delay (rise, fall)               Crossing
+=========  ===============================  ========================
+tt         245 ps, 305 ps (311, 325)        1.64 V, 91% (88%)
+ss_cold    305 ps, 384 ps (396, 411)        1.57 V, 92% (88%)
+ff_hot     208 ps, 260 ps (258, 273)        1.72 V, 91% (88%)
+=========  ===============================  ========================
+
+It met the timing spread at every corner (4.09/3.69, 4.91/4.87 and 3.96/3.27 ps at tt, ss_cold and
+ff_hot in the clean-clone CI run of 2026-12-20, extracted array) and every other row of that run but
+one. The nyquist bench at tt read 52.47 dBc against at least 55, with the largest spur the second
+harmonic (bin 50 of 256 for the tone in bin 103). The kept latch gives 57.85 dBc and 4.71 mW in the
+same bench (``signoff sim signoff/arrimap.toml nyquist --corner tt``, extracted array, the rest of
+this revision). The stronger pull-ups moved the rising and falling delays 60 ps apart at tt against
+14 ps, and a cell whose turn-on and turn-off differ in delay adds an error at every change of code
+whose sign follows the direction of the change, which appears at even harmonics. The wider latch is
+therefore not used. A revision that keeps the pull-ups at 4 um and widens only the slave and master
+devices, which carried most of the rising spread in the sensitivity runs below, has not been tried.
 
 Power
 ~~~~~
 
 One latch with its cell and 10 fF on each gate, clocked at 100 MHz with D toggling at every edge
-(the scratch testbench above, extracted array), draws 32.7 uW from VDDD at tt and 39.4 uW at ff_hot,
-and 0.4 uW from CLK and D. Twenty latches switching at every clock edge would take 0.66 mW at tt and
-0.80 mW at ff_hot, inside the 1.5 mW of the power budget for latches, drivers and clock. The previous
-latch drew 29.3 uW at tt and 34.5 uW at ff_hot on the same testbench (25.2 uW at tt on the schematic
-array). The nyquist testbench was not rerun with this latch.
+(the scratch testbench above, extracted array), draws 29.3 uW from VDDD at tt and 34.5 uW at ff_hot
+(25.2 uW at tt on the schematic array). Twenty latches switching at every clock edge would take
+about 0.6 mW at tt and 0.7 mW at ff_hot, inside the 1.5 mW of the power budget for latches, drivers
+and clock. The latch of attempt 1 drew 32.7 and 39.4 uW.
 
 Timing spread
 ~~~~~~~~~~~~~
@@ -334,7 +348,7 @@ ss_cold    674 ps                  770 ps                  12.0 ps         1.07 
 ff_hot     570 ps                  698 ps                  16.0 ps         1.48 V / 1.72 V
 =========  ======================  ======================  ==============  ==================
 
-The table is for the previous latch. With the latch of this revision the run at tt gives 552 ps and
+The table is for the kept latch. With the latch of attempt 1 the run at tt gives 552 ps and
 658 ps, the same growth of 106 ps, because the latch does not touch sw_p.
 
 The rising delay grows with the logarithm of the off time, as the subthreshold charging of sw_p
@@ -354,7 +368,7 @@ a change of the drawn array and was not simulated.
 Latch sensitivity
 ^^^^^^^^^^^^^^^^^
 
-With equal histories, the row still missed at ss_cold with the previous latch (6.94 ps, seed 1).
+With equal histories, the row still missed at ss_cold with the kept latch (6.94 ps, seed 1).
 The same deck with the latch's mismatch removed (mult of every latch device at 1e6, run directly in
 ngspice) gave 3.39 ps rising and 2.12 ps falling, so the latch carried most of the rising spread.
 
@@ -379,7 +393,7 @@ CLK inverter NMOS           0.89 (0.84)           0.65 (0.83)
 Latch, all devices          4.61 (2.47)           3.17 (3.20)
 ==========================  ====================  ====================
 
-The figures are for the previous latch, with this latch in brackets. The rising edge depends on the
+The figures are for the kept latch, with the latch of attempt 1 in brackets. The rising edge depends on the
 slave NMOS (0.84/0.15, 24 mV sigma with the kit's scale factor), which pulls q_bar down, on the slave
 write, and on the G pull-up and the GB pull-down that follows it. A larger master inverter and slave
 pass gate alone (2/4 and 2/2) took the rising share to 3.92 ps. Widening the slave NMOS to 1.26 and
@@ -396,25 +410,25 @@ array_timing with two samples on the extracted array, latch and bias on their sc
 ==================================  ==============  ==============  ==============
 Figure (seed 1, seed 2)             tt              ss_cold         ff_hot
 ==================================  ==============  ==============  ==============
-First testbench, previous latch     41.2, 38.3      25.5, 24.4      5.7, 37.6
-Equal history, previous latch       5.38, 5.12      6.94, 6.20      4.47, 4.17
+First testbench, kept latch        41.2, 38.3      25.5, 24.4      5.7, 37.6
+Equal history, kept latch       5.38, 5.12      6.94, 6.20      4.47, 4.17
 Rising / falling                    5.38 / 3.05,    6.94 / 4.12,    4.47 / 2.81,
                                     5.12 / 3.72     6.20 / 4.95     4.17 / 3.06
 Mean delay rise/fall (ps)           600/457         669/529         566/420
-Equal history, this latch           4.09, 3.69      4.91, 4.87      3.96, 3.27
+Equal history, attempt 1           4.09, 3.69      4.91, 4.87      3.96, 3.27
 Rising / falling                    4.09 / 2.99,    4.91 / 4.07,    3.96 / 2.88,
                                     3.69 / 3.41     4.31 / 4.87     3.27 / 3.21
 Mean delay rise/fall (ps)           547/442         593/506         526/410
 ==================================  ==============  ==============  ==============
 
 The row's bound is 6.7 ps. The first line is from the project's results table (clean-clone CI run).
-The equal-history testbench was run with the previous latch at every corner, and the sensitivity
-analysis above was done at ss_cold, where it missed. This latch is attempt 1 at the row on that
-testbench.
+The equal-history testbench was run with the kept latch at every corner, and the sensitivity
+analysis above was done at ss_cold, where it missed. The attempt 1 rows are from the clean-clone CI
+run. With the kept latch the row misses at ss_cold with seed 1 (6.94 ps against 6.7).
 
 The one to six cells per run that stood 20 to 42 ps from their array's median in the first
 testbench are gone with equal histories. The largest deviation from a median is now 21 ps with the
-previous latch and 13 ps with this latch (ss_cold, seed 1), about three sigma. Which draw set the
+kept latch and 13 ps with the latch of attempt 1 (ss_cold, seed 1), about three sigma. Which draw set the
 outliers under unequal histories was not isolated.
 
 Mixer
@@ -1016,7 +1030,7 @@ Same, ideal comparators (%)                     1.95, 2.03    1.62, 1.65    2.27
 ==================================  ==========  ============  ============  ============
 
 These rows come from the first timing testbench on the schematic array. On the extracted array with
-equal cell histories and the latch of this revision, sigma_t_ps reads 4.09 and 3.69 ps at tt, 4.91
+equal cell histories and the latch of attempt 1, sigma_t_ps reads 4.09 and 3.69 ps at tt, 4.91
 and 4.87 ps at ss_cold and 3.96 and 3.27 ps at ff_hot (see Latch, Timing spread).
 
 The first five rows are from the first latch and from the TIA and mixer transistors without mult.
@@ -1081,7 +1095,7 @@ sensor_offsets      1.3       1.3       1.3
 ==================  ========  ========  ========
 
 The array_timing figures are for the equal-history testbench (user time of the ``signoff sim``
-command per sample, two samples at once). With the previous latch it took 9.1 to 9.8 CPU minutes on
+command per sample, two samples at once). With the kept latch it took 9.1 to 9.8 CPU minutes on
 a busier machine, and the first testbench 4.9. The three rows add about 70 CPU minutes to CI over their 18 runs, most of it in
 array_timing.
 
@@ -1092,9 +1106,9 @@ Findings
   17.8 ps on the schematic array and up to 41.2 ps on the extracted one, with the rising edge of the
   OUTP current the worse. Two causes were found. The testbench turned each cell on after an off time
   that grew with its index, and the rising delay grows with the off time, because the off switch's
-  drain creeps up through the output cascode. With equal histories the previous latch gave 4.2 to
+  drain creeps up through the output cascode. With equal histories the kept latch gave 4.2 to
   6.9 ps on the extracted array, still over the bound at ss_cold. The rest came from the latch, mostly
-  its slave NMOS (0.84/0.15) and the driver pull-ups. The latch of this revision gives 3.27 to
+  its slave NMOS (0.84/0.15) and the driver pull-ups. The latch of attempt 1 gives 3.27 to
   4.91 ps over the corners (see Latch, Timing spread). The history dependence itself remains as a
   code-dependent delay of up to about 100 ps (see Open items).
 - sigma(I)/I reaches 1.61% at ss_cold (seed 2), above the 1.3% of the plan and the 1.36% that the
@@ -1327,7 +1341,7 @@ Design failures
 - Timing spread measured as history (mismatch testbench). The first timing testbench clocked cell k
   on after an off time of 20k ns, and the rising delay grows with the off time, so the spread reached
   41.2 ps at tt on the extracted array. Every cell is now turned on and off once before its timed
-  pair, which gives the timed rising edge exactly 10 ns of off time, and the previous latch read 5.1
+  pair, which gives the timed rising edge exactly 10 ns of off time, and the kept latch read 5.1
   to 5.4 ps at tt.
 - Sensitivity runs lost in the timestep noise (latch). One-sigma gate shifts of single devices moved
   the delays by no more than the timestep noise of about 1 ps, which with the kit's scale factor on

@@ -48,47 +48,64 @@ in the middle row, a ring of 260 dummy units, and H-tree buses to OUTP, OUTN, ME
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Full-scale differential current (mA), extracted array | 1.8 to 2.2 | 2.009 | 2.003 | 2.015 | fullscale |
-| Skew estimate for +20 ps (ps) | 15 to 25 | 19.9 | 23.3 | 16.4 | sense |
-| TIA quadrature difference for +20 ps (mV) | at least 3 | 7.05 | 8.25 | 5.82 | sense |
-| Digitised quadrature difference, chopped (counts) | at least 4 | 8 | 8 | 4 | sense |
-| Ramp rise over 256 counts (mV), own row | at least 384 | 462 | 392 | 543 | sense |
-| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 4.14 | 3.74 | 4.41 | kick |
-| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 25.41 | 29.86 | 20.59 | chain (1) |
-| Sensor rotation (deg) | printed | 2.4 | 1.5 | 3.6 | chain (1) |
-| TIA differential phase margin (deg), worst of mixer on and open | at least 60 | 80.2 | 81.3 | 79.1 | tia |
-| TIA common-mode phase margin (deg) | at least 60 | 86.2 | 86.6 | 86.1 | tia |
-| TIA virtual-ground impedance, differential (Ohm) | printed | 4094 | 3688 | 4610 | tia |
-| TIA input noise, .noise estimate (nA rms) | printed | 4.6 | 3.8 | 5.7 | tia |
+| Ramp settling error 8 ns after each step (LSB) | at most 0.5 | 0.014 | 0.018 | 0.021 | ramp |
+| Ramp endpoint INL (LSB) | at most 0.5 | 0.032 | 0.019 | 0.022 | ramp |
+| SFDR, full-scale tone at 40.2 MHz (dBc) | at least 55 | 57.8 (2) | | | nyquist |
+| Supply power, same tone, sensor idle (mW) | at most 12 | 4.71 (2) | | | nyquist |
+| Skew estimate for +20 ps (ps) | 15 to 25 | 20.1 | 22.1 | 17.7 | sense |
+| TIA quadrature difference for +20 ps (mV) | at least 3 | 11.41 | 12.53 | 10.02 | sense |
+| Digitised quadrature difference, chopped (counts) | at least 4 | 10 | 16 | 8 | sense |
+| Ramp rise over 256 counts (mV), own row | at least 440 | 537 | 456 | 629 | sense |
+| VCM above VRST (mV), own row | at least 192 | 217.5 | 237.0 | 196.2 | kick |
+| Ramp top above VCM (mV), own row | at least 192 | 319.3 | 219.1 | 432.7 | kick |
+| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 0.168 | 0.167 | 0.074 | kick |
+| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 40.66 | 44.85 | 35.76 | chain (1) |
+| Sensor rotation (deg) | printed | 6.95 | 5.56 | 8.86 | chain (1) |
+| TIA differential phase margin (deg), mixer on / open | at least 60 | 92.4 / 80.2 | 99.0 / 85.6 | 83.6 / 74.2 | tia |
+| TIA common-mode phase margin (deg), mixer on / open | at least 60 | 95.6 / 83.6 | 112.6 / 80.8 | 80.2 / 75.0 | tia |
+| TIA virtual-ground impedance, differential (Ohm) | printed | 1.35 | 1.05 | 1.97 | tia |
+| TIA DC gain (dB) | printed | 109.4 | 111.7 | 105.8 | tia |
+| TIA supply current (uA) | printed | 370 | 350 | 384 | tia |
+| TIA input noise, .noise estimate (nA rms) | under 10 | 5.6 | 4.5 | 7.1 | tia |
 | Unary sigma(I)/I over 64 cells (%), seeds 1, 2, own row | at least 0.75 | 1.42, 1.33 | 1.53, 1.44 | 1.30, 1.20 | array_sigma |
-| Cell timing spread sigma_t (ps), seeds 1, 2, own row | at most 6.7 | 41.2, 38.3 | 25.5, 24.4 | 5.7, 37.6 | array_timing |
-| sigma(I)/I that the window holds at full gain (%), seeds 1, 2, own row | at least 1.65 | 1.91, 1.84 | 1.52, 1.43 | 2.21, 1.91 | sensor_offsets |
+| Cell timing spread sigma_t (ps), seeds 1, 2, own row | at most 6.7 | 5.38, 5.12 (2) | 6.94, 6.20 (2) | 4.47, 4.17 (2) | array_timing |
+| sigma(I)/I that the window holds at full gain (%), seeds 1, 2, own row | at least 1.65 | 1.90, 1.65 | 1.56, 1.22 | 2.37, 1.99 | sensor_offsets |
 
-(1) From `signoff sim signoff/arrimap.toml chain --corner tt,ss_cold,ff_hot` on the extracted array
-(2026-12-20), because CI runs no bench that no row uses.
+Every figure not marked is from one clean-clone CI run (`.ci/run`, `signoff run`, 2026-12-20, the
+revision before the latch was taken back, see (2)), on the extracted array (signoff's extraction with the
+parallel units merged, see `doc/design_notes.rst`), with every other block on its schematic. tt is
+1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and
+85 C with both low. The own rows with seeds run the kit's mismatch models with two fixed seeds at
+each corner. The run took 5177 s on eight cores and ended in SIGNOFF FAIL for the macro, through
+the SFDR row alone, and SIGNOFF PASS for the array's own configuration.
 
-Every other figure is from a clean-clone CI run (`.ci/run`, `signoff run`, 2026-12-20) of this
-revision before its time-outs were raised, on the extracted array (signoff's extraction with the parallel units merged, see
-`doc/design_notes.rst`), with every other block on its schematic. tt is 1.80 V and 27 C, ss_cold 1.71 V
-and -20 C with resistors and capacitors high, ff_hot 1.89 V and 85 C with both low. The own rows with
-seeds run the kit's mismatch models with two fixed seeds at each corner.
+(1) From `signoff sim signoff/arrimap.toml chain --corner C` on the extracted array (2026-12-20),
+because CI runs no bench that no row uses.
 
-In that CI run the ramp, nyquist and tone benches reached their time-outs, because every bench and
-corner started at once on eight cores, so they have no figure on the extracted array yet. The time-outs
-have been raised since, and the tone bench, whose only row waits for the model, is out of CI until
-the model exists. Their latest figures are from single runs: the ramp at tt on the extracted array (`signoff sim
-signoff/arrimap.toml ramp --corner tt`) gave a settling error of 0.017 LSB at the mid-scale carry and
-an INL of 0.020 LSB (limit 0.5 LSB each), and the nyquist bench of the first circuit gave 58.0 dBc and
-4.54 mW at tt (schematic).
+(2) That run had a latch with a wider slave and stronger driver pull-ups, which met the timing
+spread (4.09/3.69, 4.91/4.87 and 3.96/3.27 ps) but moved the rise and fall delays apart (245 and
+305 ps at tt against 311 and 325 ps) and gave a second harmonic at -52.5 dBc (4.75 mW). This
+revision keeps the previous latch. The marked figures are from it, in single runs on the extracted
+array with the rest of this revision: the nyquist bench at tt (`signoff sim signoff/arrimap.toml
+nyquist --corner tt`) and the timing bench (`signoff sim signoff/arrimap.toml array_timing --corner
+C --samples 2`, run before the ramp, comparator and TIA changes, which it does not include). The
+timing spread is missed at ss_cold and listed in `signoff/pending`. The ramp and
+fullscale rows were not rerun with it. The previous landed CI run met them with this latch, and the
+ramp at tt on the extracted array then gave 0.017 LSB of settling error and 0.020 LSB of INL.
 
-The skew estimate divides the TIA quadrature difference by S = 0.3543 mV/ps, the ideal 0.6275 mV/ps
-scaled by the chain bench's Q gain at tt on the extracted array (25.41 mV/uA) against its ideal
-45.0 mV/uA. The sensor gain is 56% of the ideal and moves +18% and -19% over the corners, set by the
-single-stage TIA's input impedance, so the estimate follows it. The missed rows stand on the pending
-list with their causes: the comparator kick, the cells' timing spread (whose rising edge also depends
-on how long the cell was off before it, which the extracted array's switch-drain wiring makes worse),
-and the window room at ss_cold. The TIA's input noise is an estimate from .noise, because ngspice has
-no periodic noise analysis. The power figure holds the supplies, loads, IREF and clock sources, not
-the logic, whose share comes from OpenSTA once the logic has its flow.
+The skew estimate divides the TIA quadrature difference by S = 0.5670 mV/ps, the ideal 0.6275 mV/ps
+scaled by the chain bench's Q gain at tt on the extracted array (40.66 mV/uA) against its ideal
+45.0 mV/uA. The two-stage TIA holds the sensor gain at 90% of the ideal, and it moves +10.3% and
+-12.1% over the corners, about as Rf does (+9.7% and -10.5%). The window room misses at ss_cold and
+at tt (seed 2), because each TIA senses its common mode at its inputs, and a copy of the TIA that
+senses its outputs, tried after the CI run, is described in the design notes. The TIA's input
+noise is an estimate from .noise, because ngspice has no periodic noise analysis. The power figure
+holds the supplies, loads, IREF and clock sources, not the logic, whose share comes from OpenSTA
+once the logic has its flow.
+
+Crossed corners (ss at 85 C and 1.71 V, ff at -20 C and 1.89 V, ff at 85 C and 1.71 V, sf, fs, and
+the resistor and capacitor corners crossed) run the fullscale, tia, chain and kick benches outside
+CI (`make crossed`), and `doc/crossed_corners.txt` records them, with nothing missed.
 
 ![Spectrum of the whole DAC at 40.2 MHz](doc/nyquist_spectrum.png)
 
@@ -103,7 +120,7 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. Its simulations take about 590 CPU minutes, about 75 minutes on eight
+or SIGNOFF OPEN. Its simulations take about 600 CPU minutes, about 86 minutes on eight
 cores, over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU table in
 `doc/design_notes.rst`):
 
