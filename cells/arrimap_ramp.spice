@@ -15,11 +15,11 @@ XMdump src RAMP_RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * RAMP CAPACITOR
 * MIM plus about 0.2 pF of comparator gates and wire. The MIM is 11% high and the VBR current about
-* 4% low at ss_cold, where 256 counts must still reach VCM + 192 mV, and VCM sits up to about 230 mV
+* 4% low at ss_cold, where 256 counts must still reach VCM + 192 mV, and VCM sits up to about 237 mV
 * above VRST there, so tt runs faster (about 2 mV a count).
 XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * RESET SWITCH
-* wide so that it settles RAMP to VRST within the 10 ns between conversions
+* wide from when the source current flowed through it; about 1 kOhm against 4.6 pF, an estimate
 XMrst RAMP RAMP_RST VRST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
