@@ -59,7 +59,9 @@ bcount_qn count_qn 0 v=v(qn0)+2*v(qn1)+4*v(qn2)+8*v(qn3)+16*v(qn4)+32*v(qn5)+64*
 bcount_ip count_ip 0 v=v(ip0)+2*v(ip1)+4*v(ip2)+8*v(ip3)+16*v(ip4)+32*v(ip5)+64*v(ip6)+128*v(ip7)
 bcount_in count_in 0 v=v(in0)+2*v(in1)+4*v(in2)+8*v(in3)+16*v(in4)+32*v(in5)+64*v(in6)+128*v(in7)
 
-.option klu
+* Device bypass skips the load of devices whose terminals moved less than the tolerance, which
+* saves a fifth of the run. On a 600 ns slice at tt it moved the skewed-minus-unskewed Q output by 0.4%.
+.option klu bypass=1
 .tran 0.5n {t_stop}
 .control
 set num_threads=1

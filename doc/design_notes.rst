@@ -1248,7 +1248,7 @@ fullscale           2.2        2          2          code 255 and code 0, static
 ramp                45 (s)     about 45   about 45   four processes of 10 to 12 minutes each
 nyquist             26 (s)                           256 samples, one process
 tone                26 (s)                           256 samples, one process, out of CI for now
-sense               110 (s)    about 110  about 110  four processes of about 27 minutes each
+sense               82         about 82   about 82   four processes of about 21 minutes each, bypass
 tia                 0.1        0.1        0.1        operating points, AC and noise
 chain               3.5        3.6        3.5        2.02 us transient, array static
 kick                1.5        1.8        2.0        2.8 us transient, four comparators clocked
@@ -1257,9 +1257,10 @@ array_timing        2 x 8.1    2 x 7.5    2 x 7.5    two seeds, 32 cells each, f
 sensor_offsets      2 x 1.3    2 x 1.3    2 x 1.3    two seeds, operating point and bisection
 ==================  =========  =========  =========  ==============================================
 
-The configuration of the whole macro takes about 575 CPU minutes without the tone testbench, 330 of them in the sense bench,
-and the array's own configuration about 30 (DRC, LVS and three fullscale runs on signoff's unmerged
-extraction). On eight cores that is about 75 minutes of wall time, against the 45 minutes aimed at.
+The configuration of the whole macro takes about 490 CPU minutes without the tone testbench, 250
+of them in the sense bench, and the array's own configuration about 30 (DRC, LVS and three fullscale
+runs on signoff's unmerged extraction). On eight cores that is about 65 minutes of wall time,
+against the 45 minutes aimed at.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice
@@ -1288,8 +1289,25 @@ Attempts at the 45-minute aim, each recorded with its figures:
 - Attempt 3, Gear integration. The same 500 ns slice with ``method=gear`` took 329 s of analysis
   for 12960 timepoints, against 248 s and 10117 with the trapezoidal rule, so it was not pursued.
 
-The aim is therefore not met. Under the present circuit the sense bench alone needs about 330 CPU
-minutes over three corners, 41 minutes of eight cores, before any other bench runs.
+- Attempt 4, device bypass in the sense bench (``.option bypass=1``), which skips the load of a
+  device whose terminal voltages and currents moved by less than the tolerance since the last
+  iteration. On a 600 ns slice of the unskewed and skewed runs at tt (extracted array, chop low, the
+  same slice with and without the option) the analysis time fell from 236 to 186 s for the same
+  number of timepoints, the unskewed Q output at the end of the slice moved from 3.783 to 3.770 mV
+  and the skewed-minus-unskewed difference from 8.886 to 8.852 mV (-0.4%). A looser truncation
+  error (``xtrtol=14``) on top of it saved 16% of the timepoints but moved that difference by +1.7%,
+  so it was not kept. The whole sense bench at tt with bypass
+  (``signoff sim signoff/arrimap.toml sense --corner tt``, this revision's cells) took 20.5 to 20.6
+  CPU minutes a process, 82 in all, and read skew_ps = 19.67, dvq_mv = 11.15, code_dq = 8 and
+  ramp_span_mv = 534.4. The CI run of the revision before the latch was taken back read 20.12,
+  11.41, 10 and 536.8 without bypass, but with the wider latch, so the two differences are not
+  separated. Bypass is kept in the sense bench only: the ramp bench judges steps of a hundredth of an
+  LSB, and the timing bench picoseconds, and neither was compared.
+- Attempt 5, the two configurations side by side. ``make check`` starts the array's own run (DRC,
+  LVS, extraction and three fullscale runs) beside the macro's, instead of after it.
+
+The aim is therefore not met. Under the present circuit the sense bench alone needs about 250 CPU
+minutes over three corners, 31 minutes of eight cores, before any other bench runs.
 
 Sense testbench
 ---------------
