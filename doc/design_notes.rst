@@ -233,7 +233,7 @@ Latch
 
 The latch is a static master-slave flip-flop with local clock phases, followed by two cross-coupled
 NANDs that drive G and GB. The NAND pull-ups are strong (W=4), so the falling gate starts only once
-the rising one is well up, and G and GB cross near 89% of VDDD at every corner. Both switches then
+the rising one is well up, and G and GB cross near 88% of VDDD at every corner. Both switches then
 conduct at the crossover. At ss_cold this needs a crossing above about 80% of VDDD, the tail (about
 0.64 V) plus the switch threshold.
 
@@ -242,14 +242,21 @@ the device that drives it, so every device between CLK and the switch gates is w
 The data input, the master's pass gate and both keepers stay small, because they settle long before
 the clock edge or only hold a state.
 
+The kit multiplies the NMOS threshold mismatch by geometry factors on top of 1/sqrt(WL), about 2.6
+at 0.84/0.15 and 1.5 at 1.68/0.3. The first has a threshold sigma of 24 mV and the second, with
+about the same drive, 7 mV. The PMOS mismatch follows the area alone. The slave NMOS and the Q
+inverter's NMOS, which time an edge inside the latch, are therefore drawn at L = 0.3 um with twice
+the width.
+
 ================================  ======================  ======================================
 Device                            W/L (um)                Reason
 ================================  ======================  ======================================
 Clock phase inverters             1.68/0.15, 3.36/0.15    phase spread
-Master output inverter            1.0/0.15, 2.0/0.15      writes the slave at the clock edge
-Slave pass gate                   1.0/0.15 each
-Slave inverter                    0.84/0.15, 1.68/0.15    power-up state, see below
-Q inverter                        1.26/0.15, 2.52/0.15
+Master output inverter            2/0.15, 4/0.15          writes the slave at the clock edge
+Slave pass gate                   2/0.15 each             steep slave edge
+Slave inverter NMOS               1.68/0.3                largest rising share at 0.84/0.15
+Slave inverter PMOS               2.52/0.15               matches turn-off to turn-on
+Q inverter                        2.52/0.3, 2.52/0.15     falling share of the NMOS
 Driver pull-ups                   4/0.15                  16-unit switch pair plus wire
 Driver pull-downs, two stacked    1.2/0.15                sets the crossing
 ================================  ======================  ======================================
@@ -257,41 +264,76 @@ Driver pull-downs, two stacked    1.2/0.15                sets the crossing
 The pull-downs set the crossing. At 0.6 um they crossed at 94% of VDDD but made a slow fall whose
 timing followed their threshold spread, and at 3 um the crossing fell to 80% at tt.
 
-From a cold supply ramp with CLK low the slave comes up low, so G is low at power-up. The state comes
-from a race of small currents in the slave loop. A wider slave inverter brought the slave up high
-(1.26/2.52 at ss_cold, 1.68/3.36 at tt and ss_cold), so it stays at 0.84/1.68 and the Q inverter
-carries the drive.
+Without mismatch, the slave comes up low from a cold supply ramp with CLK low, so G is low at
+power-up. The state comes from a race of small currents in the slave loop, and the gate load on the
+slave node and on q_bar decides it. A wider slave inverter brought the slave up high in an earlier
+revision (1.26/2.52 at ss_cold, 1.68/3.36 at tt and ss_cold), and so did the long Q NMOS on q_bar
+before the slave pass gates were widened (see Attempt 4). With mismatch the race is decided by the
+draw. In a scratch testbench of 64 latches with 30 fF on each gate, ramped with CLK and D low
+(seeds 1 and 2), the number that came up high was:
 
-One latch driving unary cell 0 of an array, 10 fF on each gate, CLK and D through 1 kOhm with 100 ps
-edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low (scratch testbench on
-the schematic, run with signoff's model header of each corner and no mismatch). Delay is from CLK at
-half VDDD to the G/GB crossing:
+=========  ==================  ==================
+Corner     Attempt 4 (kept)    Attempt 2
+=========  ==================  ==================
+tt         2, 5                9, 15
+ss_cold    25, 27              26, 25
+ff_hot     0, 0                2, 3
+=========  ==================  ==================
 
-=========  ===================  ==============  ================
-Corner     Delay (rise, fall)   Crossing        G after ramp
-=========  ===================  ==============  ================
-tt         272 ps, 286 ps       1.59 V (89%)    0 V
-ss_cold    346 ps, 361 ps       1.52 V (89%)    0 V
-ff_hot     226 ps, 242 ps       1.67 V (88%)    0 V
-=========  ===================  ==============  ================
+The first clock edge sets every cell, so the sizing only keeps the no-mismatch start that the
+earlier revisions had. A defined state before the first edge would need a reset in the latch.
 
-The DAC rows hold with this latch (schematic, ``signoff sim`` of each bench):
+One latch driving unary cell 0 of the extracted array, 10 fF on each gate, CLK and D through
+1 kOhm with 100 ps edges, the kit's load resistors and VDDD ramped from 0 in 100 ns with CLK low
+(scratch testbench, run with signoff's model header of each corner and no mismatch). The turn-on
+follows 10 ns off, as in the timing testbench. Delay is from CLK at half VDDD to the G/GB
+crossing, with the latch of attempt 2 in brackets:
 
-====================  ==========  ============  ============  ============
-Row                   Limit       tt            ss_cold       ff_hot
-====================  ==========  ============  ============  ============
-full_scale_current    1.8-2.2 mA  2.013         2.006         2.020
-ramp_settling         <= 0.5 LSB  0.0030        not run       not run
-ramp_inl              <= 0.5 LSB  0.0055        not run       not run
-====================  ==========  ============  ============  ============
+=========  ==================================  ===================  ==============
+Corner     Delay (turn-on, turn-off)           Crossing             G after ramp
+=========  ==================================  ===================  ==============
+tt         316 ps, 321 ps (310, 324)           1.58 V, 88% (88%)    0 V
+ss_cold    392 ps, 402 ps (395, 410)           1.51 V, 88% (88%)    0 V
+ff_hot     271 ps, 275 ps (258, 273)           1.65 V, 87% (87%)    0 V
+=========  ==================================  ===================  ==============
 
-Attempt 1 at the timing spread, not kept
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Turn-on leads turn-off by 4 to 10 ps against 14 to 16 ps with the latch of attempt 2.
+
+The DAC rows hold with this latch (extracted array, ``signoff sim`` of each bench at tt):
+
+====================  ==========  ============
+Row                   Limit       tt
+====================  ==========  ============
+full_scale_current    1.8-2.2 mA  2.009
+nyquist_sfdr          >= 55 dBc   57.84
+power                 <= 12 mW    4.76
+ramp_settling         <= 0.5 LSB  0.0141
+ramp_inl              <= 0.5 LSB  0.0318
+====================  ==========  ============
+
+The other corners of these benches were not run with this latch. The largest spur of the nyquist
+bench is bin 23 (57.84 dBc), and the second harmonic (bin 50) sits at 65.6 dBc. The latch of
+attempt 2 gave 57.85 dBc and 4.71 mW, and that of attempt 3 52.47 dBc with the second harmonic
+largest. The ramp's worst step is at the mid-scale carry (code 128).
+
+Attempts at the timing spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row array_sigma_t, at most 6.7 ps at every corner with seeds 1 and 2 (see Spread at the row):
+
+- Attempt 1. The first testbench gave the cells unequal histories, 41.2 and 38.3 ps at tt.
+- Attempt 2. Equal histories with the latch of the previous revision, 6.94 and 6.20 ps at ss_cold,
+  missed with seed 1.
+- Attempt 3. A wider latch, 4.91 ps at worst, but the nyquist SFDR fell to 52.47 dBc. Not kept.
+- Attempt 4. Long NMOS devices in the slave and the Q inverter, 5.04 ps at worst. Kept.
+
+Attempt 3, a wider latch, not kept
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 A wider latch was tried against array_sigma_t: master output inverter 2/4, slave pass gate 2 um,
 slave NMOS 1.26 um and driver pull-ups 6 um. On a scratch testbench with one latch driving unary
-cell 0 of the extracted array (no mismatch) it gave the delays below, with the kept latch in
-brackets:
+cell 0 of the extracted array (no mismatch) it gave the delays below, with the latch of attempt 2
+in brackets:
 
 =========  ===============================  ========================
 Corner     Delay (rise, fall)               Crossing
@@ -304,22 +346,94 @@ ff_hot     208 ps, 260 ps (258, 273)        1.72 V, 91% (88%)
 It met the timing spread at every corner (4.09/3.69, 4.91/4.87 and 3.96/3.27 ps at tt, ss_cold and
 ff_hot in the clean-clone CI run of 2026-12-20, extracted array) and every other row of that run but
 one. The nyquist bench at tt read 52.47 dBc against at least 55, with the largest spur the second
-harmonic (bin 50 of 256 for the tone in bin 103). The kept latch gives 57.85 dBc and 4.71 mW in the
-same bench (``signoff sim signoff/arrimap.toml nyquist --corner tt``, extracted array, the rest of
-this revision). The stronger pull-ups moved the rising and falling delays 60 ps apart at tt against
-14 ps, and a cell whose turn-on and turn-off differ in delay adds an error at every change of code
-whose sign follows the direction of the change, which appears at even harmonics. The wider latch is
-therefore not used. A revision that keeps the pull-ups at 4 um and widens only the slave and master
-devices, which carried most of the rising spread in the sensitivity runs below, has not been tried.
+harmonic (bin 50 of 256 for the tone in bin 103). The latch of attempt 2 gives 57.85 dBc and
+4.71 mW in the same bench (``signoff sim signoff/arrimap.toml nyquist --corner tt``, extracted
+array). The rising and falling delays moved 60 ps apart at tt against 14 ps, and a cell whose
+turn-on and turn-off differ in delay adds an error at every change of code whose sign follows the
+direction of the change, which appears at even harmonics. The wider latch is therefore not used.
+The first step of attempt 4 showed that the gap comes from the faster slave write and slave NMOS,
+not from the pull-ups.
+
+Attempt 4, long NMOS devices, kept
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The driver stays as it was, with its pull-ups at 4 um. Each step was screened at ss_cold on the
+single-latch scratch testbench above, here with the delay taken from the start of the clock
+source's edge, about 55 ps before CLK reaches half VDDD. The steps with a row figure were also run
+on ``signoff sim signoff/arrimap.toml array_timing --corner ss_cold --samples 2`` (extracted array).
+
+======  =====================================  ====================  ==================
+Step    Change from the latch of attempt 2     Turn-on, turn-off     sigma_t_ps, seeds
+                                               (ps)                  1 and 2 (ps)
+======  =====================================  ====================  ==================
+(2)     none                                   450, 466              6.94, 6.20
+a       master 2/4, slave pass 2, slave        397, 464              5.19, 5.03
+        NMOS 1.26/0.15
+b       master 2/4, slave pass 2               418, 459              not run
+c       b, slave NMOS 1.68/0.3                 421, 476              not run
+d       slave NMOS 1.68/0.3                    466, 492              5.69, 5.07
+e       d, all four pull-downs 2.4/0.3         492, 533              not run
+f       d, slave PMOS 2.52                     480, 466              not run
+g       f, Q NMOS 2.52/0.3                     498, 476              not run
+h       g, slave pass 2                        473, 473              not run
+i       h, master 2/4 (kept)                   447, 458              5.04, 4.34
+======  =====================================  ====================  ==================
+
+- Step a is attempt 3 without its wider pull-ups. Its turn-on still led by 67 ps, as in attempt 3.
+  The wider master inverter and slave pass gate alone (b) speed the turn-on by 32 ps and the
+  turn-off by 7 ps.
+- The long slave NMOS alone (d) meets the row at ss_cold, but the turn-on leads by 26 ps against
+  16 ps.
+- Longer pull-downs (e) slowed both edges and lowered the crossing to 1.47 V (86%), so the driver
+  was left alone.
+- The wider slave PMOS speeds the turn-off (f), the long Q NMOS cuts its falling share (g), and the
+  wider slave write (h, i) brings both edges back near the delays of attempt 2, with turn-on 11 ps
+  ahead.
+
+A second scratch testbench gives each device's share of the spread. It puts 41 latches on the
+unary cells of three extracted arrays, all clocked together with no mismatch: one nominal latch and,
+for every device, one latch with its gate shifted by three threshold sigmas (the kit's formula for
+that device) each way through a series source. The share is the difference of the two G/GB crossing
+times over six. For the latch of attempt 2 it gives 4.30 ps on turn-on and 3.57 ps on turn-off
+against 4.61 and 3.17 ps from the single-latch runs (see Latch sensitivity). Devices above 0.5 ps
+at ss_cold:
+
+==========================  ====================  ====================
+Device                      Turn-on (ps)          Turn-off (ps)
+==========================  ====================  ====================
+Slave NMOS                  0.68 (3.20)           0.26 (0.29)
+Slave PMOS                  0.01 (0.08)           1.44 (1.93)
+Slave pass NMOS             0.35 (0.77)           0.60 (0.98)
+Slave pass PMOS             1.09 (1.41)           0.04 (0.08)
+Q inverter NMOS             0.06 (0.06)           0.48 (1.55)
+G pull-up                   1.55 (1.55)           0.42 (0.48)
+GB pull-up                  0.23 (0.23)           1.55 (1.58)
+G upper pull-down           0.19 (0.17)           0.55 (0.58)
+G lower pull-down           0.10 (0.10)           1.28 (1.31)
+GB lower pull-down          1.50 (1.49)           0.09 (0.10)
+CLK inverter NMOS           0.64 (0.67)           0.68 (0.73)
+Latch, all devices          2.72 (4.30)           2.84 (3.57)
+==========================  ====================  ====================
+
+The figures are for the kept latch, with the latch of attempt 2 in brackets. The driver now carries
+most of what is left. Its PMOS spread falls only with area, and a larger pull-up or pull-down moves
+the crossing and the balance of the two edges.
+
+Failures met in attempt 4:
+
+- Slave up high at power-up (step g). The long Q NMOS added gate load on q_bar, and the slave came
+  up high from the cold ramp at ss_cold without mismatch. The wider slave pass gates of step h
+  brought it back low, and the kept latch comes up low at every corner.
 
 Power
 ~~~~~
 
 One latch with its cell and 10 fF on each gate, clocked at 100 MHz with D toggling at every edge
-(the scratch testbench above, extracted array), draws 29.3 uW from VDDD at tt and 34.5 uW at ff_hot
-(25.2 uW at tt on the schematic array). Twenty latches switching at every clock edge would take
-about 0.6 mW at tt and 0.7 mW at ff_hot, inside the 1.5 mW of the power budget for latches, drivers
-and clock. The latch of attempt 1 drew 32.7 and 39.4 uW.
+(the scratch testbench above, extracted array), draws 33.1 uW from VDDD at tt and 39.8 uW at ff_hot.
+Twenty latches switching at every clock edge would take about 0.66 mW at tt and 0.8 mW at ff_hot,
+inside the 1.5 mW of the power budget for latches, drivers and clock. The latch of attempt 2 drew
+29.3 and 34.5 uW, and that of attempt 3 32.7 and 39.4 uW. The nyquist bench reads 4.76 mW at tt
+against 4.71 mW with the latch of attempt 2.
 
 Timing spread
 ~~~~~~~~~~~~~
@@ -348,8 +462,8 @@ ss_cold    674 ps                  770 ps                  12.0 ps         1.07 
 ff_hot     570 ps                  698 ps                  16.0 ps         1.48 V / 1.72 V
 =========  ======================  ======================  ==============  ==================
 
-The table is for the kept latch. With the latch of attempt 1 the run at tt gives 552 ps and
-658 ps, the same growth of 106 ps, because the latch does not touch sw_p.
+The table is for the latch of attempt 2. With the latch of attempt 3 the run at tt gives 552 ps
+and 658 ps, the same growth of 106 ps, because the latch does not touch sw_p.
 
 The rising delay grows with the logarithm of the off time, as the subthreshold charging of sw_p
 does, by about 25 mV and 13.4 ps per doubling at tt. The falling delay stays within 1 ps of 459 ps
@@ -368,7 +482,7 @@ a change of the drawn array and was not simulated.
 Latch sensitivity
 ^^^^^^^^^^^^^^^^^
 
-With equal histories, the row still missed at ss_cold with the kept latch (6.94 ps, seed 1).
+With equal histories, the row still missed at ss_cold with the latch of attempt 2 (6.94 ps, seed 1).
 The same deck with the latch's mismatch removed (mult of every latch device at 1e6, run directly in
 ngspice) gave 3.39 ps rising and 2.12 ps falling, so the latch carried most of the rising spread.
 
@@ -393,8 +507,8 @@ CLK inverter NMOS           0.89 (0.84)           0.65 (0.83)
 Latch, all devices          4.61 (2.47)           3.17 (3.20)
 ==========================  ====================  ====================
 
-The figures are for the kept latch, with the latch of attempt 1 in brackets. The rising edge depends on the
-slave NMOS (0.84/0.15, 24 mV sigma with the kit's scale factor), which pulls q_bar down, on the slave
+The figures are for the latch of attempt 2, with the latch of attempt 3 in brackets. The rising edge
+depends on the slave NMOS (0.84/0.15, 24 mV sigma with the kit's scale factor), which pulls q_bar down, on the slave
 write, and on the G pull-up and the GB pull-down that follows it. A larger master inverter and slave
 pass gate alone (2/4 and 2/2) took the rising share to 3.92 ps. Widening the slave NMOS to 1.26 and
 the driver pull-ups to 6 um as well took it to 2.47 ps. Four other variants (a buffer between q_bar
@@ -410,25 +524,30 @@ array_timing with two samples on the extracted array, latch and bias on their sc
 ==================================  ==============  ==============  ==============
 Figure (seed 1, seed 2)             tt              ss_cold         ff_hot
 ==================================  ==============  ==============  ==============
-First testbench, kept latch        41.2, 38.3      25.5, 24.4      5.7, 37.6
-Equal history, kept latch       5.38, 5.12      6.94, 6.20      4.47, 4.17
+First testbench, attempt 1          41.2, 38.3      25.5, 24.4      5.7, 37.6
+Equal history, attempt 2            5.38, 5.12      6.94, 6.20      4.47, 4.17
 Rising / falling                    5.38 / 3.05,    6.94 / 4.12,    4.47 / 2.81,
                                     5.12 / 3.72     6.20 / 4.95     4.17 / 3.06
 Mean delay rise/fall (ps)           600/457         669/529         566/420
-Equal history, attempt 1           4.09, 3.69      4.91, 4.87      3.96, 3.27
+Equal history, attempt 3            4.09, 3.69      4.91, 4.87      3.96, 3.27
 Rising / falling                    4.09 / 2.99,    4.91 / 4.07,    3.96 / 2.88,
                                     3.69 / 3.41     4.31 / 4.87     3.27 / 3.21
 Mean delay rise/fall (ps)           547/442         593/506         526/410
+Equal history, attempt 4            4.18, 3.79      5.04, 4.34      3.77, 3.09
+Rising / falling                    4.18 / 2.73,    5.04 / 3.13,    3.77 / 2.49,
+                                    3.79 / 3.37     4.15 / 4.34     3.09 / 2.89
+Mean delay rise/fall (ps)           607/455         667/521         580/422
 ==================================  ==============  ==============  ==============
 
 The row's bound is 6.7 ps. The first line is from the project's results table (clean-clone CI run).
-The equal-history testbench was run with the kept latch at every corner, and the sensitivity
-analysis above was done at ss_cold, where it missed. The attempt 1 rows are from the clean-clone CI
-run. With the kept latch the row misses at ss_cold with seed 1 (6.94 ps against 6.7).
+The attempt 3 rows are from the clean-clone CI run, and the attempt 2 and attempt 4 rows from
+``signoff sim`` at each corner. The latch of attempt 2 missed at ss_cold with seed 1 (6.94 ps), and
+the kept latch of attempt 4 meets the row at every corner, 5.04 ps at worst (ss_cold, seed 1).
 
 The one to six cells per run that stood 20 to 42 ps from their array's median in the first
-testbench are gone with equal histories. The largest deviation from a median is now 21 ps with the
-kept latch and 13 ps with the latch of attempt 1 (ss_cold, seed 1), about three sigma. Which draw set the
+testbench are gone with equal histories. The largest deviation from a median is now 15 ps with the
+latch of attempt 4, 21 ps with that of attempt 2 and 13 ps with that of attempt 3 (ss_cold, seed 1),
+about three sigma. Which draw set the
 outliers under unequal histories was not isolated.
 
 Mixer
@@ -1030,8 +1149,8 @@ Same, ideal comparators (%)                     1.95, 2.03    1.62, 1.65    2.27
 ==================================  ==========  ============  ============  ============
 
 These rows come from the first timing testbench on the schematic array. On the extracted array with
-equal cell histories and the latch of attempt 1, sigma_t_ps reads 4.09 and 3.69 ps at tt, 4.91
-and 4.87 ps at ss_cold and 3.96 and 3.27 ps at ff_hot (see Latch, Timing spread).
+equal cell histories and the latch of attempt 4, sigma_t_ps reads 4.18 and 3.79 ps at tt, 5.04
+and 4.34 ps at ss_cold and 3.77 and 3.09 ps at ff_hot (see Latch, Spread at the row).
 
 The first five rows are from the first latch and from the TIA and mixer transistors without mult.
 The next two are from the latch with wider pull-downs and clock path (see Latch) and from the TIA and
@@ -1095,7 +1214,7 @@ sensor_offsets      1.3       1.3       1.3
 ==================  ========  ========  ========
 
 The array_timing figures are for the equal-history testbench (user time of the ``signoff sim``
-command per sample, two samples at once). With the kept latch it took 9.1 to 9.8 CPU minutes on
+command per sample, two samples at once). With the latch of attempt 2 it took 9.1 to 9.8 CPU minutes on
 a busier machine, and the first testbench 4.9. The three rows add about 70 CPU minutes to CI over their 18 runs, most of it in
 array_timing.
 
@@ -1106,10 +1225,11 @@ Findings
   17.8 ps on the schematic array and up to 41.2 ps on the extracted one, with the rising edge of the
   OUTP current the worse. Two causes were found. The testbench turned each cell on after an off time
   that grew with its index, and the rising delay grows with the off time, because the off switch's
-  drain creeps up through the output cascode. With equal histories the kept latch gave 4.2 to
-  6.9 ps on the extracted array, still over the bound at ss_cold. The rest came from the latch, mostly
-  its slave NMOS (0.84/0.15) and the driver pull-ups. The latch of attempt 1 gives 3.27 to
-  4.91 ps over the corners (see Latch, Timing spread). The history dependence itself remains as a
+  drain creeps up through the output cascode. With equal histories the latch of attempt 2 gave 4.2
+  to 6.9 ps on the extracted array, still over the bound at ss_cold. The rest came from the latch,
+  mostly its slave NMOS (0.84/0.15) and the driver. The latch of attempt 4, with its slave NMOS and
+  Q NMOS at L = 0.3 um, gives 3.09 to 5.04 ps over the corners (see Latch, Attempts at the timing
+  spread). The history dependence itself remains as a
   code-dependent delay of up to about 100 ps (see Open items).
 - sigma(I)/I reaches 1.61% at ss_cold (seed 2), above the 1.3% of the plan and the 1.36% that the
   second review estimated. Three seeds at tt give 1.13% (the earlier probe run, seed 20240), 1.30%
@@ -1341,16 +1461,18 @@ Design failures
 - Timing spread measured as history (mismatch testbench). The first timing testbench clocked cell k
   on after an off time of 20k ns, and the rising delay grows with the off time, so the spread reached
   41.2 ps at tt on the extracted array. Every cell is now turned on and off once before its timed
-  pair, which gives the timed rising edge exactly 10 ns of off time, and the kept latch read 5.1
-  to 5.4 ps at tt.
+  pair, which gives the timed rising edge exactly 10 ns of off time, and the latch of that revision
+  read 5.1 to 5.4 ps at tt.
 - Sensitivity runs lost in the timestep noise (latch). One-sigma gate shifts of single devices moved
   the delays by no more than the timestep noise of about 1 ps, which with the kit's scale factor on
   small NMOS devices gave shares of up to 5 ps that did not follow the shift. The runs now shift by
   three sigma with trtol=1.
 - Timing spread of the cells at ss_cold with equal histories (latch). The slave NMOS (0.84/0.15,
-  24 mV sigma) and the driver's G pull-up and GB pull-down set the rising edge. The master inverter,
-  slave pass gate, slave NMOS and driver pull-ups were widened, and the row reads 4.87 and 4.91 ps at
-  ss_cold.
+  24 mV sigma) and the driver's G pull-up and GB pull-down set the rising edge. Widening the master
+  inverter, slave pass gate, slave NMOS and driver pull-ups gave 4.91 ps at ss_cold but moved turn-on
+  60 ps ahead of turn-off, and the nyquist SFDR fell to 52.47 dBc. The slave NMOS and Q NMOS are now
+  drawn at 1.68/0.3 and 2.52/0.3, with the slave write and slave PMOS widened so that the two edges
+  stay within 11 ps, and the row reads 5.04 and 4.34 ps at ss_cold.
 - Timing spread of the cells (latch). sigma_t_ps was 17.8 and 16.9 ps at tt against at most
   6.7 ps. The driver's stacked pull-downs (0.6/0.15) made a slow falling gate whose timing followed
   their threshold spread, and the latch path was minimum size. The pull-downs were widened to 1.2 um
