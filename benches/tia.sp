@@ -40,8 +40,10 @@ cloadqp oqp 0 0.1p
 cloadqn oqn 0 0.1p
 
 * LOOP BREAK
-* Rf and Cf sit inside the TIA, so the control section opens the internal pair and this copy closes the
-* loop through the injection sources at the I outputs. The copy must match the cell's devices.
+* Rf, Cf and the output common-mode sense network sit inside the TIA, so the control section opens
+* them and these copies close the loop through the injection sources at the I outputs. The copies
+* must match the cell's devices. The sense copies drive the sense pair's gate inside the cell by its
+* node name.
 vbrk_p outp_fb outp dc 0 ac 0
 vbrk_n outn_fb outn dc 0 ac 0
 iinj_p 0 outp_fb dc 0 ac 0
@@ -50,6 +52,10 @@ xrf_p iip outn_fb 0 sky130_fd_pr__res_high_po w=0.69 l=105
 xrf_n iin outp_fb 0 sky130_fd_pr__res_high_po w=0.69 l=105
 xcf_p outn_fb iip sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcf_n outp_fb iin sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrs_p outp_fb xti.cm_sense 0 sky130_fd_pr__res_high_po w=0.69 l=525
+xrs_n outn_fb xti.cm_sense 0 sky130_fd_pr__res_high_po w=0.69 l=525
+xcs_p outp_fb xti.cm_sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_n outn_fb xti.cm_sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * NOISE INPUT
 iin_d iin iip dc 0 ac 0
@@ -68,6 +74,14 @@ alter c.xti.xrf_n.xc0.c0 = 1e-21
 alter c.xti.xrf_n.xc1.c0 = 1e-21
 alter c.xti.xcf_p.c1 = 1e-21
 alter c.xti.xcf_n.c1 = 1e-21
+alter r.xti.xrs_p.rbody = 1e15
+alter r.xti.xrs_p.rhead = 1e15
+alter c.xti.xrs_p.xc0.c0 = 1e-21
+alter r.xti.xrs_n.rbody = 1e15
+alter r.xti.xrs_n.rhead = 1e15
+alter c.xti.xrs_n.xc0.c0 = 1e-21
+alter c.xti.xcs_p.c1 = 1e-21
+alter c.xti.xcs_n.c1 = 1e-21
 
 * OPERATING POINT
 op
@@ -77,7 +91,9 @@ let idd_ua = -1e6*(i(vdda_tia) + i(vddd_tia))
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "idd_ua = $&idd_ua"
 echo "vcm_v = $&v(vcm)"
+let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 echo "out_cm_v = $&v(outp)"
+echo "out_cm_mv = $&out_cm_mv"
 
 * VIRTUAL GROUND
 * Differential input voltage per unit of DC input current, which the mixer commutates back onto

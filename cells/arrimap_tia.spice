@@ -53,16 +53,19 @@ XMload_p OUTN vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 a
 XMload_n OUTP vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COMMON-MODE FEEDBACK
-* The output common mode is sensed at the inputs, which follow it through Rf, by a differential
-* difference pair against VCM, so no sensing network loads the outputs. The loop runs through both
-* stages and sets the first stage's level as well. Inputs above VCM lower vcmfb, which raises the
-* first stage and lowers the outputs.
-XMcm_tail cmtail vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMcm_sp vcmfb INP cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sets the loop's crossover
-XMcm_sn vcmfb INN cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMcm_r cm_ref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The common mode is sensed at the outputs. The I and Q TIAs share the mixer plates, so with input
+* sensing a difference between the two loops' offsets drove DC current through the plates, and Rf
+* turned it into an output shift about 13 times as large. An output common mode above VCM lowers
+* vcmfb, which raises the first stage and lowers the outputs.
+XRs_p OUTP cm_sense VSS sky130_fd_pr__res_high_po w=0.69 l=525 ; 250 kOhm, costs about 4 dB of DC gain
+XRs_n OUTN cm_sense VSS sky130_fd_pr__res_high_po w=0.69 l=525
+XCs_p OUTP cm_sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds the sense node on the outputs at the crossover
+XCs_n OUTN cm_sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XMcm_tail cmtail vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 63 uA
+XMcm_s vcmfb cm_sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=9 mult=9 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nine against eight cancels the loop's offset, 10 to 12 mV low at eight
+XMcm_r cm_ref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcm_dr cm_ref cm_ref VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcm_d vcmfb vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcm_d vcmfb vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a diode of two units left 58.8 degrees of common-mode margin
 XMsink_cmp fold_p vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsink_cmn fold_n vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMpark_cm vcmfb sense_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

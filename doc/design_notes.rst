@@ -494,15 +494,35 @@ gain, one or two ohms.
   (five 31.47 x 31.47 um plates) across the inputs. The capacitor takes the LO harmonics of the
   commutated current, which lowers the feedback factor at high frequency to Cf/(Cf + 2·C_bb) and
   leaves Rf·Cf and the DC offset gain as they were.
-- Common mode: a differential difference pair (pfet_01v8_lvt 6/2, four fingers on each input and
-  six on VCM, 63 uA) compares the inputs, which follow the outputs through Rf, with VCM. Its diode
-  of four units drives the eight steered sink units on each side, so the loop runs through both
-  stages and sets the first stage's level as well. An input common mode above VCM lowers vcmfb,
-  which raises the first stage and lowers the outputs.
-- The VCM side of the sense pair has six fingers against eight, which sets the outputs 17 to 33 mV
-  above VCM. At ff_hot the ramp reaches VCM only after about 86 counts, and a conversion that ends
-  earlier leaves no ramp span to read over counts 5 to 85 in the sense testbench. The single stage
-  sat 35 to 49 mV above VCM by its own systematic offset.
+- Common mode: two 250 kOhm res_high_po resistors (0.69/525) from OUTP and OUTN to a sense node,
+  each bypassed by 0.8 pF of MIM (20 x 20 um), average the outputs. A pfet_01v8_lvt pair (6/2, nine
+  fingers on the sense node and eight on VCM, 63 uA) compares the average with VCM. Its diode of
+  four units drives the eight steered sink units on each side, so the loop runs through both stages
+  and sets the first stage's level as well. An output common mode above VCM lowers vcmfb, which
+  raises the first stage and lowers the outputs.
+- Nine fingers against eight on the sense side cancel the loop's systematic offset, which put the
+  outputs 10 to 12 mV below VCM with eight against eight. The outputs sit 0.2 to 6.5 mV above VCM
+  over the corners.
+
+Output common-mode sensing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The common mode is sensed at the outputs so that each TIA's inputs can follow the mixer plates. The
+I and Q TIAs share the plates through the commutated 25 pF capacitors, which pass DC current between
+the two TIAs' inputs. The previous cell sensed its common mode at its inputs and held them at VCM
+plus its own offset. A difference between the I and Q loops' offsets then drove DC current through
+the plates, and Rf turned it into an output common-mode shift about 13 times larger, up to 80 mV
+above VCM in one draw (see Design failures). With output sensing the same current only moves the
+inputs, and the outputs stay within 11.2 mV of VCM in every draw of the window testbench (see
+Mismatch).
+
+The sense resistors load each output by 250 kOhm beside Rf, which costs about 4 dB of DC gain
+(vg_ohm 1.57 against 1.35 Ohm at tt) and nothing that the chain gain shows. They carry no supply
+current, so the TIA still draws nothing while SENSE_EN is low (see Results). The bypass capacitors
+keep the sense node on the outputs above about 1 MHz, where the resistors alone would form a pole
+with the pair's gates inside the common-mode loop's crossover. Resistors give an average that
+stays exact at full differential swing, where a differential difference pair at the outputs would,
+by a square-law estimate, shift the sensed level by tens of mV at 0.2 V per side.
 
 Only two sink units per side are fixed, fewer than the three source units, so that the amplifier
 has no latched state. With the pair cut off (inputs near VDDA) the fixed sinks alone then pull less
@@ -513,34 +533,61 @@ The sinks dominate the noise of a folded cascode. At L = 1 um and eleven units p
 about three quarters of the output noise at ff_hot, thermal and flicker alike, so the sink unit is
 now 3/2 and the cascode branch carries three units instead of five.
 
+Testbench
+~~~~~~~~~
+
 The tia testbench measures the loop gain by Tian's double injection at the outputs, differential
-and common mode, with LO0 held high (mixer conducting) and with every LO low (mixer open). Rf and
-Cf sit inside the cell, so the testbench opens them with ``alter`` and closes the loop through a copy
-of the same devices behind the injection sources. The copy must be kept equal to the cell. The
-common-mode loop is sensed at the inputs, so it passes through the same break. The noise figure is
-the differential output noise from .noise referred to the input through the 1 kHz transimpedance.
-It is an estimate, because ngspice has no periodic noise analysis, and it leaves out the load noise
-near the LO harmonics that the commutation folds to baseband. vg_ohm is the differential input
-voltage per unit of DC input current, and the swing figures repeat it with 4 uA, which moves each
-output about 0.2 V, together with the saturation margins of the driver on the low output and the
-load on the high output.
+and common mode, with LO0 held high (mixer conducting) and with every LO low (mixer open). Rf, Cf
+and the sense network sit inside the cell, so the testbench opens them with ``alter`` and closes
+the loop through copies of the same devices behind the injection sources. The sense copies drive
+the sense pair's gate inside the cell by its node name. The copies must be kept equal to the cell.
+Every common-mode path crosses the outputs, so the common-mode loop is measured there.
+
+A break at the sense pair's gate alone does not measure the loop. It leaves a second common-mode
+path closed, from the outputs through Rf to the inputs and through the input pair's tail to the
+first stage, and that path is regenerative, because a higher input common mode takes current from
+the pair. With the sense node frozen the amplifier latches with its outputs at VDDA, and in a
+scratch copy of the tia testbench at tt the return ratio at the gate read -119 at 10 Hz (phase
+-180 degrees), an open loop with a right-half-plane pole. The loop as a whole is stable, as the
+break at the outputs shows.
+
+The noise figure is the differential output noise from .noise referred to the input through the
+1 kHz transimpedance. It is an estimate, because ngspice has no periodic noise analysis, and it
+leaves out the load noise near the LO harmonics that the commutation folds to baseband. vg_ohm is
+the differential input voltage per unit of DC input current, and the swing figures repeat it with
+4 uA, which moves each output about 0.2 V, together with the saturation margins of the driver on
+the low output and the load on the high output. out_cm_mv is the output common mode minus VCM at
+the operating point.
+
+Results
+~~~~~~~
 
 tia testbench, schematic (``signoff sim signoff/arrimap.toml tia --corner C``). The phase margins
-are given with the mixer conducting and open.
+are given with the mixer conducting and open. The output sense rows are the cell of this revision.
+The input sense rows are the two-stage cell before it, which sensed the common mode at its inputs,
+and the single-stage rows the cell before that.
 
 ==================================  ============  ============  ============
 Figure                              tt            ss_cold       ff_hot
 ==================================  ============  ============  ============
-pm_deg, two-stage                   92.4 / 80.2   99.0 / 85.6   83.6 / 74.2
-cm_pm_deg, two-stage                95.6 / 83.6   112.7 / 80.8  80.3 / 75.0
-dc_gain_db, two-stage               109.4         111.7         105.8
-vg_ohm, two-stage                   1.35          1.05          1.97
-vg_swing_ohm, two-stage             1.36          1.06          1.99
-Output margin low / high (mV)       281 / 813     329 / 675     225 / 958
-Output CM minus VCM (mV)            +25.7         +16.9         +32.7
-Tail margin (mV)                    514           232           815
-idd_ua, two-stage                   370           350           384
-noise_in_na, two-stage              5.60          4.54          7.13
+pm_deg, output sense                90.6 / 77.5   97.0 / 82.7   82.0 / 71.7
+cm_pm_deg, output sense             73.7 / 83.2   79.6 / 81.7   65.1 / 75.1
+dc_gain_db, output sense            105.2         107.9         101.1
+vg_ohm, output sense                1.57          1.21          2.32
+vg_swing_ohm, output sense          1.58          1.22          2.35
+Output margin low / high (mV)       258 / 834     311 / 691     198 / 984
+out_cm_mv, output sense             +4.0          +0.2          +6.5
+Tail margin (mV)                    535           248           840
+idd_ua, output sense                370           350           385
+noise_in_na, output sense           5.33          4.27          6.88
+pm_deg, input sense                 92.4 / 80.2   99.0 / 85.6   83.6 / 74.2
+cm_pm_deg, input sense              95.6 / 83.6   112.7 / 80.8  80.3 / 75.0
+dc_gain_db, input sense             109.4         111.7         105.8
+vg_ohm, input sense                 1.35          1.05          1.97
+Output margin low / high, input     281 / 813     329 / 675     225 / 958
+Output CM minus VCM, input          +25.7         +16.9         +32.7
+idd_ua, input sense                 370           350           384
+noise_in_na, input sense            5.60          4.54          7.13
 pm_deg, single stage                90.4 / 80.2   93.1 / 81.3   88.3 / 79.1
 cm_pm_deg, single stage             90.0 / 86.2   90.6 / 86.6   89.6 / 86.1
 vg_ohm, single stage                4094          3688          4610
@@ -550,11 +597,40 @@ idd_ua, single stage                232           219           241
 noise_in_na, single stage           4.62          3.82          5.70
 ==================================  ============  ============  ============
 
-In copies of the same runs with added measures, every loop crosses 0 dB once, and the loop phase
-stays above -155 degrees below the crossover. The
-differential loop crosses at 3.9 to 6.2 MHz. The common-mode loop crosses at 2.5 to 3.1 MHz with the
-mixer conducting and at 24 to 47 MHz with it open, where its gain margin is smallest, 4.4 dB at
-ss_cold (7.2 dB at tt, 10 dB at ff_hot).
+In scratch copies of the same runs with added measures (ngspice run directly on the testbench's
+decks), the differential loop crosses at 3.9 to 6.2 MHz, its phase stays above -155 degrees below
+the crossover and its gain margin is at least 31 dB. The common-mode loop crosses at 19.6 to
+29.8 MHz with the mixer conducting and at 22.7 to 44.4 MHz with it open. Its gain margin is smallest
+with the mixer open, 4.4 dB at ss_cold (7.1 dB at tt, 10.0 dB at ff_hot), as with input sensing,
+and 7.5 to 12.1 dB with the mixer conducting. Its lowest phase margin, 65.1 degrees at ff_hot with
+the mixer conducting, is 15 degrees below that of input sensing, whose loop crossed at only 2.5 to
+3.1 MHz behind the plates' capacitance. With SENSE_EN low the TIA draws 82 pA at tt, 73 pA at
+ss_cold and 312 pA at ff_hot (scratch copies of the tia testbench, average over the last 0.5 us of
+a 2 us transient).
+
+The cell in the sensor testbenches, one bench at one corner at a time (``signoff sim
+signoff/arrimap.toml BENCH --corner C``). sensor_offsets and kick simulate the schematic, and chain
+and sense the extracted array with the other cells as schematics.
+
+==============================  ==============  ==========  ============  ============  ============
+Figure                          Bench           Limit       tt            ss_cold       ff_hot
+==============================  ==============  ==========  ============  ============  ============
+sigma_room_pct, seeds 1, 2 (%)  sensor_offsets  >= 1.65     2.55, 2.43    2.23, 2.11    2.82, 2.96
+Q gain (mV/uA)                  chain                       40.77         45.01         35.82
+Rotation (deg)                  chain                       7.08          5.71          8.96
+kick_mv (mV)                    kick            <= 0.5      0.176         0.199         0.067
+vcm_above_vrst_mv               kick            >= 192      217.5         237.0         196.2
+reach_above_vcm_mv              kick            >= 192      319.2         219.1         432.7
+skew_ps                         sense           15 to 25    19.86         21.92         17.78
+dvq_mv                          sense           >= 3        11.26         12.43         10.08
+code_dq (counts)                sense           >= 4        8             8             8
+ramp_span_mv                    sense           >= 440      536.8         456.2         629.1
+saturated                       sense                       0             0             0
+==============================  ==============  ==========  ============  ============  ============
+
+Every row is met. code_dq fell from 10 and 16 counts at tt and ss_cold with input sensing (CI run
+of the previous revision) to 8, while dvq_mv stayed within 1.3%. The counts move on a grid of two,
+set by the comparators deciding at the LO edges, and not by the TIA's gain (see Sensor chain).
 
 Design attempts for the two-stage TIA, schematic, each in copies of the tia testbench's runs at the
 three corners with the cell replaced:
@@ -577,50 +653,28 @@ three corners with the cell replaced:
   6/2 per input and eight on VCM.
 - Attempt 6: that cell put the outputs 10 to 12 mV below VCM. The sense testbench at ff_hot then
   converted only to count 75 to 80, so its ramp span measure (counts 5 to 85) failed and no sense
-  row was measured there. The VCM side went to six fingers (above). A diode of three or two units
-  instead gave +54 or +122 mV at tt but cm_pm_deg down to 55 and 41 degrees. Six fingers is the
-  cell in the table.
-
-Output common-mode sensing, tried after this revision's CI run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The cell of this revision senses its common mode at its inputs. The I and Q TIAs share the mixer
-plates, and the commutated 25 pF capacitors pass DC current between the two TIAs' inputs, so a
-difference between the two loops' offsets drives current through the plates, and Rf turns it into
-an output common-mode shift about 13 times larger. In one draw at ss_cold the outputs sat up to
-80 mV above VCM, and sensor_window_room misses (see Mismatch).
-
-A copy of the cell that senses the outputs was tried in a separate working tree and is not in this
-revision, because it came after the revision's CI run and the sense testbench has not run with it:
-
-- Two 250 kOhm res_high_po resistors (0.69/525) from OUTP and OUTN to a sense node, each bypassed by
-  a 0.8 pF MIM (20 x 20 um), and a pfet_01v8_lvt pair (6/2) with nine fingers on the sense node
-  against eight on VCM in place of the differential difference pair. Eight against eight put the
-  outputs 10 to 12 mV below VCM.
-- The tia testbench opens the sense resistors and capacitors with ``alter`` and drives the sense
-  node by name from copies behind the injection sources. A break at the sense pair's gate alone
-  does not measure the loop, because the path from the outputs through Rf to the inputs and the
-  input pair's tail stays closed and is regenerative (return ratio -119 at 10 Hz at tt).
-
-Figures of the copy (``signoff sim signoff/arrimap.toml BENCH --corner C``, one run at a time):
-
-==================================  ============  ============  ============
-Figure                              tt            ss_cold       ff_hot
-==================================  ============  ============  ============
-sigma_room_pct, seeds 1 and 2 (%)   2.55, 2.43    2.23, 2.11    2.82, 2.96
-pm_deg, mixer on / open             90.6 / 77.5   97.0 / 82.7   82.0 / 71.7
-cm_pm_deg, mixer on / open          73.7 / 83.2   79.6 / 81.7   65.1 / 75.1
-dc_gain_db                          105.2         107.9         101.1
-Output CM minus VCM (mV)            +4.0          +0.2          +6.5
-noise_in_na                         5.33          4.27          6.88
-Q gain, chain, extracted (mV/uA)    40.77         45.01         35.82
-==================================  ============  ============  ============
-
-The outputs stay within 11.2 mV of VCM in every draw of the window testbench. kick_mv at tt is
-0.176 mV. The common-mode margin at ff_hot is 15 degrees below that of input sensing, and varying
-the bypass from 0.05 to 2 pF gave at most 66.9 degrees. Source degeneration in the sense pair
-raised it to 70.6 degrees but moved the outputs to -24 mV at ss_cold, so it was not kept. The copy
-still needs its sense testbench runs at the three corners before it replaces the cell.
+  row was measured there. The VCM side went to six fingers. A diode of three or two units instead
+  gave +54 or +122 mV at tt but cm_pm_deg down to 55 and 41 degrees. Six fingers was the input
+  sense cell in the table, which missed sensor_window_room (see Mismatch).
+- Attempt 7: the common mode sensed at the outputs through two 250 kOhm resistors with 0.8 pF
+  bypass, a balanced pair of eight fingers on each side. The outputs sat 10.3, 12.0 and 10.7 mV
+  below VCM (tt, ss_cold, ff_hot), with cm_pm_deg 74.5 / 84.3 degrees at tt, 80.7 / 83.8 at
+  ss_cold and 66.0 / 76.1 at ff_hot (the last two from ngspice run directly on the testbench's
+  decks).
+- Attempt 8, kept: nine fingers on the sense side. The outputs sit +4.0, +0.2 and +6.5 mV from VCM,
+  and the phase margins moved by at most 1.2 degrees. This is the output sense cell in the table.
+- Attempt 9, not kept: the bypass capacitors varied at ff_hot and ss_cold, with the cell and its
+  copies in the testbench changed. cm_pm_deg with the mixer conducting read 38.7 and 60.5 degrees
+  (ff_hot, ss_cold) at about 0.05 pF, 65.3 and 84.0 at 0.2 pF, 66.9 and 83.3 at 0.4 pF, 63.7 and
+  76.8 at 1.4 pF and 62.9 and 75.2 at 2 pF. Too little bypass leaves the resistors' pole with the
+  gates inside the crossover, and more bypass raises the loop's gain above 10 MHz. The 0.8 pF of
+  the cell is within 2 degrees of the best.
+- Attempt 10, not kept: about 2 kOhm of res_high_po (0.69/4) in each source of the sense pair. The
+  common-mode loop's margins rose to 70.6 / 78.9 degrees at ff_hot, 79.4 / 88.4 at tt and
+  85.9 / 95.6 at ss_cold, but the outputs moved to -0.9, -5.6 and -23.9 mV from VCM (ff_hot, tt,
+  ss_cold), because the lower gain magnifies the loop's systematic current error. With 4 kOhm
+  (0.69/8) ss_cold reached -65.8 mV. The margin at ff_hot is met without it, so the cell keeps the
+  plain pair.
 
 Sensor chain
 ------------
@@ -650,12 +704,18 @@ Change from tt, Rf                                                   +9.7%     -
 Rotation, two-stage (deg)                                  6.95      5.64      8.86
 I output, two-stage (mV/uA)                                4.96      4.44      5.57
 Q input DC, two-stage (uV per uA)                          0.97      2.17      1.00
+Q gain, output sense (mV/uA)                               40.77     45.01     35.82
+Change from tt, output sense                                         +10.4%    -12.1%
+Ratio to 45.0 mV/uA, output sense                          0.905     1.000     0.796
+Rotation, output sense (deg)                               7.08      5.71      8.96
+I output, output sense (mV/uA)                             5.07      4.50      5.65
+Q input DC, output sense (uV per uA)                       0.56      1.72      0.70
 =========================================================  ========  ========  ========
 
-The two-stage figures are from the cell as committed at tt and ff_hot. At ss_cold they are from the
-cell of attempt 5, whose sense pair had a single 6/1 finger on each input and two on VCM. That
-cell gave 40.73 mV/uA at tt against 40.66 for the committed one. ss_cold was not rerun with the
-committed cell.
+The output sense rows are the TIA of this revision, which senses its common mode at its outputs.
+The two-stage rows are the cell before it, which sensed it at its inputs, at tt and ff_hot. At
+ss_cold they are from the cell of attempt 5, whose sense pair had a single 6/1 finger on each input
+and two on VCM. That cell gave 40.73 mV/uA at tt against 40.66 for the input sense cell.
 
 On the schematic array the single stage gave 26.64, 31.27 and 21.57 mV/uA, and the first circuit,
 before the baseband capacitor, 20.59 mV/uA at tt.
@@ -688,30 +748,56 @@ not made.
 
 The skew scale is the ideal 4·Rf·I_u·fm = 0.6275 mV/ps scaled by the tt chain gain against its
 ideal: S = 0.6275 x 40.663 / 45.0 = 0.5670 mV/ps, from the chain run at tt on the extracted array
-with the two-stage TIA. The sense run is not used to set it. With the single stage it was
-0.6275 x 25.405 / 45.0 = 0.3543 mV/ps.
+with the two-stage TIA that sensed its inputs. The sense run is not used to set it. With the single
+stage it was 0.6275 x 25.405 / 45.0 = 0.3543 mV/ps. The output sense cell gives 40.765 mV/uA at tt,
+0.25% above the gain in S, which would lower skew_ps by 0.05 ps. S was left as it is.
 
-Sense testbench with the two-stage TIA, extracted array (``signoff sim signoff/arrimap.toml sense
---corner C``, four processes). The tt run used the cell of attempt 6 (eight fingers on the VCM side
-of the sense pair) and S = 0.6275 x 40.737 / 45.0 from its own chain run. Its dvq_mv over the
-committed S reads 19.81 ps.
+Sense testbench, extracted array (``signoff sim signoff/arrimap.toml sense --corner C``, four
+processes, one corner at a time). The output sense columns are the TIA of this revision. The input
+sense columns are the cell before it, from the CI run of the previous revision.
 
-===================  ============  ==========  ==========  ==========
-Figure               Limit         tt          ss_cold     ff_hot
-===================  ============  ==========  ==========  ==========
-skew_ps              15 to 25      19.77       21.69       17.73
-dvq_mv               >= 3          11.23       12.30       10.06
-code_dq (counts)     >= 4          16          16          8
-ramp_span_mv         >= 384        462.3       392.2       542.8
-vq_idle_mv                         -2.57       -2.51       -2.33
-vq_chop_offset_mv                  0.016       0.064       0.008
-saturated                          0           0           0
-===================  ============  ==========  ==========  ==========
+===================  ============  ==========  ==========  ==========  ==========  ==========  ==========
+Figure               Limit         tt          ss_cold     ff_hot      tt          ss_cold     ff_hot
+                                   output      output      output      input       input       input
+===================  ============  ==========  ==========  ==========  ==========  ==========  ==========
+skew_ps              15 to 25      19.86       21.92       17.78       20.1        22.1        17.7
+dvq_mv               >= 3          11.26       12.43       10.08       11.41       12.53       10.02
+dvq_chopped_mv                     11.26       12.43       10.09
+code_dq (counts)     >= 4          8           8           8           10          16          8
+ramp_span_mv         >= 440        536.8       456.2       629.1       537         456         629
+vq_idle_mv                         -2.57       -2.56       -2.32
+vq_chop_offset_mv                  0.010       0.068       0.011
+saturated                          0           0           0           0           0           0
+CPU minutes                        89.7        91.8        88.0
+===================  ============  ==========  ==========  ==========  ==========  ==========  ==========
 
-The skew estimate follows the gain over the corners, as expected from Rf. ss_cold reads 21.7 ps and
-ff_hot 17.7 ps, inside the 17 to 23 ps aimed at, ff_hot by 0.7 ps. The unskewed run already reads about -2.4 mV on Q (about
-4 ps). It changes sign with the chopped drive, so it is a real difference between cell 0 and the
-reference in the extracted array and not an offset, and the skewed-minus-unskewed figures remove it.
+The CPU minutes are the user time of the ``signoff sim`` command with its four ngspice processes,
+about 22 to 23 minutes each, and 23 to 28 minutes of wall time a corner.
+
+The skew estimate follows the gain over the corners, as expected from Rf. ss_cold reads 21.9 ps and
+ff_hot 17.8 ps, inside the 17 to 23 ps aimed at, ff_hot by 0.8 ps. The unskewed run already reads
+about -2.5 mV on Q (about 4 ps). It changes sign with the chopped drive, so it is a real difference
+between cell 0 and the reference in the extracted array and not an offset, and the
+skewed-minus-unskewed figures remove it.
+
+code_dq fell from 10 and 16 counts to 8 at tt and ss_cold with the output sense cell, while dvq_mv
+moved by 1.3% at most. We looked at it in scratch copies of the skewed ss_cold run with chop low,
+one with each TIA cell, run directly in ngspice with the TIA outputs written out.
+
+- Every LO edge falls on a comparator clock edge. The TIA outputs jump in common mode at each edge,
+  and with an edge every 10 ns they carry about ±50 mV of common-mode ripple at 50 MHz. At the
+  clock edges the Q outputs sit alternately about 57 mV below and 37 mV above their mean, and the I
+  outputs the other way round. VQP - VQN stays within 0.7 mV of its mean throughout.
+- Both cells show the same ripple, within about 10 mV, so it is not set by the common-mode sensing.
+- A comparator therefore flips only at counts where its output is in the low half of the ripple,
+  every other count. Every reading of qp - qn and ip - in in the sense runs is even, and a reading
+  is quantised to two counts (3.6 mV at ss_cold).
+- Where a reading falls on that grid depends on the outputs' common mode, which moved by about
+  13 mV between the two cells. In this revision's ss_cold run all four Q readings rounded towards
+  zero (4 and -4 for ±5.5 counts before the conversion, 0 and 0 for ±1.5), which gives 8 against
+  about 14 from the voltages before the conversion. The scratch copy of the same run with more
+  vectors saved read 6 in place of 4, so a reading moves by two counts with the simulator's steps
+  alone.
 
 Ramp
 ----
@@ -899,6 +985,10 @@ ss_cold    0.118          1.43             0.43           0.026
 ff_hot     0.111          5.07             1.01           0.046
 =========  =============  ===============  =============  ==============
 
+With the two-stage TIA of this revision, which senses its output common mode, the same testbench
+gives kick_mv = 0.176, 0.199 and 0.067 mV, kick_peak_mv = 10.0, 6.0 and 18.8 mV, kick_dq_mv = 0.77,
+0.48 and 0.99 mV and vcm_shift_mv = 0.037, 0.027 and 0.045 mV at tt, ss_cold and ff_hot.
+
 Logic
 -----
 
@@ -1027,6 +1117,8 @@ sigma_t_ps, widened latch (ps)      <= 6.7      12.8, 9.7     10.1, 9.8     8.0,
 sigma_room_pct, TIA with mult (%)   >= 1.65     1.84, 1.91    1.52, 1.43    1.91, 2.21
 sigma_room_pct, new comparator (%)  >= 1.65     1.96, 1.77    1.63, 1.42    2.29, 2.06
 Same, ideal comparators (%)                     1.95, 2.03    1.62, 1.65    2.27, 2.16
+sigma_room_pct, input sense (%)     >= 1.65     1.90, 1.647   1.56, 1.22    2.37, 1.99
+sigma_room_pct, output sense (%)    >= 1.65     2.55, 2.43    2.23, 2.11    2.82, 2.96
 ==================================  ==========  ============  ============  ============
 
 These rows come from the first timing testbench on the schematic array. On the extracted array with
@@ -1040,6 +1132,9 @@ and the very last is the same runs with every comparator offset taken as zero, w
 their figures. These rows are from the single-stage TIA and the first window (VRST to VRST + 384 mV).
 The two-stage TIA (see TIA) was checked at ss_cold in copies of the two seeds' decks with the cell
 of attempt 6 and the first window, and gave 1.48% and 1.26% (seeds 1 and 2) against 1.52% and 1.43%.
+The last two rows are from the two-stage TIA and the window of this revision (VRST to VRST +
+440 mV), first with the common mode sensed at the inputs (the cell of the previous revision, run
+from a scratch copy of that revision) and then at the outputs (the cell of this revision).
 
 The sensor_offsets runs in detail, in mV unless marked. Seed 1 and seed 2 at each corner, the TIA
 figures from the window with the LO running and the comparator offsets from the bisection.
@@ -1062,6 +1157,32 @@ Least room                -74.6   99.1    -109.4   128.2    -54.0   54.1
 ========================  ======  ======  =======  =======  ======  ======
 
 The outputs settle within 0.8 mV between the two last windows of six LO periods in every run.
+
+The same runs with the two-stage TIA of this revision, which senses its output common mode, in mV
+unless marked:
+
+========================  ======  ======  =======  =======  ======  ======
+Figure                    tt 1    tt 2    ss 1     ss 2     ff 1    ff 2
+========================  ======  ======  =======  =======  ======  ======
+VCM                       600.7   661.5   654.5    726.8    542.0   591.3
+VCM minus VRST            220.2   234.5   239.8    257.5    198.7   209.7
+Rf (kOhm)                 49.8    50.0    54.6     54.8     44.6    44.7
+VIP minus VIN             -17.3   15.0    -15.8    15.2     -18.3   14.5
+VQP minus VQN             -33.5   -17.5   -34.8    -18.0    -32.1   -16.9
+I outputs, mean - VCM     3.3     5.2     -2.0     -7.4     6.8     9.3
+Q outputs, mean - VCM     2.8     -0.4    -2.4     -11.2    6.0     2.9
+Comparator on VIP         3.4     -3.7    -3.8     -8.7     10.4    1.3
+Comparator on VIN         11.6    6.3     8.3      4.4      16.4    6.4
+Comparator on VQP         -0.1    4.1     -5.1     -5.7     3.2     13.6
+Comparator on VQN         6.8     11.7    -1.2     8.3      15.3    16.8
+Least room                193.5   185.4   186.0    176.4    191.9   202.1
+sigma_room_pct (%)        2.55    2.43    2.23     2.11     2.82    2.96
+========================  ======  ======  =======  =======  ======  ======
+
+The output common modes stay within 11.2 mV of VCM in every draw. With input sensing the same
+seeds put a pair's mean up to 69 mV and a single output up to 82 mV off VCM (ff_hot, seed 1), and
+the least room fell to 101 mV (ss_cold, seed 2). The outputs drift by under 0.3 mV between the two
+last windows.
 
 The same runs with the TIA and mixer with mult and the comparator of this revision, in mV unless
 marked:
@@ -1091,13 +1212,14 @@ Bench               tt        ss_cold   ff_hot
 ==================  ========  ========  ========
 array_sigma         0.8       0.5       0.5
 array_timing        8.1       7.5       7.5
-sensor_offsets      1.3       1.3       1.3
+sensor_offsets      0.7       0.9       0.6
 ==================  ========  ========  ========
 
 The array_timing figures are for the equal-history testbench (user time of the ``signoff sim``
 command per sample, two samples at once). With the kept latch it took 9.1 to 9.8 CPU minutes on
-a busier machine, and the first testbench 4.9. The three rows add about 70 CPU minutes to CI over their 18 runs, most of it in
-array_timing.
+a busier machine, and the first testbench 4.9. The sensor_offsets figures are from the output
+sense runs above, measured the same way, against 1.3 CPU minutes in earlier runs. The three rows
+add about 70 CPU minutes to CI over their 18 runs, most of it in array_timing.
 
 Findings
 ~~~~~~~~
@@ -1154,6 +1276,13 @@ Attempts at sensor_window_room (figure sigma_room_pct, at least 1.65%, seeds 1 a
   least 440 mV over 256 counts, and the ramp current kept out of VRST. The room is now taken in
   VRST to VRST + 440 mV. 2.38 and 2.17% at tt, 2.00 and 1.75% at ss_cold, 2.80 and 2.39% at ff_hot
   (seeds 1 and 2), with the TIA before its two-stage revision. The row is met at every corner.
+- Attempt 4. The two-stage TIA (see TIA) with its common mode sensed at the inputs. 1.90 and
+  1.647% at tt, 1.56 and 1.22% at ss_cold, 2.37 and 1.99% at ff_hot (the same command in a scratch
+  export of the previous revision). An input common-mode difference between the I and Q TIAs
+  drives current through the commutated plates, and Rf turns it into an output shift about 13
+  times larger, up to 82 mV above VCM on one output.
+- Attempt 5, kept. The TIA senses its output common mode. 2.55 and 2.43% at tt, 2.23 and 2.11% at
+  ss_cold, 2.82 and 2.96% at ff_hot. The row is met at every corner with at least 0.46% to spare.
 - VCM moves by up to 10% between draws (600 and 661 mV at tt), through the mirror that feeds the
   string. VRST and the TIA outputs follow it, so the room is measured from VRST in each run.
 
@@ -1369,10 +1498,11 @@ Design failures
   bias string was shortened to match.
 - TIA tail out of saturation with the lvt PMOS pair's body at VDDA. The pair now sits in its own well
   tied to the tail.
-- TIA DC gain of 49 dB with resistive CM sensing, which loaded the outputs. The common mode is now
-  sensed at the inputs and the cascodes are 1 um long.
+- TIA DC gain of 49 dB with resistive CM sensing, which loaded the outputs. The cascodes are now
+  1 um long. The two-stage TIA senses its outputs through 250 kOhm resistors again, which costs it
+  about 4 dB of its 109 dB.
 - CMFB pair in triode at ss_cold, with an NMOS pair on the tail node. A PMOS differential difference
-  pair on the inputs replaced it.
+  pair on the inputs replaced it, and a PMOS pair on the sensed outputs has since replaced that.
 - CM phase margin of 38 degrees with the mixer open, when the CMFB drove every top source. Steering
   two sink units per side gives 86 degrees.
 - TIA top sources at 0.19 V Vds, with the PMOS cascode bias diode too wide. It is now 1/2.
@@ -1479,27 +1609,36 @@ Design failures
   current through the commutated plates, which act as a switched-capacitor resistor between the two
   TIAs, and Rf turns it into common-mode shifts of the outputs about 13 times as large (8 mV at the
   inputs gave ±53 mV at the outputs). Four and eight fingers of 6/2 in the sense pair gave 1.48% and
-  1.26%.
+  1.26%. With six fingers on VCM and the window of this revision the row still read 1.56% and 1.22%
+  at ss_cold and 1.90% and 1.647% at tt, with one output 80 mV above VCM at ss_cold. The cause is
+  the sensing point and not the pair, since a loop that holds the inputs turns any offset
+  difference between the two TIAs into plate current. The common mode is now sensed at the outputs
+  through a bypassed resistor pair (see TIA), the inputs follow the plates, and the row reads 2.11%
+  to 2.96%.
 - No sense row measured at ff_hot with the two-stage TIA whose outputs sat 10 to 12 mV below VCM.
   The ramp reaches VCM there after about 86 counts, so the conversion ended at count 75 to 80 and
   the run stopped before count 85, where the ramp span is read. The readings before the conversion
   were complete (dvq_mv 10.09, 17.8 ps with the scale of that cell, code_dq 8, from the logs). The
-  VCM side of the TIA's sense pair now has six fingers against eight, which sets the outputs 17 to
-  33 mV above VCM.
+  input sense cell then took six fingers on the VCM side against eight, which set the outputs 17 to
+  33 mV above VCM. The sense testbench now reads the ramp span over counts 5 to 55, and the output
+  sense cell, 0.2 to 6.5 mV above VCM, converts to about count 82 at ff_hot.
 
 Open items
 ----------
 
-- The sensor gain is 90% of the ideal at tt on the extracted array and moves +10.6% and -12.1% over
+- The sensor gain is 90% of the ideal at tt on the extracted array and moves +10.4% and -12.1% over
   the corners, against +9.7% and -10.5% for Rf. The rest of the loss and the 7 degrees of rotation
   come from the coupling capacitors against the 2 kOhm loads (see Sensor chain). With S from tt the
   skew estimate moves as the gain does.
-- The common-mode loop of the TIA has 4.4 dB of gain margin at ss_cold with the mixer open, although
-  its phase margin is 80.8 degrees.
-- The TIA's common mode is sensed at its inputs. A common-mode offset between the I and Q TIAs
-  returns through the commutated plates and appears about 13 times larger at the outputs, which
-  eats the sensor window. Sensing the output common mode directly would remove that gain, but the
-  tia testbench could then no longer break the common-mode loop at the outputs.
+- The common-mode loop of the TIA has 4.4 dB of gain margin at ss_cold with the mixer open,
+  although its phase margin is 81.7 degrees, and its lowest phase margin is 65.1 degrees at ff_hot
+  with the mixer conducting. Degenerating the sense pair raises the phase margins but spreads the
+  output common mode over the corners (see TIA, attempt 10).
+- The comparators decide at the LO edges, where the TIA outputs carry about ±50 mV of common-mode
+  ripple, so the counts move on a grid of two and code_dq can move by several counts with the
+  outputs' common mode (8 to 16 at ss_cold between the two TIA cells, see Sensor chain).
+  Comparator clock edges placed where the ripple is the same at every count, or less common-mode
+  ripple at the TIA outputs, would restore single counts. Neither was tried.
 - A unary cell's rising delay grows with its off time before the edge, by about 13.4 ps per doubling
   at tt, from 606 ps after 10 ns to 713 ps after 2.56 us (extracted array, see Latch, History
   dependence). This is a code-dependent dynamic error that the sensor reads as part of each cell's
