@@ -1555,7 +1555,11 @@ Attempts at the 45-minute aim, each recorded with its figures:
   separated. Bypass is kept in the sense bench only: the ramp bench judges steps of a hundredth of an
   LSB, and the timing bench picoseconds, and neither was compared.
 - Attempt 5, the two configurations side by side. ``make check`` starts the array's own run (DRC,
-  LVS, extraction and three fullscale runs) beside the macro's, instead of after it.
+  LVS, extraction and three fullscale runs) beside the macro's, instead of after it. In the first
+  clean-clone run of it, two of the array's three fullscale runs on the unmerged extraction (8 to 9
+  CPU minutes each) were stopped by signoff's default time-out after 22 minutes, because the
+  macro's benches held every core (load average 27). The array's fullscale bench now allows 60
+  minutes, as the macro's long benches do.
 
 The aim is therefore not met. Under the present circuit the sense bench alone needs about 250 CPU
 minutes over three corners, 31 minutes of eight cores, before any other bench runs.
