@@ -16,19 +16,13 @@ stim:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Tests, then every configuration through the sign-off command. OPEN and PASS pass. The
-# configurations run side by side, because the array's own checks are short and would otherwise wait
-# for the macro's benches.
+# Tests, then every configuration through the sign-off command. OPEN and PASS pass.
 check: test
 	@mkdir -p build
-	@pids=(); for config in $(CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
-	done; \
-	wait "$${pids[@]}"; \
-	status=0; for config in $(CONFIGS); do \
-	  log=build/signoff-$$(basename $$config .toml).log; \
-	  cat $$log; \
-	  verdict=$$(tail -n 1 $$log); \
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

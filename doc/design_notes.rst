@@ -1554,12 +1554,12 @@ Attempts at the 45-minute aim, each recorded with its figures:
   11.41, 10 and 536.8 without bypass, but with the wider latch, so the two differences are not
   separated. Bypass is kept in the sense bench only: the ramp bench judges steps of a hundredth of an
   LSB, and the timing bench picoseconds, and neither was compared.
-- Attempt 5, the two configurations side by side. ``make check`` starts the array's own run (DRC,
-  LVS, extraction and three fullscale runs) beside the macro's, instead of after it. In the first
-  clean-clone run of it, two of the array's three fullscale runs on the unmerged extraction (8 to 9
-  CPU minutes each) were stopped by signoff's default time-out after 22 minutes, because the
-  macro's benches held every core (load average 27). The array's fullscale bench now allows 60
-  minutes, as the macro's long benches do.
+- Attempt 5, the two configurations side by side. ``make check`` started the array's own run (DRC,
+  LVS, extraction and three fullscale runs) beside the macro's, instead of after it. In two
+  clean-clone runs two of the array's three fullscale runs were killed by the kernel for want of
+  memory after about 22 minutes: on the unmerged extraction each ngspice process holds 1.9 GB, and
+  the macro's benches already held most of the machine's 23 GB. The configurations run one after the
+  other again.
 
 The aim is therefore not met. Under the present circuit the sense bench alone needs about 250 CPU
 minutes over three corners, 31 minutes of eight cores, before any other bench runs.
