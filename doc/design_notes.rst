@@ -895,6 +895,13 @@ CPU minutes                        89.7        91.8        88.0
 The CPU minutes are the user time of the ``signoff sim`` command with its four ngspice processes,
 about 22 to 23 minutes each, and 23 to 28 minutes of wall time a corner.
 
+The clean-clone CI run of this revision, with device bypass in the sense bench (``.ci/run``,
+extracted array), read skew_ps 20.29, 22.10 and 17.80, dvq_mv 11.53, 12.56 and 10.12, code_dq 16,
+16 and 8, and ramp_span_mv 534.3, 455.0 and 624.4 (tt, ss_cold, ff_hot). Beside the single runs
+above, taken without bypass, dvq_mv is 0.4 to 2.4% higher and the ramp 0.3 to 0.8% lower. code_dq
+moved from 8 to 16 at tt and ss_cold for nearly the same voltages, which is the grid of two
+described under Open items.
+
 The skew estimate follows the gain over the corners, as expected from Rf. ss_cold reads 21.9 ps and
 ff_hot 17.8 ps, inside the 17 to 23 ps aimed at, ff_hot by 0.8 ps. The unskewed run already reads
 about -2.5 mV on Q (about 4 ps). It changes sign with the chopped drive, so it is a real difference
@@ -1510,8 +1517,9 @@ sensor_offsets      2 x 1.3    2 x 1.3    2 x 1.3    two seeds, operating point 
 
 The configuration of the whole macro takes about 490 CPU minutes without the tone testbench, 250
 of them in the sense bench, and the array's own configuration about 30 (DRC, LVS and three fullscale
-runs on signoff's unmerged extraction). On eight cores that is about 65 minutes of wall time,
-against the 45 minutes aimed at.
+runs on signoff's unmerged extraction). The clean-clone CI run of this revision took 4324 s
+(72 minutes) on eight cores, against the 45 minutes aimed at, and that of the revision before
+device bypass 4853 s.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice

@@ -49,59 +49,53 @@ in the middle row, a ring of 260 dummy units, and H-tree buses to OUTP, OUTN, ME
 |---|---|---|---|---|---|
 | Full-scale differential current (mA), extracted array | 1.8 to 2.2 | 2.009 | 2.003 | 2.015 | fullscale |
 | Ramp settling error 8 ns after each step (LSB) | at most 0.5 | 0.014 | 0.018 | 0.021 | ramp |
-| Ramp endpoint INL (LSB) | at most 0.5 | 0.032 | 0.019 | 0.022 | ramp |
-| SFDR, full-scale tone at 40.2 MHz (dBc) | at least 55 | 57.8 (2) | | | nyquist |
-| Supply power, same tone, sensor idle (mW) | at most 12 | 4.71 (2) | | | nyquist |
-| Skew estimate for +20 ps (ps) | 15 to 25 | 20.1 | 22.1 | 17.7 | sense |
-| TIA quadrature difference for +20 ps (mV) | at least 3 | 11.41 | 12.53 | 10.02 | sense |
-| Digitised quadrature difference, chopped (counts) | at least 4 | 10 | 16 | 8 | sense |
-| Ramp rise over 256 counts (mV), own row | at least 440 | 537 | 456 | 629 | sense |
+| Ramp endpoint INL (LSB) | at most 0.5 | 0.032 | 0.019 | 0.023 | ramp |
+| SFDR, full-scale tone at 40.2 MHz (dBc) | at least 55 | 57.8 |  |  | nyquist |
+| Supply power, same tone, sensor idle (mW) | at most 12 | 4.76 |  |  | nyquist |
+| Skew estimate for +20 ps (ps) | 15 to 25 | 20.3 | 22.1 | 17.8 | sense |
+| TIA quadrature difference for +20 ps (mV) | at least 3 | 11.53 | 12.56 | 10.12 | sense |
+| Digitised quadrature difference, chopped (counts) | at least 4 | 16 | 16 | 8 | sense |
+| Ramp rise over 256 counts (mV), own row | at least 440 | 534 | 455 | 624 | sense |
 | VCM above VRST (mV), own row | at least 192 | 217.5 | 237.0 | 196.2 | kick |
-| Ramp top above VCM (mV), own row | at least 192 | 319.3 | 219.1 | 432.7 | kick |
-| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 0.168 | 0.167 | 0.074 | kick |
-| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 40.66 | 44.85 | 35.76 | chain (1) |
-| Sensor rotation (deg) | printed | 6.95 | 5.56 | 8.86 | chain (1) |
-| TIA differential phase margin (deg), mixer on / open | at least 60 | 92.4 / 80.2 | 99.0 / 85.6 | 83.6 / 74.2 | tia |
-| TIA common-mode phase margin (deg), mixer on / open | at least 60 | 95.6 / 83.6 | 112.6 / 80.8 | 80.2 / 75.0 | tia |
-| TIA virtual-ground impedance, differential (Ohm) | printed | 1.35 | 1.05 | 1.97 | tia |
-| TIA DC gain (dB) | printed | 109.4 | 111.7 | 105.8 | tia |
-| TIA supply current (uA) | printed | 370 | 350 | 384 | tia |
-| TIA input noise, .noise estimate (nA rms) | under 10 | 5.6 | 4.5 | 7.1 | tia |
+| Ramp top above VCM (mV), own row | at least 192 | 319.2 | 219.1 | 432.7 | kick |
+| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 0.176 | 0.199 | 0.067 | kick |
+| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 40.77 | 45.01 | 35.82 | chain (1) |
+| Sensor rotation (deg) | printed | 7.08 | 5.71 | 8.96 | chain (1) |
+| TIA differential phase margin (deg), mixer on / open | at least 60 | 90.6 / 77.5 | 97.0 / 82.7 | 82.0 / 71.7 | tia |
+| TIA common-mode phase margin (deg), mixer on / open | at least 60 | 73.7 / 83.2 | 79.6 / 81.7 | 65.1 / 75.1 | tia |
+| TIA virtual-ground impedance, differential (Ohm) | printed | 1.57 | 1.21 | 2.32 | tia |
+| TIA DC gain (dB) | printed | 105.2 | 107.9 | 101.1 | tia |
+| TIA supply current (uA) | printed | 370 | 350 | 385 | tia |
+| TIA output common mode above VCM (mV) | printed | 4.0 | 0.2 | 6.5 | tia |
+| TIA input noise, .noise estimate (nA rms) | under 10 | 5.3 | 4.3 | 6.9 | tia |
 | Unary sigma(I)/I over 64 cells (%), seeds 1, 2, own row | at least 0.75 | 1.42, 1.33 | 1.53, 1.44 | 1.30, 1.20 | array_sigma |
-| Cell timing spread sigma_t (ps), seeds 1, 2, own row | at most 6.7 | 5.38, 5.12 (2) | 6.94, 6.20 (2) | 4.47, 4.17 (2) | array_timing |
-| sigma(I)/I that the window holds at full gain (%), seeds 1, 2, own row | at least 1.65 | 1.90, 1.65 | 1.56, 1.22 | 2.37, 1.99 | sensor_offsets |
+| Cell timing spread sigma_t (ps), seeds 1, 2, own row | at most 6.7 | 4.18, 3.79 | 5.04, 4.33 | 3.77, 3.09 | array_timing |
+| sigma(I)/I that the window holds at full gain (%), seeds 1, 2, own row | at least 1.65 | 2.55, 2.43 | 2.23, 2.11 | 2.82, 2.96 | sensor_offsets |
 
-Every figure not marked is from one clean-clone CI run (`.ci/run`, `signoff run`, 2026-12-20, the
-revision before the latch was taken back, see (2)), on the extracted array (signoff's extraction with the
-parallel units merged, see `doc/design_notes.rst`), with every other block on its schematic. tt is
-1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and
-85 C with both low. The own rows with seeds run the kit's mismatch models with two fixed seeds at
-each corner. The run took 5177 s on eight cores and ended in SIGNOFF FAIL for the macro, through
-the SFDR row alone, and SIGNOFF PASS for the array's own configuration.
+Every figure not marked is from one clean-clone CI run of this revision (`.ci/run`, `signoff run`,
+2026-12-20), on the extracted array (signoff's extraction with the parallel units merged, see
+`doc/design_notes.rst`), with every other block on its schematic. tt is 1.80 V and 27 C, ss_cold
+1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and 85 C with both low. The own
+rows with seeds run the kit's mismatch models with two fixed seeds at each corner. The run took
+4324 s on eight cores and ended in SIGNOFF OPEN for the macro, with only the rows of the model, the
+logic bench and the flow open, and SIGNOFF PASS for the array's own configuration.
 
-(1) From `signoff sim signoff/arrimap.toml chain --corner C` on the extracted array (2026-12-20),
+(1) From `signoff sim signoff/arrimap.toml chain --corner C` on this revision, on the extracted array,
 because CI runs no bench that no row uses.
 
-(2) That run had a latch with a wider slave and stronger driver pull-ups, which met the timing
-spread (4.09/3.69, 4.91/4.87 and 3.96/3.27 ps) but moved the rise and fall delays apart (245 and
-305 ps at tt against 311 and 325 ps) and gave a second harmonic at -52.5 dBc (4.75 mW). This
-revision keeps the previous latch. The marked figures are from it, in single runs on the extracted
-array with the rest of this revision: the nyquist bench at tt (`signoff sim signoff/arrimap.toml
-nyquist --corner tt`) and the timing bench (`signoff sim signoff/arrimap.toml array_timing --corner
-C --samples 2`, run before the ramp, comparator and TIA changes, which it does not include). The
-timing spread is missed at ss_cold and listed in `signoff/pending`. The ramp and
-fullscale rows were not rerun with it. The previous landed CI run met them with this latch, and the
-ramp at tt on the extracted array then gave 0.017 LSB of settling error and 0.020 LSB of INL.
-
-The skew estimate divides the TIA quadrature difference by S = 0.5670 mV/ps, the ideal 0.6275 mV/ps
-scaled by the chain bench's Q gain at tt on the extracted array (40.66 mV/uA) against its ideal
-45.0 mV/uA. The two-stage TIA holds the sensor gain at 90% of the ideal, and it moves +10.3% and
--12.1% over the corners, about as Rf does (+9.7% and -10.5%). The window room misses at ss_cold and
-at tt (seed 2), because each TIA senses its common mode at its inputs, and a copy of the TIA that
-senses its outputs, tried after the CI run, is described in the design notes. The TIA's input
-noise is an estimate from .noise, because ngspice has no periodic noise analysis. The power figure
-holds the supplies, loads, IREF and clock sources, not the logic, whose share comes from OpenSTA
-once the logic has its flow.
+The skew estimate divides the TIA quadrature difference by S = 0.5684 mV/ps, the ideal 0.6275 mV/ps
+scaled by the chain bench's Q gain at tt on the extracted array (40.77 mV/uA) against its ideal
+45.0 mV/uA. The two-stage TIA holds the sensor gain at 91% of the ideal, and it moves +10.4% and
+-12.1% over the corners, about as Rf does (+9.7% and -10.5%). Each TIA senses its common mode at its
+outputs, so the window holds a 3 sigma cell error beside the idle offsets at every corner. The
+digitised difference reads 16, 16 and 8 counts where the voltages and ramps give about 11, 14 and 8:
+the comparators sample TIA outputs that carry about 50 mV of common-mode ripple from the commutating
+mixer, so the counts move on a grid of two, and single runs without device bypass read 8 at every corner
+(listed in `signoff/pending`). The sense bench runs with ngspice's device bypass, which saves a
+quarter of its time (see Simulation time in the design notes). The TIA's input noise is an estimate
+from .noise, because ngspice has no periodic noise analysis. The power figure holds the supplies,
+loads, IREF and clock sources, not the logic, whose share comes from OpenSTA once the logic has its
+flow.
 
 Crossed corners (ss at 85 C and 1.71 V, ff at -20 C and 1.89 V, ff at 85 C and 1.71 V, sf, fs, and
 the resistor and capacitor corners crossed) run the fullscale, tia, chain and kick benches outside
@@ -120,8 +114,8 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. Its simulations take about 600 CPU minutes, about 86 minutes on eight
-cores, over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU table in
+or SIGNOFF OPEN. Its simulations take about 500 CPU minutes, 72 minutes on eight cores,
+over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU table in
 `doc/design_notes.rst`):
 
     make check
