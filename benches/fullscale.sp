@@ -10,9 +10,10 @@ Vdda_bias vdda_bias 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * REFERENCE CURRENT
+* The same bench source as every other testbench: 62.75 uA with 5 MOhm and 1 pF of its own
 Iref vdda iref 62.75u
-Rref vdda iref 1meg
-Cref vdda iref 1p
+Rref vdda iref 5Meg
+Cref iref 0 1p
 Xbias iref vbn vbc vbo vbt vbf vbr vcm vrst vdda_bias 0 arrimap_bias
 
 * CLOCK AND CODE

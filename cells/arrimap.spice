@@ -1,13 +1,9 @@
 * CLOCK LOAD
-* The clock phase inverters of 18 latches, the load that CLK carries beyond a single latch. Each
-* inverter pair drives the pass-gate gates of its latch, estimated as 3 fF a phase.
+* What CLK carries beyond a single latch: 18 copies of the latch itself as one instance with m = 18,
+* data low, so only their clock stages and pass gates switch and the load follows every change of the
+* latch. The copies share one mismatch draw, which is fine for a load.
 .subckt arrimap_clock_load CLK VDDD VSS
-XMbar_n clk_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=18
-XMbar_p clk_bar CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=18
-XMint_n clk_int clk_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=18
-XMint_p clk_int clk_bar VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=18
-XCbar clk_bar VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=4.5 m=1
-XCint clk_int VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=4.5 m=1
+xlatches VSS CLK g gb VDDD VSS arrimap_latch m=18
 .ends arrimap_clock_load
 
 * DAC CORE
