@@ -99,31 +99,51 @@ def settling_error(early, static, lsb):
 
 # SPECTRUM
 
-def period_averages(time, values, start, period, count):
-    """Mean of the waveform over each sample period, the held value plus the glitch area."""
-    edges = start + period * np.arange(count + 1)
-    if edges[0] < time[0] or edges[-1] > time[-1]:
+def continuous_spectrum(time, values, start, period, count):
+    """Fourier coefficients X_1 .. X_{N/2} of the waveform over the coherent record [start, start + N*period].
+
+    The waveform is taken as ngspice gives it, straight lines between its points, and each line is
+    integrated exactly, so the hold's sinc, the edges and the images folded into the band are all
+    there, as a spectrum analyser sees the output. X_k = (1/T) * integral of v(t) exp(-j 2 pi k (t - start) / T).
+    """
+    length = period * count
+    stop = start + length
+    if count < 8:
+        raise MeasureError("a record needs at least 8 samples")
+    if start < time[0] or stop > time[-1]:
         raise MeasureError("the record runs outside the simulated time")
-    fine = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
-    waveform = np.interp(fine, time, values)
-    area = np.concatenate([[0.0], np.cumsum(np.diff(fine) * (waveform[1:] + waveform[:-1]) / 2)])
-    at_edges = np.interp(edges, fine, area)
-    return np.diff(at_edges) / period
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.interp(points, time, values)
+    slopes = np.diff(levels) / np.diff(points)
+    phase = (points - start) / length
+    bins = np.arange(1, count // 2 + 1)
+    spectrum = np.empty(bins.size, dtype=complex)
+    for index, k in enumerate(bins):
+        omega = 2 * math.pi * k / length
+        turn = np.exp(-2j * math.pi * k * phase)
+        # Over a whole record the end terms of the segments telescope to the jump from the last level
+        # back to the first, and what is left is the sum of each slope times the change of the phasor.
+        ends = 1j * (levels[-1] - levels[0]) / omega
+        spectrum[index] = (ends + np.sum(slopes * np.diff(turn)) / omega ** 2) / length
+    return spectrum
 
 
-def sfdr(samples, bin_index):
-    """Fundamental over the largest other bin from 1 to N/2, in dB, for a coherent record."""
-    samples = np.asarray(samples, dtype=float)
-    count = samples.size
-    if count < 8 or not 0 < bin_index < count // 2:
-        raise MeasureError(f"bin {bin_index} is not inside a record of {count} samples")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    fundamental = power[bin_index]
-    others = np.delete(power[1:count // 2 + 1], bin_index - 1)
-    if fundamental <= 0:
+def sfdr_of_spectrum(spectrum, bin_index):
+    """Fundamental over the largest other bin from 1 to N/2, in dB, and that bin.
+
+    spectrum holds bins 1 to N/2 in order."""
+    power = np.abs(np.asarray(spectrum)) ** 2
+    if not 0 < bin_index <= power.size:
+        raise MeasureError(f"bin {bin_index} is not inside a spectrum of {power.size} bins")
+    fundamental = power[bin_index - 1]
+    if not fundamental > 0:
         raise MeasureError("no fundamental")
-    spur = max(others.max(), fundamental * 1e-30)
-    return 10 * math.log10(fundamental / spur)
+    others = power.copy()
+    others[bin_index - 1] = -1.0
+    spur_index = int(np.argmax(others))
+    spur = max(others[spur_index], fundamental * 1e-30)
+    return 10 * math.log10(fundamental / spur), spur_index + 1
 
 
 # BENCH POST STEPS
@@ -169,16 +189,22 @@ def ramp_figures(parts):
             "inl_lsb": float(np.max(np.abs(inl))), "dnl_lsb": worst(dnl), "lsb_mv": lsb * 1e3}
 
 
-def tone_figures(data, timing):
-    """sfdr_dbc of a coherent tone record from the tone or nyquist bench's waveform and timing files."""
+def tone_record(data, timing):
+    """The record's spectrum, bins 1 to N/2, and its tone bin from a tone or nyquist waveform and timing file."""
     par = read_parameters(timing)
     for key in ("first_edge", "period", "samples", "bin", "skip"):
         if key not in par:
             raise MeasureError(f"{timing} has no {key}")
     time, (positive, negative) = read_waveform(data, 2)
     start = par["first_edge"] + par["skip"] * par["period"]
-    averages = period_averages(time, positive - negative, start, par["period"], int(par["samples"]))
-    return {"sfdr_dbc": sfdr(averages, int(par["bin"]))}
+    spectrum = continuous_spectrum(time, positive - negative, start, par["period"], int(par["samples"]))
+    return spectrum, int(par["bin"])
+
+
+def tone_figures(data, timing):
+    """sfdr_dbc and the largest spur's bin of the continuous output over the coherent record."""
+    value, spur_bin = sfdr_of_spectrum(*tone_record(data, timing))
+    return {"sfdr_dbc": value, "spur_bin": spur_bin}
 
 
 def main(argv=None):

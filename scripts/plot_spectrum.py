@@ -8,9 +8,11 @@ import numpy as np
 import dacmeasure as dm
 
 
-def spectrum_dbc(samples, bin_index):
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    return 10 * np.log10(np.maximum(power, power[bin_index] * 1e-15) / power[bin_index])
+def spectrum_dbc(spectrum, bin_index):
+    """Bins 1 to N/2 in dB against the fundamental."""
+    power = np.abs(spectrum) ** 2
+    fundamental = power[bin_index - 1]
+    return 10 * np.log10(np.maximum(power, fundamental * 1e-15) / fundamental)
 
 
 def main(argv=None):
@@ -22,10 +24,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         par = dm.read_parameters(args.timing)
-        time, (positive, negative) = dm.read_waveform(args.data, 2)
-        start = par["first_edge"] + par["skip"] * par["period"]
-        samples = dm.period_averages(time, positive - negative, start, par["period"], int(par["samples"]))
-    except (dm.MeasureError, KeyError) as error:
+        spectrum, bin_index = dm.tone_record(args.data, args.timing)
+        value, spur_bin = dm.sfdr_of_spectrum(spectrum, bin_index)
+    except dm.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -33,20 +34,19 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
 
-    bin_index = int(par["bin"])
-    level = spectrum_dbc(samples, bin_index)
-    frequency = np.arange(level.size) / (samples.size * par["period"]) / 1e6
+    level = spectrum_dbc(spectrum, bin_index)
+    frequency = np.arange(1, level.size + 1) / (2 * level.size * par["period"]) / 1e6
     figure, axes = plot.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.vlines(frequency[1:], -120, level[1:], linewidth=1.2)
+    axes.vlines(frequency, -120, level, linewidth=1.2)
     axes.set_ylim(-100, 5)
     axes.set_xlim(0, frequency[-1])
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Level (dBc)")
-    axes.set_title(args.title or f"SFDR {dm.sfdr(samples, bin_index):.1f} dBc")
+    axes.set_title(args.title or f"SFDR {value:.1f} dBc, continuous output over the record")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.png)
-    print(f"sfdr_dbc = {dm.sfdr(samples, bin_index):.6g}")
+    print(f"sfdr_dbc = {value:.6g}")
     return 0
 
 

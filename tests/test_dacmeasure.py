@@ -91,39 +91,88 @@ def test_settling_is_judged_against_the_static_level():
 
 # SPECTRUM
 
+PERIOD, COUNT = 10e-9, 256
+
+
+def smooth_record(function, step=0.05e-9):
+    """A waveform sampled finely enough that straight lines follow it, over a little more than a record."""
+    time = np.arange(-PERIOD, (COUNT + 1) * PERIOD, step)
+    return time, function(time / (COUNT * PERIOD))
+
+
+def continuous_sfdr(function, fundamental):
+    time, values = smooth_record(function)
+    return dm.sfdr_of_spectrum(dm.continuous_spectrum(time, values, 0.0, PERIOD, COUNT), fundamental)
+
+
 def test_sfdr_of_a_known_spur():
-    count, fundamental = 256, 13
-    n = np.arange(count)
-    tone = np.sin(2 * math.pi * fundamental * n / count)
-    assert dm.sfdr(tone + 1e-3 * np.sin(2 * math.pi * 39 * n / count), fundamental) == pytest.approx(60, abs=0.01)
-    assert dm.sfdr(tone + 2e-3 * np.sin(2 * math.pi * 39 * n / count), fundamental) == pytest.approx(53.98, abs=0.01)
+    tone = lambda x: np.sin(2 * math.pi * 13 * x)
+    one = continuous_sfdr(lambda x: tone(x) + 1e-3 * np.sin(2 * math.pi * 39 * x), 13)
+    two = continuous_sfdr(lambda x: tone(x) + 2e-3 * np.cos(2 * math.pi * 39 * x), 13)
+    assert one == (pytest.approx(60, abs=0.01), 39)
+    assert two == (pytest.approx(53.98, abs=0.01), 39)
 
 
 def test_sfdr_picks_the_larger_spur_in_both_orders():
-    count, fundamental = 256, 103
-    n = np.arange(count)
-    tone = np.sin(2 * math.pi * fundamental * n / count)
-    low, high = 2 * math.pi * 50 * n / count, 2 * math.pi * 77 * n / count
-    one = dm.sfdr(tone + 1e-3 * np.sin(low) + 1e-2 * np.sin(high), fundamental)
-    two = dm.sfdr(tone + 1e-2 * np.sin(low) + 1e-3 * np.sin(high), fundamental)
-    assert one == pytest.approx(40, abs=0.01)
-    assert two == pytest.approx(40, abs=0.01)
+    tone = lambda x: np.sin(2 * math.pi * 103 * x)
+    one = continuous_sfdr(lambda x: tone(x) + 1e-3 * np.sin(2 * math.pi * 50 * x) + 1e-2 * np.sin(2 * math.pi * 77 * x), 103)
+    two = continuous_sfdr(lambda x: tone(x) + 1e-2 * np.sin(2 * math.pi * 50 * x) + 1e-3 * np.sin(2 * math.pi * 77 * x), 103)
+    assert one == (pytest.approx(40, abs=0.01), 77)
+    assert two == (pytest.approx(40, abs=0.01), 50)
 
 
 def test_sfdr_rejects_a_bin_outside_the_record():
     with pytest.raises(dm.MeasureError):
-        dm.sfdr(np.zeros(256), 200)
+        dm.sfdr_of_spectrum(np.ones(128), 200)
 
 
-def test_period_averages_include_glitch_area():
-    time = np.linspace(0, 40e-9, 4001)
-    values = np.floor(time / 10e-9)
-    glitch = (time > 12e-9) & (time < 13e-9)
-    values[glitch] += 2.0
-    averages = dm.period_averages(time, values, 0.0, 10e-9, 3)
-    assert averages[0] == pytest.approx(0, abs=1e-3)
-    assert averages[1] == pytest.approx(1 + 2.0 * 1e-9 / 10e-9, rel=2e-3)
-    assert averages[2] == pytest.approx(2, rel=1e-3)
+def held_tone(delay, edge):
+    """The 8-bit 40 MHz tone of the nyquist bench held for each sample, with straight edges of `edge`
+    seconds starting `delay` after each sample instant, and the codes of the record."""
+    n = np.arange(COUNT)
+    codes = np.clip(np.floor(127.5 + 127.5 * np.sin(2 * math.pi * 103 * n / COUNT) + 0.5), 0, 255)
+    time, values = [], []
+    for sample in range(-1, COUNT + 1):
+        start = sample * PERIOD + delay
+        time += [start, start + edge]
+        values += [codes[(sample - 1) % COUNT], codes[sample % COUNT]]
+    return np.array(time), 1e-5 * np.array(values), codes
+
+
+def test_sfdr_of_a_held_tone_with_edges_and_a_delay():
+    # The spectrum of the held record is the codes' DFT times the hold's sinc and the edge's sinc; the
+    # delay turns only the phase.
+    delay, edge = 0.45e-9, 0.1e-9
+    time, values, codes = held_tone(delay, edge)
+    measured, spur = dm.sfdr_of_spectrum(dm.continuous_spectrum(time, values, 0.0, PERIOD, COUNT), 103)
+    k = np.arange(1, COUNT // 2 + 1)
+    expected = np.abs(np.fft.fft(codes)[k]) * np.abs(np.sinc(k / COUNT) * np.sinc(k * edge / (COUNT * PERIOD)))
+    power = expected ** 2
+    others = np.delete(power, 102)
+    assert measured == pytest.approx(10 * math.log10(power[102] / others.max()), abs=0.01)
+    assert spur == int(k[np.argmax(np.where(k == 103, 0, power))])
+
+    # Means over each clock period drop the hold's sinc and read the same record about 2 dB high.
+    fine = np.linspace(0, COUNT * PERIOD, COUNT * 400 + 1)
+    level = np.interp(fine, time, values)
+    averages = level[:-1].reshape(COUNT, 400).mean(axis=1)
+    spectrum = np.fft.rfft(averages)[1:COUNT // 2 + 1]
+    assert dm.sfdr_of_spectrum(spectrum, 103)[0] - measured > 1.0
+
+
+def test_a_delay_moves_no_sfdr():
+    early = held_tone(0.1e-9, 0.1e-9)
+    late = held_tone(0.6e-9, 0.1e-9)
+    first = dm.sfdr_of_spectrum(dm.continuous_spectrum(early[0], early[1], 0.0, PERIOD, COUNT), 103)
+    second = dm.sfdr_of_spectrum(dm.continuous_spectrum(late[0], late[1], 0.0, PERIOD, COUNT), 103)
+    assert first[0] == pytest.approx(second[0], abs=1e-6)
+    assert first[1] == second[1]
+
+
+def test_record_outside_the_run_fails():
+    time, values, codes = held_tone(0.45e-9, 0.1e-9)
+    with pytest.raises(dm.MeasureError):
+        dm.continuous_spectrum(time, values, 5 * PERIOD, PERIOD, COUNT)
 
 
 # BAD INPUT
@@ -200,4 +249,5 @@ def test_tone_cli_prints_the_figure(tmp_path, capsys):
     assert dm.main(["tone", str(tmp_path / "tone.dat"), str(tmp_path / "tone.par")]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith("sfdr_dbc = ")
-    assert float(printed.split("=")[1]) > 100
+    assert float(printed.splitlines()[0].split("=")[1]) > 100
+    assert 1 <= int(printed.splitlines()[1].split("= ")[1]) <= 128
