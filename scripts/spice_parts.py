@@ -45,29 +45,34 @@ def part_deck(deck_text, deck_folder, header, netlist, stimulus):
             line = f".include {path}"
         body.append(line.replace(COSIM, "./cosim.vvp"))
     # The part comes last, so that its parameters take the place of the testbench's defaults
-    part = f".include {Path(stimulus).resolve()}"
-    ends = [number for number, line in enumerate(body) if line.strip().lower() == ".end"]
-    if ends:
-        body.insert(ends[-1], part)
-    else:
-        body.append(part)
+    if stimulus is not None:
+        part = f".include {Path(stimulus).resolve()}"
+        ends = [number for number, line in enumerate(body) if line.strip().lower() == ".end"]
+        if ends:
+            body.insert(ends[-1], part)
+        else:
+            body.append(part)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice"):
     """Run every part in its own folder under work, all at once; fail if any part fails."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise PartError(f"{deck}: no such file")
-    missing = [str(name) for name in stimuli if not Path(name).is_file()]
-    if missing:
-        raise PartError(f"no such stimulus: {', '.join(missing)}")
-    deck_text = deck.read_text()
+    run_decks([(deck, stimulus, Path(stimulus).stem) for stimulus in stimuli], work, header, netlist, simulator)
+
+
+def run_decks(jobs, work, header, netlist, simulator="ngspice"):
+    """Run each (deck, stimulus or None, folder name) job in work/NAME, all at once; fail if any fails."""
+    for deck, stimulus, name in jobs:
+        if not Path(deck).is_file():
+            raise PartError(f"{deck}: no such file")
+        if stimulus is not None and not Path(stimulus).is_file():
+            raise PartError(f"no such stimulus: {stimulus}")
     runs = []
-    for stimulus in stimuli:
-        folder = Path(work) / Path(stimulus).stem
+    for deck, stimulus, name in jobs:
+        deck = Path(deck)
+        folder = Path(work) / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(part_deck(deck_text, deck.parent, header, netlist, stimulus))
+        (folder / "run.sp").write_text(part_deck(deck.read_text(), deck.parent, header, netlist, stimulus))
         link = folder / "cosim.vvp"
         if not link.exists():
             link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
