@@ -30,7 +30,7 @@ check: test
 # Main job at the typical corner: the whole DAC converting a 40 MHz tone
 demo: all
 	signoff sim signoff/arrimap.toml nyquist --corner tt --out $(DEMO)
-	$(PYTHON) scripts/plot_spectrum.py $(DEMO)/spec/nyquist/tt/nyquist.dat benches/stim/nyquist.par $(DEMO)/nyquist_spectrum.png
+	$(PYTHON) scripts/plot_spectrum.py $(DEMO)/spec/nyquist/tt/nyquist/nyquist.dat benches/stim/nyquist.par $(DEMO)/nyquist_spectrum.png
 	@echo "spectrum: $(DEMO)/nyquist_spectrum.png"
 
 # Ramp bench at reltol 1e-5 against the configured 1e-4, recorded in doc/tolerance.txt

@@ -4,7 +4,9 @@ Arrimap full-scale tone near 40 MHz with the sensor idle, whole macro on transis
 .include common/clocks.inc
 .include common/logic.inc
 .include common/idle.inc
-.include stim/nyquist.inc
+
+* STIMULUS
+* scripts/tone_bench.py adds benches/stim/nyquist.inc, the code pattern, after this testbench.
 
 * MACRO
 * The comparator clock is stopped while the sensor is idle.

@@ -4,7 +4,9 @@ Arrimap 256-sample coherent tone near 5 MHz, whole DAC on transistors
 .include common/clocks.inc
 .include common/logic.inc
 .include common/idle.inc
-.include stim/tone.inc
+
+* STIMULUS
+* scripts/tone_bench.py adds benches/stim/tone.inc, the code pattern, after this testbench.
 
 * DAC
 xdac VDDA VDDD 0 IREF CLK CLKT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19

@@ -212,3 +212,92 @@ The plan as revised after the first circuit was checked again by hand calculatio
        limit: the single-stage TIA's 2/gm term (about 4 kOhm) was, and it cost 41% of the conversion
        gain at tt. The two-stage TIA has 105.8 dB at ff_hot and 1 to 2 Ohm of virtual ground.
      - tia bench; chain bench.
+
+Review of the drawn array and of the plan for the remaining work
+----------------------------------------------------------------
+
+After the array was drawn, one reviewer read the circuits and benches and ran the short benches at one
+corner, one ran the sense bench at tt and read its waveforms, and one worked the plan for the model,
+the mapping, the logic and the flow through the CPU table and the built RTL by hand. The 40 MHz
+spectrum was recomputed from the ``make demo`` run of a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI time. The 2fm sense run at three corners (about 250 CPU minutes), a circuit fault that only the
+       sense rows catch (another 250, since a fault reruns its row at every corner) and a mapping bench
+       that reruns the full timing bench twice per sample bring the run to about 1200 CPU minutes,
+       150 to 166 minutes on eight cores, past the 120 minutes after which a CI run does not land.
+       Memory is near the machine's 23 GB already.
+     - fatal
+     - CPU is budgeted like power, about 700 CPU minutes and 20 GB in all. The 2fm run is a make target
+       whose figures are recorded in doc/sense_2fm.txt. The circuit fault names a short own row, the
+       sensor-model bench, which passes the chain bench's gain and rotation through the sensor model.
+       The mapping bench takes sigma_t from one 32-cell run per sample and runs its decks one after the
+       other. No fault names a sense, ramp, nyquist, tone or mapping row.
+     - .ci/run prints its wall time; the design notes keep CPU minutes and peak memory per bench and
+       corner.
+   * - SFDR was read from the mean of each clock period, which drops the hold's sinc and folds the
+       images back. The 40 MHz tone at tt read 57.84 dBc that way and 56.52 dBc from the spectrum of
+       its continuous output over the same record, so a model that sums the edge train's Fourier series
+       would disagree by about 1.3 dB with no modelling error.
+     - serious
+     - Every SFDR, transistors and model alike, is the fundamental over the largest other bin from 1 to
+       N/2 of the continuous output's spectrum over the coherent record. The waveform is integrated
+       exactly between the simulator's points.
+     - tests/test_dacmeasure.py (a held tone with edges and a delay against its analytic spectrum,
+       which period means miss by more than 1 dB); rows nyquist_sfdr and model_agreement.
+   * - The 5.08 MHz agreement row cannot see timing. Fed with single-ended OUTP delays (607 and 455 ps
+       at tt), a model carries a 152 ps rise-fall difference, whose second harmonic sits at -59.7 dBc
+       at 5 MHz, under the quantization spurs, but at -41.8 dBc at 40 MHz.
+     - serious
+     - The model's delays come from the differential output current of a unary cell (cell-delay
+       testbench). An own row compares model and transistors on the 40 MHz tone within 3 dB, with the
+       largest spur's bin printed for both.
+     - nyquist bench (model_sfdr_dbc, agree_db, spur_bin, model_spur_bin); row model_agreement_40mhz.
+   * - arrimap_sense drove lo_sel as busy and harmonic together, so it fell after every reading. A 2fm
+       batch of 30 readings switched the LO 60 times, and each reading allowed only its wake and sync
+       time (800 ns) for lo_sync, so an LO source that needs 1 us to settle failed every 2fm reading.
+     - serious
+     - arrimap_control alone drives lo_sel. It raises it once before the 2fm batch, holds it through
+       the batch, and starts the first 2fm reading only after a stated settling time with lo_sync seen
+       over several periods.
+     - logic bench with an LO source that settles in 1 us (exactly two lo_sel edges, no sync time-out).
+   * - The TIA's common-mode loop has 4.4 dB of gain margin at ss_cold with the mixer open, and a
+       20 uA, 0.4 ns common-mode kick rings at 123 MHz with a damping ratio near 0.25.
+     - serious
+     - Open. At least 10 dB of gain margin on both loops in both mixer states, printed by the tia bench
+       beside the overshoot of a common-mode step.
+     - signoff/pending (tia_gain_margin).
+   * - The comparators see each TIA output's common mode, which dips about 110 mV at every LO edge.
+       Decisions alternate between I-window and Q-window instants, so every count falls on a grid of
+       two and chopping adds the error: code_dq read 16 at tt for about 11 from the voltages.
+     - serious
+     - Open. A low-pass of 100 to 160 ns between each TIA output and its comparator, or decisions at a
+       quiet instant late in the LO window.
+     - signoff/pending (count_grid).
+   * - The off half's switch drain charges through the off cascode's subthreshold current, so the
+       turn-on delay grows about 13 ps per doubling of the off time, a data-dependent error that no
+       reordering removes, which the timing bench leaves out.
+     - serious
+     - Open for the array: a keep-alive current in each switch half. Meanwhile the model carries the
+       dependence, taken from the cell-delay testbench at the same corner.
+     - cell-delay testbench (dwell_ps in the nyquist and tone benches); signoff/pending (keep_alive).
+   * - CLKT's load still had the latch's old 0.84/1.68 um clock inverters while the latch has
+       1.68/3.36 um, so cell 0 switched 5.8 ps early at tt.
+     - minor
+     - The load is 18 copies of the latch itself, as one instance with m = 18, so it follows every
+       change of the latch. A scratch testbench with 19 latches on CLK against one latch and the load
+       on CLKT (tt, PDK library) reads 0.00 ps between the two clocks and the two gates, against
+       -5.03 and -5.86 ps with the old load.
+     - sense bench (vq_idle_mv of the unskewed run); nyquist.
+   * - The fullscale bench fed IREF through 1 MOhm from VDDA where the other benches use 5 MOhm, about
+       1% more reference current.
+     - minor
+     - The fullscale bench uses the same reference source as the others.
+     - row full_scale_current and array_full_scale_current.
