@@ -15,6 +15,7 @@ vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 0.1n} {vddd} {t_start + 20n} {
 rstart start_src start 1k
 cstart start 0 50f
 vchop chop 0 {chop_level * vddd}
+vcalibrate calibrate 0 0
 vcell0 cell0 0 0
 vcell1 cell1 0 0
 vcell2 cell2 0 0

@@ -1,4 +1,5 @@
-RTL_SOURCES := rtl/arrimap_decoder.sv rtl/arrimap_sense.sv rtl/arrimap_cosim.sv
+RTL_SOURCES := rtl/arrimap_decoder.sv rtl/arrimap_sense.sv rtl/arrimap_control.sv rtl/arrimap_sorter.sv \
+  rtl/arrimap_logic.sv rtl/arrimap_cosim.sv
 
 build/rtl/arrimap_cosim.vvp: $(RTL_SOURCES)
 	@mkdir -p $(dir $@)

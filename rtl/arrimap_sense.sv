@@ -5,7 +5,7 @@ module arrimap_sense (
   input  logic        start,
   input  logic [3:0]  cell_index,
   input  logic        lo_sync,     // 25 MHz from the LO source
-  input  logic        harmonic,    // measure at 2fm instead of fm
+  input  logic        harmonic,    // reading at 2fm, for the chopped drive's shift
   input  logic        chop,        // second reading of a chopped pair
   input  logic [3:0]  cmp,         // VIP, VIN, VQP, VQN decisions
   input  logic [19:0] d_in,        // cell data from the decoder
@@ -20,8 +20,7 @@ module arrimap_sense (
   output logic [7:0]  count_ip,
   output logic [7:0]  count_in,
   output logic [7:0]  count_qp,
-  output logic [7:0]  count_qn,
-  output logic        lo_sel
+  output logic [7:0]  count_qn
 );
 
   localparam int REFERENCE = 15;
@@ -170,7 +169,6 @@ module arrimap_sense (
   assign sense_en = state == WAKE || state == SYNC || state == TOGGLE || state == CONVERT;
   assign ramp_rst = state != CONVERT;
   assign busy     = state != IDLE;
-  assign lo_sel   = busy & harmonic_q;
   assign count_ip = count[0];
   assign count_in = count[1];
   assign count_qp = count[2];

@@ -63,6 +63,7 @@ def test_summary_rejects_missing_or_garbled(text):
 @pytest.mark.parametrize("bench, sources", [
     ("tb_decoder", ["arrimap_decoder.sv"]),
     ("tb_sense", ["arrimap_sense.sv"]),
+    ("tb_sorter", ["arrimap_sorter.sv"]),
 ])
 def test_bench(bench, sources, tmp_path):
     output = run_bench([BENCHES / f"{bench}.sv"] + [RTL / s for s in sources], bench, tmp_path)
@@ -73,10 +74,9 @@ def test_bench(bench, sources, tmp_path):
 
 # RESET
 
-
-
 def test_reset_leaves_no_unknown_output(tmp_path):
-    sources = [BENCHES / "tb_reset.sv"] + [RTL / f"arrimap_{name}.sv" for name in ("decoder", "sense", "cosim")]
+    modules = ("decoder", "sense", "control", "sorter", "logic", "cosim")
+    sources = [BENCHES / "tb_reset.sv"] + [RTL / f"arrimap_{name}.sv" for name in modules]
     output = run_bench(sources, "tb_reset", tmp_path)
     found = re.search(r"^unknowns = (\d+)$", output, re.M)
     assert found, output

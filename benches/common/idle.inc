@@ -1,5 +1,6 @@
 * SENSOR IDLE
-* No measurement is started, the LO is stopped low and the comparators read 0.
+* No measurement or calibration is started, the LO is stopped low and the comparators read 0.
+vcalibrate calibrate 0 0
 vstart start 0 0
 vcell0 cell0 0 0
 vcell1 cell1 0 0

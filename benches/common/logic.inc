@@ -2,17 +2,18 @@
 * The RTL runs in Icarus. Every bridge output reaches its pin through 1 kOhm, so the latches and
 * switches see a real source impedance and 100 ps edges.
 ain [lclk rst_n code0 code1 code2 code3 code4 code5 code6 code7 start cell0 cell1 cell2 cell3 lo_sync
-+ harmonic cmp_ip cmp_in cmp_qp cmp_qn chop] [l_lclk l_rst_n l_code0 l_code1 l_code2 l_code3 l_code4
-+ l_code5 l_code6 l_code7 l_start l_cell0 l_cell1 l_cell2 l_cell3 l_lo_sync l_harmonic l_cmp_ip
-+ l_cmp_in l_cmp_qp l_cmp_qn l_chop] to_logic
++ harmonic cmp_ip cmp_in cmp_qp cmp_qn chop calibrate] [l_lclk l_rst_n l_code0 l_code1 l_code2 l_code3
++ l_code4 l_code5 l_code6 l_code7 l_start l_cell0 l_cell1 l_cell2 l_cell3 l_lo_sync l_harmonic l_cmp_ip
++ l_cmp_in l_cmp_qp l_cmp_qn l_chop l_calibrate] to_logic
 * One threshold, so an edge never passes through an unknown state. Verilog counts 0 to x and x to 1
 * as two rising edges, which clocked the logic twice a period.
 .model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 
 * The Icarus shim maps nodes to the module's ports most significant bit first, and keeps 32 bits
-* a port, so the outputs come in three ports (out[78:64], out[63:32], out[31:0]) listed from out[78].
-alogic [l_chop l_cmp_qn l_cmp_qp l_cmp_in l_cmp_ip l_harmonic l_lo_sync l_cell3 l_cell2 l_cell1 l_cell0 l_start
-+ l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_rst_n l_lclk] [l_lo_sel l_cqn7
+* a port, so the outputs come in three ports (out[81:64], out[63:32], out[31:0]) listed from out[81].
+alogic [l_calibrate l_chop l_cmp_qn l_cmp_qp l_cmp_in l_cmp_ip l_harmonic l_lo_sync l_cell3 l_cell2
++ l_cell1 l_cell0 l_start l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_rst_n
++ l_lclk] [l_cal_error l_cal_done l_cal_busy l_lo_sel l_cqn7
 + l_cqn6 l_cqn5 l_cqn4 l_cqn3 l_cqn2 l_cqn1 l_cqn0 l_cqp7 l_cqp6 l_cqp5 l_cqp4 l_cqp3 l_cqp2 l_cqp1
 + l_cqp0 l_cin7 l_cin6 l_cin5 l_cin4 l_cin3 l_cin2 l_cin1 l_cin0 l_cip7 l_cip6 l_cip5 l_cip4 l_cip3
 + l_cip2 l_cip1 l_cip0 l_error l_saturated l_done l_busy l_ramp_rst l_sense_en l_sel19 l_sel18 l_sel17

@@ -11,7 +11,7 @@ module tb_sense;
   logic [3:0]  cmp;
   logic [19:0] d_in = 20'h5a5a5;
   logic [19:0] d, sel;
-  logic        sense_en, ramp_rst, busy, done, saturated, error, lo_sel;
+  logic        sense_en, ramp_rst, busy, done, saturated, error;
   logic [7:0]  count_ip, count_in, count_qp, count_qn;
 
   `include "checks.svh"
@@ -104,7 +104,6 @@ module tb_sense;
     check(!sense_en && ramp_rst && !busy, {name, ": sensor idle"});
     check(sel === 20'h08000, {name, ": only the reference selected"});
     check(d === (d_in | 20'h08000), {name, ": decoder data with the reference on"});
-    check(!lo_sel, {name, ": lo_sel low when idle"});
   endtask
 
   int clocks;
@@ -131,7 +130,6 @@ module tb_sense;
         @(posedge sense_en);
         @(negedge clk);
         check(sel === 20'h08008, "cell 3 and the reference selected");
-        check(lo_sel === 1'b1, "lo_sel echoes harmonic");
         check(d[3] === 1'b0 && d[15] === 1'b1, "drive static while the TIAs wake");
         wake_seen = 0;
         while (d[3] === 1'b0) begin @(negedge clk); wake_seen++; end
@@ -211,7 +209,7 @@ module tb_sense;
     check(phase_pattern === {first_pattern[2:0], first_pattern[3]},
           $sformatf("2fm chop delays the drive by one clock: %b against %b", phase_pattern, first_pattern));
     check(antiphase_ok, "reference in antiphase with the cell, 2fm chop");
-    check(lo_sel === 1'b0 && done && !error, "2fm chopped measurement done without error");
+    check(done && !error, "2fm chopped measurement done without error");
 
     // UNCHOPPED AGAIN
     harmonic = 1'b0;

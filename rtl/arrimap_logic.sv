@@ -1,0 +1,84 @@
+// DAC logic: segment decoder, sensing sequence, calibration sequence and sorter.
+module arrimap_logic (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  code,
+  input  logic        calibrate,
+  input  logic        start,        // single reading, ignored while calibrating
+  input  logic [3:0]  cell_index,
+  input  logic        harmonic,
+  input  logic        chop,
+  input  logic        lo_sync,
+  input  logic [3:0]  cmp,          // VIP, VIN, VQP, VQN decisions
+  output logic [19:0] d,
+  output logic [19:0] sel,
+  output logic        sense_en,
+  output logic        ramp_rst,
+  output logic        busy,
+  output logic        done,
+  output logic        saturated,
+  output logic        error,        // sense error or refused rank table
+  output logic [7:0]  count_ip,
+  output logic [7:0]  count_in,
+  output logic [7:0]  count_qp,
+  output logic [7:0]  count_qn,
+  output logic        lo_sel,
+  output logic        cal_busy,
+  output logic        cal_done,
+  output logic        cal_error
+);
+
+  logic [14:0]  unary;
+  logic [3:0]   binary;
+  logic         rank_valid, rank_error;
+  logic [59:0]  rank_table, sort_ranks;
+  logic         sense_start, sense_harmonic, sense_chop, sense_error;
+  logic [3:0]   sense_cell;
+  logic         control_start, control_harmonic, control_chop;
+  logic [3:0]   control_cell;
+  logic         sort_start, sort_done;
+  logic [659:0] vectors;
+
+  // DECODER
+  arrimap_decoder decoder (
+    .clk, .rst_n, .code, .rank_valid, .rank_table,
+    .unary, .binary, .rank_error
+  );
+
+  // SENSING SEQUENCE
+  assign sense_start    = cal_busy ? control_start    : start;
+  assign sense_cell     = cal_busy ? control_cell     : cell_index;
+  assign sense_harmonic = cal_busy ? control_harmonic : harmonic;
+  assign sense_chop     = cal_busy ? control_chop     : chop;
+
+  arrimap_sense sense (
+    .clk, .rst_n,
+    .start (sense_start), .cell_index (sense_cell), .lo_sync,
+    .harmonic (sense_harmonic), .chop (sense_chop), .cmp,
+    .d_in ({binary, 1'b1, unary}),
+    .d, .sel, .sense_en, .ramp_rst, .busy, .done, .saturated,
+    .error (sense_error),
+    .count_ip, .count_in, .count_qp, .count_qn
+  );
+
+  assign error = rank_error | sense_error;
+
+  // CALIBRATION SEQUENCE
+  arrimap_control control (
+    .clk, .rst_n, .calibrate, .lo_sync, .lo_sel,
+    .sense_start (control_start), .sense_cell (control_cell),
+    .sense_harmonic (control_harmonic), .sense_chop (control_chop),
+    .sense_done (done), .sense_error, .sense_saturated (saturated),
+    .count_ip, .count_in, .count_qp, .count_qn,
+    .sort_start, .vectors, .sort_done, .sort_ranks,
+    .rank_valid, .rank_table, .rank_error,
+    .busy (cal_busy), .done (cal_done), .error (cal_error)
+  );
+
+  // SORTER
+  arrimap_sorter sorter (
+    .clk, .rst_n, .start (sort_start), .vectors,
+    .busy (), .done (sort_done), .rank_table (sort_ranks)
+  );
+
+endmodule
