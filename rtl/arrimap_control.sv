@@ -94,6 +94,8 @@ module arrimap_control (
       rank_valid  <= 1'b0;
 
       case (state)
+        // The fm batch waits for lock too, because a calibration started right after one that failed
+        // at 2fm finds the LO still returning to fm.
         IDLE: if (calibrate) begin
           done     <= 1'b0;
           error    <= 1'b0;
