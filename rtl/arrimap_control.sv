@@ -16,8 +16,12 @@ module arrimap_control (
   input  logic [7:0]   count_in,
   input  logic [7:0]   count_qp,
   input  logic [7:0]   count_qn,
+  output logic         sort_align,       // sorter store back to cell 0, dimension 0
+  output logic         store_write,      // one word of v into the sorter's store
+  output logic         store_skip,       // the store's word left as it is
+  output logic [10:0]  store_data,
   output logic         sort_start,
-  output logic [659:0] vectors,          // v[j][d] in bits 11*(4j+d)+10:11*(4j+d)
+  input  logic         sort_busy,
   input  logic         sort_done,
   input  logic [59:0]  sort_ranks,
   output logic         rank_valid,
@@ -35,9 +39,10 @@ module arrimap_control (
   localparam int LOCK_TIMEOUT = 256;
   localparam int LO_PERIOD = 4;
 
-  typedef enum logic [3:0] {IDLE, SETTLE, LOCK, MEASURE, READ, SORT, LOAD, CHECK, FAIL,
-                            FINISH} state_t;
+  typedef enum logic [3:0] {IDLE, SETTLE, LOCK, MEASURE, READ, ACCUMULATE, WRITE, NEXT, SORT, LOAD,
+                            CHECK, FAIL, FINISH} state_t;
 
+  (* fsm_encoding = "one-hot" *)
   state_t              state;
   logic [8:0]          timer;
   logic [3:0]          target;      // cell under test
@@ -47,9 +52,14 @@ module arrimap_control (
   logic                sync_rise;
   logic [2:0]          period;
   logic [3:0]          good_periods;
-  logic signed [10:0]  vector [15][4];
-  logic signed [8:0]   in_phase, quadrature;
   logic [59:0]         natural;
+  logic [10:0]         in_phase, quadrature;       // v of I and Q, accumulated serially
+  logic [7:0]          in_phase_count, quadrature_count;
+  logic                in_phase_carry, quadrature_carry;
+  logic                second_pass, subtract;
+  logic [3:0]          bit_index;
+  logic [1:0]          word;
+  logic                in_phase_sum, quadrature_sum, in_phase_augend, quadrature_augend;
 
   // LO SYNC EDGE
   always_ff @(posedge clk) begin
@@ -59,15 +69,16 @@ module arrimap_control (
 
   assign sync_rise = sync_q[1] & ~sync_q[2];
 
-  // READING DIFFERENCES
-  assign in_phase   = 9'(count_ip) - 9'(count_in);
-  assign quadrature = 9'(count_qp) - 9'(count_qn);
+  assign natural = 60'hedcba9876543210;
 
-  always_comb
-    for (int j = 0; j < 15; j++) begin
-      natural[4*j +: 4] = 4'(j);
-      for (int d = 0; d < 4; d++) vectors[11*(4*j + d) +: 11] = vector[j][d];
-    end
+  // SERIAL ACCUMULATION
+  // v = (p - n) plain - (p - n) chopped, one count a pass, least significant bit first: the plain
+  // reading adds p and subtracts n, the chopped one subtracts p and adds n. The first pass of a
+  // plain reading starts from zero.
+  assign in_phase_augend   = (!chop && !second_pass) ? 1'b0 : in_phase[0];
+  assign quadrature_augend = (!chop && !second_pass) ? 1'b0 : quadrature[0];
+  assign in_phase_sum      = in_phase_augend ^ in_phase_count[0] ^ subtract ^ in_phase_carry;
+  assign quadrature_sum    = quadrature_augend ^ quadrature_count[0] ^ subtract ^ quadrature_carry;
 
   // SEQUENCE
   always_ff @(posedge clk) begin
@@ -81,15 +92,30 @@ module arrimap_control (
       good_periods <= '0;
       lo_sel       <= 1'b0;
       sense_start  <= 1'b0;
+      sort_align   <= 1'b0;
+      store_write  <= 1'b0;
+      store_skip   <= 1'b0;
+      store_data   <= '0;
       sort_start   <= 1'b0;
       rank_valid   <= 1'b0;
       rank_table   <= '0;
       done         <= 1'b0;
       error        <= 1'b0;
-      for (int j = 0; j < 15; j++)
-        for (int d = 0; d < 4; d++) vector[j][d] <= '0;
+      in_phase     <= '0;
+      quadrature   <= '0;
+      in_phase_count   <= '0;
+      quadrature_count <= '0;
+      in_phase_carry   <= 1'b0;
+      quadrature_carry <= 1'b0;
+      second_pass  <= 1'b0;
+      subtract     <= 1'b0;
+      bit_index    <= '0;
+      word         <= '0;
     end else begin
       sense_start <= 1'b0;
+      sort_align  <= 1'b0;
+      store_write <= 1'b0;
+      store_skip  <= 1'b0;
       sort_start  <= 1'b0;
       rank_valid  <= 1'b0;
 
@@ -103,12 +129,13 @@ module arrimap_control (
           harmonic <= 1'b0;
           chop     <= 1'b0;
           timer    <= '0;
+          sort_align <= 1'b1;
           state    <= SETTLE;
         end
 
         SETTLE: begin
-          timer <= timer + 9'd1;
-          if (timer == 9'(SETTLE_CLOCKS - 1)) begin
+          if (timer != 9'(SETTLE_CLOCKS - 1)) timer <= timer + 9'd1;
+          if (timer == 9'(SETTLE_CLOCKS - 1) && !sort_busy) begin
             timer        <= '0;
             period       <= '0;
             good_periods <= '0;
@@ -136,45 +163,97 @@ module arrimap_control (
         // The sensing sequence takes start in the clock after this one and clears its done.
         MEASURE: state <= READ;
 
-        // A plain reading stores p - n, the chopped reading after it subtracts its own.
         READ: if (sense_done) begin
           if (sense_error || sense_saturated) begin
             state <= FAIL;
           end else begin
-            vector[target][2*harmonic]     <= chop ? vector[target][2*harmonic] - 11'(in_phase)
-                                                 : 11'(in_phase);
-            vector[target][2*harmonic + 1] <= chop ? vector[target][2*harmonic + 1] - 11'(quadrature)
-                                                 : 11'(quadrature);
-            chop <= ~chop;
-            if (!chop) begin
+            in_phase_count   <= count_ip;
+            quadrature_count <= count_qp;
+            in_phase_carry   <= chop;
+            quadrature_carry <= chop;
+            subtract         <= chop;
+            second_pass      <= 1'b0;
+            bit_index        <= '0;
+            state            <= ACCUMULATE;
+          end
+        end
+
+        ACCUMULATE: begin
+          in_phase         <= {in_phase_sum, in_phase[10:1]};
+          quadrature       <= {quadrature_sum, quadrature[10:1]};
+          in_phase_carry   <= (in_phase_augend & (in_phase_count[0] ^ subtract))
+                              | (in_phase_augend & in_phase_carry)
+                              | ((in_phase_count[0] ^ subtract) & in_phase_carry);
+          quadrature_carry <= (quadrature_augend & (quadrature_count[0] ^ subtract))
+                              | (quadrature_augend & quadrature_carry)
+                              | ((quadrature_count[0] ^ subtract) & quadrature_carry);
+          in_phase_count   <= in_phase_count >> 1;
+          quadrature_count <= quadrature_count >> 1;
+          bit_index        <= bit_index + 4'd1;
+          if (bit_index == 4'd10) begin
+            bit_index <= '0;
+            if (!second_pass) begin
+              in_phase_count   <= count_in;
+              quadrature_count <= count_qn;
+              in_phase_carry   <= ~chop;
+              quadrature_carry <= ~chop;
+              subtract         <= ~chop;
+              second_pass      <= 1'b1;
+            end else if (!chop) begin
+              chop        <= 1'b1;
               sense_start <= 1'b1;
               state       <= MEASURE;
-            end else if (target != 4'd14) begin
-              target      <= target + 4'd1;
-              sense_start <= 1'b1;
-              state       <= MEASURE;
-            end else if (!harmonic) begin
-              target   <= '0;
-              harmonic <= 1'b1;
-              lo_sel   <= 1'b1;
-              timer    <= '0;
-              state    <= SETTLE;
             end else begin
-              lo_sel     <= 1'b0;
-              sort_start <= 1'b1;
-              state      <= SORT;
+              word  <= '0;
+              state <= WRITE;
             end
+          end
+        end
+
+        // Four words a cell pass the store: I and Q at fm are written in the fm batch and kept in
+        // the 2fm batch, I and Q at 2fm the other way round.
+        WRITE: begin
+          word <= word + 2'd1;
+          if (word[1] == harmonic) begin
+            store_write <= 1'b1;
+            store_data  <= word[0] ? quadrature : in_phase;
+          end else begin
+            store_skip <= 1'b1;
+          end
+          if (word == 2'd3) state <= NEXT;
+        end
+
+        NEXT: begin
+          chop <= 1'b0;
+          if (target != 4'd14) begin
+            target      <= target + 4'd1;
+            sense_start <= 1'b1;
+            state       <= MEASURE;
+          end else if (!harmonic) begin
+            target   <= '0;
+            harmonic <= 1'b1;
+            lo_sel   <= 1'b1;
+            timer    <= '0;
+            state    <= SETTLE;
+          end else begin
+            lo_sel     <= 1'b0;
+            sort_start <= 1'b1;
+            state      <= SORT;
           end
         end
 
         SORT: if (sort_done) begin
           rank_table <= sort_ranks;
           rank_valid <= 1'b1;
+          timer      <= '0;
           state      <= LOAD;
         end
 
-        // The decoder answers a load in the clock after it.
-        LOAD: state <= CHECK;
+        // The decoder answers a load three clocks after it.
+        LOAD: begin
+          timer <= timer + 9'd1;
+          if (timer == 9'd2) state <= CHECK;
+        end
 
         CHECK: begin
           error <= rank_error;
@@ -187,13 +266,17 @@ module arrimap_control (
           lo_sel     <= 1'b0;
           rank_table <= natural;
           rank_valid <= 1'b1;
+          timer      <= '0;
           state      <= FINISH;
         end
 
         FINISH: begin
-          error <= 1'b1;
-          done  <= 1'b1;
-          state <= IDLE;
+          timer <= timer + 9'd1;
+          if (timer == 9'd2) begin
+            error <= 1'b1;
+            done  <= 1'b1;
+            state <= IDLE;
+          end
         end
 
         default: state <= IDLE;

@@ -11,27 +11,34 @@ module arrimap_decoder (
 );
 
   logic [3:0]  rank [15];
+  logic [59:0] table_q;
   logic [15:0] seen;
-  logic        table_ok;
-
-  // PERMUTATION CHECK
-  // Fifteen entries that cover every value 0..14 hold each value exactly once.
-  always_comb begin
-    seen = '0;
-    for (int j = 0; j < 15; j++)
-      seen[rank_table[4*j +: 4]] = 1'b1;
-  end
-
-  assign table_ok = &seen[14:0];
+  logic [1:0]  pending;
 
   // RANK TABLE
+  // A load takes three clocks: the table is registered, then the values it holds, then it is
+  // checked and taken. Each step stays within a few gates at the slow corner.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      table_q <= '0;
+      seen    <= '0;
+      pending <= '0;
+    end else begin
+      pending <= {pending[0], rank_valid};
+      if (rank_valid) table_q <= rank_table;
+      seen <= '0;
+      for (int j = 0; j < 15; j++) seen[table_q[4*j +: 4]] <= 1'b1;
+    end
+  end
+
+  // Fifteen entries that cover every value 0..14 hold each value exactly once.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       for (int j = 0; j < 15; j++) rank[j] <= 4'(j);
       rank_error <= 1'b0;
-    end else if (rank_valid) begin
-      if (table_ok) begin
-        for (int j = 0; j < 15; j++) rank[j] <= rank_table[4*j +: 4];
+    end else if (pending[1]) begin
+      if (&seen[14:0]) begin
+        for (int j = 0; j < 15; j++) rank[j] <= table_q[4*j +: 4];
         rank_error <= 1'b0;
       end else begin
         for (int j = 0; j < 15; j++) rank[j] <= 4'(j);

@@ -36,7 +36,8 @@ module arrimap_logic (
   logic [3:0]   sense_cell;
   logic         control_start, control_harmonic, control_chop;
   logic [3:0]   control_cell;
-  logic         sort_start, sort_done;
+  logic         sort_align, store_write, store_skip, sort_start, sort_busy, sort_done;
+  logic [10:0]  store_data;
   logic [659:0] vectors;
 
   // DECODER
@@ -70,15 +71,17 @@ module arrimap_logic (
     .sense_harmonic (control_harmonic), .sense_chop (control_chop),
     .sense_done (done), .sense_error, .sense_saturated (saturated),
     .count_ip, .count_in, .count_qp, .count_qn,
-    .sort_start, .vectors, .sort_done, .sort_ranks,
+    .sort_align, .store_write, .store_skip, .store_data, .sort_start, .sort_busy, .sort_done,
+    .sort_ranks,
     .rank_valid, .rank_table, .rank_error,
     .busy (cal_busy), .done (cal_done), .error (cal_error)
   );
 
   // SORTER
+  // The store's parallel view is left unused here; the logic bench reads it.
   arrimap_sorter sorter (
-    .clk, .rst_n, .start (sort_start), .vectors,
-    .busy (), .done (sort_done), .rank_table (sort_ranks)
+    .clk, .rst_n, .align (sort_align), .store_write, .store_skip, .store_data, .start (sort_start),
+    .busy (sort_busy), .done (sort_done), .rank_table (sort_ranks), .vectors
   );
 
 endmodule

@@ -22,6 +22,7 @@ module tb_decoder;
     rank_valid = 1'b1;
     @(negedge clk);
     rank_valid = 1'b0;
+    repeat (2) @(negedge clk);
   endtask
 
   // Every code through the given order, two clocks a code so the registered output is settled.

@@ -31,8 +31,9 @@ module tb_reset;
 
   // CALIBRATION SEQUENCE
   logic         control_lo_sel, control_start, control_harmonic, control_chop, control_sort_start;
+  logic         control_align, control_write, control_skip;
+  logic [10:0]  control_data;
   logic [3:0]   control_cell;
-  logic [659:0] control_vectors;
   logic         control_rank_valid, control_busy, control_done, control_error;
   logic [59:0]  control_rank_table;
 
@@ -41,18 +42,22 @@ module tb_reset;
     .sense_start (control_start), .sense_cell (control_cell), .sense_harmonic (control_harmonic),
     .sense_chop (control_chop), .sense_done (1'bx), .sense_error (1'bx), .sense_saturated (1'bx),
     .count_ip ('x), .count_in ('x), .count_qp ('x), .count_qn ('x),
-    .sort_start (control_sort_start), .vectors (control_vectors), .sort_done (1'bx), .sort_ranks ('x),
+    .sort_align (control_align), .store_write (control_write), .store_skip (control_skip),
+    .store_data (control_data), .sort_start (control_sort_start), .sort_busy (1'bx),
+    .sort_done (1'bx), .sort_ranks ('x),
     .rank_valid (control_rank_valid), .rank_table (control_rank_table), .rank_error (1'bx),
     .busy (control_busy), .done (control_done), .error (control_error)
   );
 
   // SORTER
-  logic        sorter_busy, sorter_done;
-  logic [59:0] sorter_ranks;
+  logic         sorter_busy, sorter_done;
+  logic [59:0]  sorter_ranks;
+  logic [659:0] sorter_vectors;
 
   arrimap_sorter sorter (
-    .clk, .rst_n, .start (1'bx), .vectors ('x),
-    .busy (sorter_busy), .done (sorter_done), .rank_table (sorter_ranks)
+    .clk, .rst_n, .align (1'bx), .store_write (1'bx), .store_skip (1'bx), .store_data ('x),
+    .start (1'bx), .busy (sorter_busy), .done (sorter_done), .rank_table (sorter_ranks),
+    .vectors (sorter_vectors)
   );
 
   // TOP
@@ -102,11 +107,12 @@ module tb_reset;
     count({sense_d, sense_sel, sense_en, sense_ramp_rst, sense_busy, sense_done, sense_saturated,
            sense_error, sense_ip, sense_in, sense_qp, sense_qn}, 78, "arrimap_sense");
     count({control_lo_sel, control_start, control_harmonic, control_chop, control_sort_start,
-           control_cell, control_rank_valid, control_busy, control_done, control_error}, 13,
+           control_align, control_write, control_skip, control_data,
+           control_cell, control_rank_valid, control_busy, control_done, control_error}, 27,
           "arrimap_control");
-    count(control_vectors, 660, "arrimap_control vectors");
     count(control_rank_table, 60, "arrimap_control rank table");
     count({sorter_busy, sorter_done, sorter_ranks}, 62, "arrimap_sorter");
+    count(sorter_vectors, 660, "arrimap_sorter store");
     count({logic_d, logic_sel, logic_sense_en, logic_ramp_rst, logic_busy, logic_done,
            logic_saturated, logic_error, logic_ip, logic_in, logic_qp, logic_qn, logic_lo_sel,
            logic_cal_busy, logic_cal_done, logic_cal_error}, 82, "arrimap_logic");

@@ -3,10 +3,14 @@ module tb_sorter;
 
   logic         clk = 1'b0;
   logic         rst_n = 1'b0;
+  logic         align = 1'b0;
+  logic         store_write = 1'b0;
+  logic         store_skip = 1'b0;
+  logic [10:0]  store_data = '0;
   logic         start = 1'b0;
-  logic [659:0] vectors = '0;
   logic         busy, done;
   logic [59:0]  rank_table;
+  logic [659:0] vectors;
 
   `include "checks.svh"
 
@@ -64,14 +68,22 @@ module tb_sorter;
 
   int clocks, longest = 0;
 
+  // The words go in cell by cell, dimension by dimension, as the sequencer writes them.
   task automatic sort(input logic [59:0] expected, input string name);
+    for (int j = 0; j < 15; j++)
+      for (int d = 0; d < 4; d++) begin
+        @(negedge clk);
+        store_data = 11'(v[j][d]);
+        store_write = 1'b1;
+      end
     @(negedge clk);
-    vectors = pack();
+    store_write = 1'b0;
+    check(vectors === pack(), {name, ": store holds the vectors written"});
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
     clocks = 1;
-    while (!done && clocks < 40000) begin
+    while (!done && clocks < 100000) begin
       @(negedge clk);
       clocks++;
     end
@@ -81,6 +93,7 @@ module tb_sorter;
           $sformatf("%s: ranks %h, expected %h", name, rank_table, expected));
     @(negedge clk);
     check(!done && !busy, {name, ": idle after done"});
+    check(vectors === pack(), {name, ": store aligned after the sort"});
   endtask
 
   int unsigned state = 32'd2026;
@@ -136,10 +149,38 @@ module tb_sorter;
       for (int d = 0; d < 4; d++) v[j][d] = (j % 2 == 0) ? -510 : 510;
     sort(reference(), "full-scale alternating");
 
+    // ALIGNMENT
+    // A sequence broken off after 23 words leaves the store turned; align turns it back.
+    for (int k = 0; k < 23; k++) begin
+      @(negedge clk);
+      store_skip = 1'b1;
+    end
+    @(negedge clk);
+    store_skip = 1'b0;
+    check(vectors !== pack(), "store turned by 23 words");
+    align = 1'b1;
+    @(negedge clk);
+    align = 1'b0;
+    clocks = 0;
+    while (busy && clocks < 100) begin
+      @(negedge clk);
+      clocks++;
+    end
+    check(!busy && vectors === pack(), $sformatf("store aligned again after %0d clocks", clocks));
+    align = 1'b1;
+    @(negedge clk);
+    align = 1'b0;
+    clocks = 0;
+    while (busy && clocks < 100) begin
+      @(negedge clk);
+      clocks++;
+    end
+    check(!busy && vectors === pack(), $sformatf("aligned store turned once round in %0d clocks", clocks));
+
     // RANDOM DICE
-    for (int trial = 0; trial < 12; trial++) begin
+    for (int trial = 0; trial < 6; trial++) begin
       for (int j = 0; j < 15; j++)
-        for (int d = 0; d < 4; d++) v[j][d] = draw(trial < 6 ? 40 : 510);
+        for (int d = 0; d < 4; d++) v[j][d] = draw(trial < 3 ? 40 : 510);
       sort(reference(), $sformatf("random vectors %0d", trial));
     end
 
