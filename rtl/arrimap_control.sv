@@ -34,8 +34,8 @@ module arrimap_control (
 
   // The LO source needs up to 1 us to settle after lo_sel moves. We wait 1.5 us, then ask for
   // eight lo_sync periods of exactly four clocks in a row within a further 2.56 us.
+  // Eight periods set bit 3 of good_periods.
   localparam int SETTLE_CLOCKS = 150;
-  localparam int LOCK_PERIODS = 8;
   localparam int LOCK_TIMEOUT = 256;
   localparam int LO_PERIOD = 4;
 
@@ -44,14 +44,15 @@ module arrimap_control (
 
   (* fsm_encoding = "one-hot" *)
   state_t              state;
-  logic [8:0]          timer;
+  logic [8:0]          timer;        // counts down, expired follows it to zero a clock later
+  logic                expired;
   logic [3:0]          target;      // cell under test
   logic                harmonic;
   logic                chop;
   logic [2:0]          sync_q;
   logic                sync_rise;
   logic [2:0]          period;
-  logic [3:0]          good_periods;
+  logic [3:0]          good_periods; // bit 3 set once eight periods are seen
   logic [59:0]         natural;
   logic [10:0]         in_phase, quadrature;       // v of I and Q, accumulated serially
   logic [7:0]          in_phase_count, quadrature_count;
@@ -85,6 +86,7 @@ module arrimap_control (
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
+      expired      <= 1'b0;
       target       <= '0;
       harmonic     <= 1'b0;
       chop         <= 1'b0;
@@ -112,6 +114,8 @@ module arrimap_control (
       bit_index    <= '0;
       word         <= '0;
     end else begin
+      timer       <= timer - 9'd1;
+      expired     <= timer == 9'd1;
       sense_start <= 1'b0;
       sort_align  <= 1'b0;
       store_write <= 1'b0;
@@ -128,34 +132,32 @@ module arrimap_control (
           target   <= '0;
           harmonic <= 1'b0;
           chop     <= 1'b0;
-          timer    <= '0;
+          timer    <= 9'(SETTLE_CLOCKS);
+          expired  <= 1'b0;
           sort_align <= 1'b1;
           state    <= SETTLE;
         end
 
-        SETTLE: begin
-          if (timer != 9'(SETTLE_CLOCKS - 1)) timer <= timer + 9'd1;
-          if (timer == 9'(SETTLE_CLOCKS - 1) && !sort_busy) begin
-            timer        <= '0;
-            period       <= '0;
-            good_periods <= '0;
-            state        <= LOCK;
-          end
+        SETTLE: if (expired) begin
+          timer        <= 9'(LOCK_TIMEOUT);
+          expired      <= 1'b0;
+          period       <= '0;
+          good_periods <= '0;
+          state        <= LOCK;
         end
 
         // Periods are counted between rising edges, so a stopped, slow or fast LO never locks.
         LOCK: begin
-          timer <= timer + 9'd1;
           if (period != 3'd7) period <= period + 3'd1;
           if (sync_rise) begin
             period <= 3'd1;
-            if (period == 3'(LO_PERIOD)) good_periods <= good_periods + 4'd1;
-            else                        good_periods <= '0;
+            if (period != 3'(LO_PERIOD))  good_periods <= '0;
+            else if (!good_periods[3])    good_periods <= good_periods + 4'd1;
           end
-          if (good_periods == 4'(LOCK_PERIODS)) begin
+          if (good_periods[3] && !sort_busy) begin
             sense_start <= 1'b1;
             state       <= MEASURE;
-          end else if (timer == 9'(LOCK_TIMEOUT - 1)) begin
+          end else if (expired) begin
             state <= FAIL;
           end
         end
@@ -233,7 +235,8 @@ module arrimap_control (
             target   <= '0;
             harmonic <= 1'b1;
             lo_sel   <= 1'b1;
-            timer    <= '0;
+            timer    <= 9'(SETTLE_CLOCKS);
+            expired  <= 1'b0;
             state    <= SETTLE;
           end else begin
             lo_sel     <= 1'b0;
@@ -245,15 +248,13 @@ module arrimap_control (
         SORT: if (sort_done) begin
           rank_table <= sort_ranks;
           rank_valid <= 1'b1;
-          timer      <= '0;
+          timer      <= 9'd2;
+          expired    <= 1'b0;
           state      <= LOAD;
         end
 
         // The decoder answers a load three clocks after it.
-        LOAD: begin
-          timer <= timer + 9'd1;
-          if (timer == 9'd2) state <= CHECK;
-        end
+        LOAD: if (expired) state <= CHECK;
 
         CHECK: begin
           error <= rank_error;
@@ -266,17 +267,15 @@ module arrimap_control (
           lo_sel     <= 1'b0;
           rank_table <= natural;
           rank_valid <= 1'b1;
-          timer      <= '0;
+          timer      <= 9'd2;
+          expired    <= 1'b0;
           state      <= FINISH;
         end
 
-        FINISH: begin
-          timer <= timer + 9'd1;
-          if (timer == 9'd2) begin
-            error <= 1'b1;
-            done  <= 1'b1;
-            state <= IDLE;
-          end
+        FINISH: if (expired) begin
+          error <= 1'b1;
+          done  <= 1'b1;
+          state <= IDLE;
         end
 
         default: state <= IDLE;

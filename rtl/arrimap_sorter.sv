@@ -20,8 +20,8 @@ module arrimap_sorter (
   localparam int XW = 18;
   localparam int CW = 36;
 
-  typedef enum logic [3:0] {IDLE, ALIGN, TOTAL_LOAD, TOTAL_ADD, TOTAL_STORE, CANDIDATE, SKIP, OPERANDS,
-                            ACCUMULATE, MAGNITUDE, MULTIPLY, STEP, COMPARE, DECIDE, PLACE,
+  typedef enum logic [4:0] {IDLE, ALIGN, TOTAL_LOAD, TOTAL_ADD, TOTAL_STORE, CANDIDATE, BRANCH, SKIP,
+                            OPERANDS, ACCUMULATE, MAGNITUDE, MULTIPLY, STEP, COMPARE, DECIDE, PLACE,
                             FINISH} state_t;
 
   (* fsm_encoding = "one-hot" *)
@@ -44,6 +44,7 @@ module arrimap_sorter (
   logic [1:0]      dim;
   logic [3:0]      position;
   logic [14:0]     placed;
+  logic            candidate_placed;
   logic [5:0]      bit_index;
   logic [1:0]      pass;
   logic [5:0]      word;
@@ -116,6 +117,7 @@ module arrimap_sorter (
       dim            <= '0;
       position       <= '0;
       placed         <= '0;
+      candidate_placed <= 1'b0;
       bit_index      <= '0;
       pass           <= '0;
       word           <= '0;
@@ -207,8 +209,13 @@ module arrimap_sorter (
         // CANDIDATES
         // Each cell's four words pass the head in turn; a placed cell's words are only rotated.
         CANDIDATE: begin
+          candidate_placed <= placed[candidate];
+          state            <= BRANCH;
+        end
+
+        BRANCH: begin
           dim <= '0;
-          if (placed[candidate]) begin
+          if (candidate_placed) begin
             shift_store <= 1'b1;
             state       <= SKIP;
           end else begin
