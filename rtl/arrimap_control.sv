@@ -27,7 +27,7 @@ module arrimap_control (
   output logic         rank_valid,
   output logic [59:0]  rank_table,
   input  logic         rank_error,
-  output logic         busy,
+  output logic         busy,             // a flop, as it steers the sensing requests
   output logic         done,
   output logic         error
 );
@@ -59,6 +59,7 @@ module arrimap_control (
   logic                in_phase_carry, quadrature_carry;
   logic                second_pass, subtract;
   logic [3:0]          bit_index;
+  logic                last_bit;      // bit_index is 10, decoded a clock ahead
   logic [1:0]          word;
   logic                in_phase_sum, quadrature_sum, in_phase_augend, quadrature_augend;
 
@@ -101,6 +102,7 @@ module arrimap_control (
       sort_start   <= 1'b0;
       rank_valid   <= 1'b0;
       rank_table   <= '0;
+      busy         <= 1'b0;
       done         <= 1'b0;
       error        <= 1'b0;
       in_phase     <= '0;
@@ -112,8 +114,10 @@ module arrimap_control (
       second_pass  <= 1'b0;
       subtract     <= 1'b0;
       bit_index    <= '0;
+      last_bit     <= 1'b0;
       word         <= '0;
     end else begin
+      last_bit    <= bit_index == 4'd9;
       timer       <= timer - 9'd1;
       expired     <= timer == 9'd1;
       sense_start <= 1'b0;
@@ -127,6 +131,7 @@ module arrimap_control (
         // The fm batch waits for lock too, because a calibration started right after one that failed
         // at 2fm finds the LO still returning to fm.
         IDLE: if (calibrate) begin
+          busy     <= 1'b1;
           done     <= 1'b0;
           error    <= 1'b0;
           target   <= '0;
@@ -192,7 +197,7 @@ module arrimap_control (
           in_phase_count   <= in_phase_count >> 1;
           quadrature_count <= quadrature_count >> 1;
           bit_index        <= bit_index + 4'd1;
-          if (bit_index == 4'd10) begin
+          if (last_bit) begin
             bit_index <= '0;
             if (!second_pass) begin
               in_phase_count   <= count_in;
@@ -258,6 +263,7 @@ module arrimap_control (
 
         CHECK: begin
           error <= rank_error;
+          busy  <= 1'b0;
           done  <= 1'b1;
           state <= IDLE;
         end
@@ -274,16 +280,19 @@ module arrimap_control (
 
         FINISH: if (expired) begin
           error <= 1'b1;
+          busy  <= 1'b0;
           done  <= 1'b1;
           state <= IDLE;
         end
 
-        default: state <= IDLE;
+        default: begin
+          busy  <= 1'b0;
+          state <= IDLE;
+        end
       endcase
     end
   end
 
-  assign busy           = state != IDLE;
   assign sense_cell     = target;
   assign sense_harmonic = harmonic;
   assign sense_chop     = chop;

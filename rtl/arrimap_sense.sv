@@ -30,6 +30,7 @@ module arrimap_sense (
 
   typedef enum logic [2:0] {IDLE, WAKE, SYNC, TOGGLE, CONVERT, FINISH} state_t;
 
+  (* fsm_encoding = "one-hot" *)
   state_t      state;
   logic [7:0]  timer;
   logic [1:0]  phase;

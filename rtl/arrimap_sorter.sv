@@ -46,6 +46,11 @@ module arrimap_sorter (
   logic [14:0]     placed;
   logic            candidate_placed;
   logic [5:0]      bit_index;
+  logic            word_end;       // bit_index is 17, the last bit of a word
+  logic            nibble_done;    // bit_index is 4 to 17
+  logic            compare_end;    // bit_index is 35
+  logic            product_end;    // bit_index is 36
+  logic            product_ready;  // a product bit waits in product_bit
   logic [1:0]      pass;
   logic [5:0]      word;
 
@@ -64,7 +69,7 @@ module arrimap_sorter (
 
   // SERIAL ADDER
   // Pass 0 forms 16 v - v, pass 1 subtracts the total, pass 2 adds S. While totalling, v is added.
-  assign augend   = (state == ACCUMULATE && pass == 2'd0) ? (bit_index >= 6'd4 && value_late[0])
+  assign augend   = (state == ACCUMULATE && pass == 2'd0) ? (nibble_done && value_late[0])
                                                           : accumulator[0];
   assign addend   = (state == ACCUMULATE && pass == 2'd1) ? total_bits[0]
                   : (state == ACCUMULATE && pass == 2'd2) ? running_bits[0] : value[0];
@@ -119,6 +124,11 @@ module arrimap_sorter (
       placed         <= '0;
       candidate_placed <= 1'b0;
       bit_index      <= '0;
+      word_end       <= 1'b0;
+      nibble_done    <= 1'b0;
+      compare_end    <= 1'b0;
+      product_end    <= 1'b0;
+      product_ready  <= 1'b0;
       pass           <= '0;
       word           <= '0;
       accumulator    <= '0;
@@ -146,6 +156,14 @@ module arrimap_sorter (
     end else begin
       done        <= 1'b0;
       shift_store <= 1'b0;
+
+      // Bit positions are decoded a clock ahead, so that no comparison of bit_index sits in front of
+      // the wide enables.
+      word_end      <= bit_index == 6'(XW - 2);
+      nibble_done   <= bit_index >= 6'd3 && bit_index <= 6'(XW - 2);
+      compare_end   <= bit_index == 6'(CW - 2);
+      product_end   <= bit_index == 6'(CW - 1);
+      product_ready <= state == MULTIPLY;
 
       case (state)
         // A store already aligned turns once round.
@@ -186,7 +204,7 @@ module arrimap_sorter (
           carry       <= (augend & addend) | (augend & carry) | (addend & carry);
           value       <= {value[10], value[10:1]};
           bit_index   <= bit_index + 6'd1;
-          if (bit_index == 6'(XW - 1)) begin
+          if (word_end) begin
             shift_store <= 1'b1;
             state       <= TOTAL_STORE;
           end
@@ -262,12 +280,12 @@ module arrimap_sorter (
           case (pass)
             2'd0: begin
               value <= {value[10], value[10:1]};
-              if (bit_index >= 6'd4) value_late <= {value_late[10], value_late[10:1]};
+              if (nibble_done) value_late <= {value_late[10], value_late[10:1]};
             end
             2'd1: total_bits <= {total_bits[XW-1], total_bits[XW-1:1]};
             default: running_bits <= {running_bits[XW-1], running_bits[XW-1:1]};
           endcase
-          if (bit_index == 6'(XW - 1)) begin
+          if (word_end) begin
             bit_index <= '0;
             pass      <= pass + 2'd1;
             carry     <= pass == 2'd0;
@@ -287,7 +305,7 @@ module arrimap_sorter (
           magnitude   <= {accumulator[0] ^ (negative & seen_one), magnitude[XW-1:1]};
           seen_one    <= seen_one | accumulator[0];
           bit_index   <= bit_index + 6'd1;
-          if (bit_index == 6'(XW - 1)) begin
+          if (word_end) begin
             bit_index     <= '0;
             partial_sum   <= '0;
             partial_carry <= '0;
@@ -295,7 +313,7 @@ module arrimap_sorter (
             cost_carry    <= 1'b0;
             state         <= MULTIPLY;
           end
-          if (bit_index == 6'(XW - 1))
+          if (word_end)
             multiplier <= {accumulator[0] ^ (negative & seen_one), magnitude[XW-1:1]};
         end
 
@@ -305,12 +323,12 @@ module arrimap_sorter (
           partial_sum   <= {1'b0, position_sum[XW-1:1]};
           partial_carry <= position_carry;
           product_bit   <= position_sum[0];
-          if (bit_index != 6'd0) begin
+          if (product_ready) begin
             cost       <= {cost[0] ^ product_bit ^ cost_carry, cost[CW-1:1]};
             cost_carry <= (cost[0] & product_bit) | (cost[0] & cost_carry) | (product_bit & cost_carry);
           end
           bit_index <= bit_index + 6'd1;
-          if (bit_index == 6'(CW)) begin
+          if (product_end) begin
             bit_index   <= '0;
             shift_store <= 1'b1;
             state       <= STEP;
@@ -345,7 +363,7 @@ module arrimap_sorter (
             smaller <= best_cost[0];
           end
           bit_index <= bit_index + 6'd1;
-          if (bit_index == 6'(CW - 1)) state <= DECIDE;
+          if (compare_end) state <= DECIDE;
         end
 
         // The first cell placed has the largest norm, every later one gives the smallest running
