@@ -213,6 +213,7 @@ module tb_logic;
     bit vectors_match = 1'b1;
     run_calibration();
     check(cal_done && !cal_error, $sformatf("%s: done without error after %0d clocks", name, cycles));
+    $display("%s: calibration took %0d clocks", name, cycles);
     check(lo_edges == 2, $sformatf("%s: %0d lo_sel edges", name, lo_edges));
     check(!sense_failed, {name, ": no sync time-out"});
     check(readings == 60 && misplaced == 0,
