@@ -34,7 +34,6 @@ module arrimap_control (
 
   // The LO source needs up to 1 us to settle after lo_sel moves. We wait 1.5 us, then ask for
   // eight lo_sync periods of exactly four clocks in a row within a further 2.56 us.
-  // Eight periods set bit 3 of good_periods.
   localparam int SETTLE_CLOCKS = 150;
   localparam int LOCK_TIMEOUT = 256;
   localparam int LO_PERIOD = 4;
@@ -44,22 +43,22 @@ module arrimap_control (
 
   (* fsm_encoding = "one-hot" *)
   state_t              state;
-  logic [8:0]          timer;        // counts down, expired follows it to zero a clock later
+  logic [8:0]          timer;          // counts down, expired follows it to zero a clock later
   logic                expired;
-  logic [3:0]          target;      // cell under test
+  logic [3:0]          target;         // cell under test
   logic                harmonic;
   logic                chop;
   logic [2:0]          sync_q;
   logic                sync_rise;
   logic [2:0]          period;
-  logic [3:0]          good_periods; // bit 3 set once eight periods are seen
+  logic [3:0]          good_periods;   // bit 3 set once eight periods are seen
   logic [59:0]         natural;
-  logic [10:0]         in_phase, quadrature;       // v of I and Q, accumulated serially
+  logic [10:0]         in_phase, quadrature;   // v of I and Q, accumulated serially
   logic [7:0]          in_phase_count, quadrature_count;
   logic                in_phase_carry, quadrature_carry;
   logic                second_pass, subtract;
   logic [3:0]          bit_index;
-  logic                last_bit;      // bit_index is 10, decoded a clock ahead
+  logic                last_bit;       // bit_index is 10, decoded a clock ahead
   logic [1:0]          word;
   logic                in_phase_sum, quadrature_sum, in_phase_augend, quadrature_augend;
 
@@ -105,17 +104,17 @@ module arrimap_control (
       busy         <= 1'b0;
       done         <= 1'b0;
       error        <= 1'b0;
-      in_phase     <= '0;
-      quadrature   <= '0;
+      in_phase         <= '0;
+      quadrature       <= '0;
       in_phase_count   <= '0;
       quadrature_count <= '0;
       in_phase_carry   <= 1'b0;
       quadrature_carry <= 1'b0;
-      second_pass  <= 1'b0;
-      subtract     <= 1'b0;
-      bit_index    <= '0;
-      last_bit     <= 1'b0;
-      word         <= '0;
+      second_pass      <= 1'b0;
+      subtract         <= 1'b0;
+      bit_index        <= '0;
+      last_bit         <= 1'b0;
+      word             <= '0;
     end else begin
       last_bit    <= bit_index == 4'd9;
       timer       <= timer - 9'd1;
@@ -131,16 +130,16 @@ module arrimap_control (
         // The fm batch waits for lock too, because a calibration started right after one that failed
         // at 2fm finds the LO still returning to fm.
         IDLE: if (calibrate) begin
-          busy     <= 1'b1;
-          done     <= 1'b0;
-          error    <= 1'b0;
-          target   <= '0;
-          harmonic <= 1'b0;
-          chop     <= 1'b0;
-          timer    <= 9'(SETTLE_CLOCKS);
-          expired  <= 1'b0;
+          busy       <= 1'b1;
+          done       <= 1'b0;
+          error      <= 1'b0;
+          target     <= '0;
+          harmonic   <= 1'b0;
+          chop       <= 1'b0;
+          timer      <= 9'(SETTLE_CLOCKS);
+          expired    <= 1'b0;
           sort_align <= 1'b1;
-          state    <= SETTLE;
+          state      <= SETTLE;
         end
 
         SETTLE: if (expired) begin

@@ -30,7 +30,7 @@ module arrimap_sorter (
   logic [5:0]      head_index;     // word in store[0], 0..59
   logic [5:0]      remaining;      // rotations left to align
   logic            shift_store;    // the store rotates at the end of this clock
-  logic            store_shift;
+  logic            store_enable;   // the store rotates or takes a word
   logic [XW-1:0]   total [4];      // ring of sum v over the cells, head is the current dimension
   logic [XW-1:0]   running [4];    // ring of S, the sum of w over the placed cells
   logic [XW-1:0]   trial [4];      // ring of S + w of the candidate
@@ -90,13 +90,13 @@ module arrimap_sorter (
   // STORE
   // The 660 store flops take their enable from flops only: the sequencer's write and skip, or
   // shift_store, which the sequence below sets one clock ahead of each rotation.
-  assign store_shift = shift_store | store_write | store_skip;
+  assign store_enable = shift_store | store_write | store_skip;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       for (int w = 0; w < 60; w++) store[w] <= '0;
       head_index <= '0;
-    end else if (store_shift) begin
+    end else if (store_enable) begin
       for (int w = 0; w < 59; w++) store[w] <= store[w + 1];
       store[59]  <= store_write ? store_data : store[0];
       head_index <= (head_index == 6'd59) ? '0 : head_index + 6'd1;
