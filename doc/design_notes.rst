@@ -1432,6 +1432,58 @@ Failures met
   previous cell's falling clock edge and the clock stays high after the last edge, which removes two
   of five events per cell (4.9 CPU minutes).
 
+Cell delays for the model
+-------------------------
+
+The model places each cell's turn-on and turn-off as ideal steps through one output pole. Its delays
+come from ``benches/cell_delay.sp``: bias, twenty latches, the extracted array and the kit's loads,
+with unary cell 0 clocked alone after every latch has taken one edge. Each edge is timed from the
+clock source's edge on the differential output current (OUTP minus OUTN), and the testbench prints
+two instants for every edge:
+
+- the crossing, where the current passes half way between its settled levels before and after;
+- the centroid, the instant of an ideal step that carries the same charge as the real one.
+
+The cell-delay testbench at tt (extracted array, run inside ``signoff sim signoff/arrimap.toml nyquist
+--corner tt`` of this revision, 1.5 CPU minutes):
+
+=====================================  ==========  ==========
+Edge (after its off or on time)        Crossing    Centroid
+=====================================  ==========  ==========
+Turn-on after 10 ns off                585.0 ps    597.5 ps
+Turn-off after 10 ns on                543.9 ps    610.5 ps
+Turn-on after 320 ns off               626.6 ps    625.7 ps
+Turn-off after 320 ns on               577.7 ps    642.3 ps
+10 to 90% of the turn-on step          430 ps
+Differential step                      250.5 uA
+=====================================  ==========  ==========
+
+The crossings put turn-on 41 ps behind turn-off, but the charges put it 13 ps ahead. The turn-off
+current falls fast through its middle and then leaves a slow tail, while the turn-on rises more
+evenly, so the half-way crossing is not where the charge is. The spectrum follows the charge: fed the
+crossings, the model puts the second harmonic of the 40 MHz tone at 52.6 dBc (bin 50) where the
+transistors show 56.5 dBc with bin 23 largest. Fed the centroids, it reads 56.55 dBc at bin 23. The
+model therefore takes the centroids, and the crossings are printed beside them.
+
+Both delays grow with the history: the turn-on by 5.6 ps and the turn-off by 6.4 ps per doubling of
+the off or on time before the edge (centroids, 10 ns against 320 ns). The model carries both. The
+output pole is taken as a single pole with the turn-on step's 10 to 90% time (814 MHz), and the LSB
+current as the step over 32 (7.83 uA).
+
+Model against transistors on the two tones at tt, extracted array, no mismatch, SFDR of the
+continuous output over the 256-sample record (``signoff sim signoff/arrimap.toml tone nyquist
+--corner tt`` of this revision, the model run on the same block figures):
+
+=======================  ===================  ===================  =========
+Tone                     Transistors          Model                agree_db
+=======================  ===================  ===================  =========
+5.08 MHz (bin 13)        60.95 dBc, bin 99    61.08 dBc, bin 99    0.12
+40.2 MHz (bin 103)       56.51 dBc, bin 23    56.55 dBc, bin 23    0.04
+=======================  ===================  ===================  =========
+
+The 40 MHz tone read 57.84 dBc with the period averages used before (see Design failures). The power
+in the same nyquist run is 4.81 mW from the supplies, loads, IREF and clock sources.
+
 Crossed corners
 ---------------
 
