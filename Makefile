@@ -5,9 +5,10 @@ DEMO := build/demo
 
 .PHONY: all stim test check demo tolerance sigma crossed sweep layout layout-png clean
 
-all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds build/extracted/arrimap_array_merged.spice
+all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds build/extracted/arrimap_array_merged.spice build/model/arrimap_model
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 
 # Regenerate the committed code patterns of the ramp, tone and nyquist benches
 stim:
