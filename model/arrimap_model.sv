@@ -136,7 +136,7 @@ module arrimap_model #(
   endtask
 
   function automatic void figure(string name, real value);
-    $display("%s = %.6g", name, value);
+    $display("%s = %.10g", name, value);
   endfunction
 
   // RECORD
@@ -555,9 +555,43 @@ module arrimap_model #(
     figure("model_di_counts", real'(scaled[0] - clean[0]));
   endtask
 
+  // One cell error through the sensor with a quiet die, for tests of signs and sizes
+  task automatic run_reading();
+    sensor_t sensor;
+    cell_error_t error;
+    int counts [4];
+    int harmonic, chop;
+    lsb_current_a = positive("lsb_current_a");
+    sensor = read_sensor();
+    error.amplitude = lookup("amplitude");
+    error.rise_s = lookup("rise_s");
+    error.fall_s = lookup("fall_s");
+    harmonic = whole("harmonic", 0, 1);
+    chop = whole("chop", 0, 1);
+    refuse_unknown();
+    if (failed) return;
+    reading_counts(sensor, die_quiet(), error, harmonic[0], chop[0], 1, counts);
+    figure("ip", real'(counts[0]));
+    figure("in", real'(counts[1]));
+    figure("qp", real'(counts[2]));
+    figure("qn", real'(counts[3]));
+  endtask
+
+  task automatic run_sort();
+    int vectors [15][4];
+    int rank [15];
+    for (int index = 0; index < 15; index++)
+      for (int dimension = 0; dimension < 4; dimension++)
+        vectors[index][dimension] = whole($sformatf("v_%0d_%0d", index, dimension), -100000, 100000);
+    refuse_unknown();
+    if (failed) return;
+    sort_ranks(vectors, rank);
+    for (int index = 0; index < 15; index++) figure($sformatf("rank_%0d", index), real'(rank[index]));
+  endtask
+
   initial begin
     string mode, path;
-    if (!$value$plusargs("mode=%s", mode)) fail("no +mode=tone|mapping|sensor|record");
+    if (!$value$plusargs("mode=%s", mode)) fail("no +mode=tone|mapping|sensor|record|reading|sort");
     if (!$value$plusargs("parameters=%s", path)) fail("no +parameters=FILE");
     if (!failed) read_parameters(path);
     if (!failed) begin
@@ -566,6 +600,8 @@ module arrimap_model #(
         "mapping": run_mapping();
         "sensor": run_sensor();
         "record": run_record();
+        "reading": run_reading();
+        "sort": run_sort();
         default: fail($sformatf("unknown mode '%s'", mode));
       endcase
     end
