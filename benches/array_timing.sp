@@ -137,12 +137,13 @@ Rdata0_15 data15_src data0_15 1k
 Xlatch0_15 data0_15 clk0_15 g0_15 gb0_15 vddd 0 arrimap_latch
 Cwire_g0_15 g0_15 0 10f
 Cwire_gb0_15 gb0_15 0 10f
-Xarray0 port0 outn0 measp0 measn0
+Xarray0 port0 portn0 measp0 measn0
 + g0_0 g0_1 g0_2 g0_3 g0_4 g0_5 g0_6 g0_7 g0_8 g0_9 g0_10 g0_11 g0_12 g0_13 g0_14 g0_15 gate_low gate_low gate_low gate_low
 + gb0_0 gb0_1 gb0_2 gb0_3 gb0_4 gb0_5 gb0_6 gb0_7 gb0_8 gb0_9 gb0_10 gb0_11 gb0_12 gb0_13 gb0_14 gb0_15 gate_high gate_high gate_high gate_high
 + gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low
 + vbn vbc vbo vddd 0 arrimap_array
 Vport0 outp0 port0 0
+Vportn0 outn0 portn0 0
 XRload_p0 vdda outp0 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
 XRload_n0 vdda outn0 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
 XCpad_p0 outp0 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -232,12 +233,13 @@ Rdata1_15 data15_src data1_15 1k
 Xlatch1_15 data1_15 clk1_15 g1_15 gb1_15 vddd 0 arrimap_latch
 Cwire_g1_15 g1_15 0 10f
 Cwire_gb1_15 gb1_15 0 10f
-Xarray1 port1 outn1 measp1 measn1
+Xarray1 port1 portn1 measp1 measn1
 + g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 g1_10 g1_11 g1_12 g1_13 g1_14 g1_15 gate_low gate_low gate_low gate_low
 + gb1_0 gb1_1 gb1_2 gb1_3 gb1_4 gb1_5 gb1_6 gb1_7 gb1_8 gb1_9 gb1_10 gb1_11 gb1_12 gb1_13 gb1_14 gb1_15 gate_high gate_high gate_high gate_high
 + gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low gate_low
 + vbn vbc vbo vddd 0 arrimap_array
 Vport1 outp1 port1 0
+Vportn1 outn1 portn1 0
 XRload_p1 vdda outp1 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
 XRload_n1 vdda outn1 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
 XCpad_p1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -249,10 +251,16 @@ XRmeas_n1 vdda measn1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * CROSSING TIMES
 * Each edge is timed where the port current crosses half way between its settled levels before
-* and after it, so a cell's own amplitude error does not move its crossing.
+* and after it, so a cell's own amplitude error does not move its crossing. The OUTP crossings
+* (rise_, fall_) are the timing rows' figures. The model takes its delays from the crossings of the
+* differential current OUTP minus OUTN (diff_rise_, diff_fall_), because a single side's current
+* crosses its half level about 150 ps later on a rising edge than on a falling one. A failed meas
+* keeps its old value, so the differential crossings start from -1 s, which the post script refuses.
 .control
 set num_threads=1
 run
+let idiff0 = i(vport0) - i(vportn0)
+let idiff1 = i(vport1) - i(vportn1)
 let k = 0
 while k < 16
   let rise_edge = 40n + 40n*k
@@ -272,6 +280,19 @@ while k < 16
   let fall_delay = fall_time - fall_edge
   echo "rise_0_$&k = $&rise_delay"
   echo "fall_0_$&k = $&fall_delay"
+  meas tran off_level avg idiff0 from=$&before to=$&rise_edge
+  meas tran on_level avg idiff0 from=$&settled to=$&fall_edge
+  meas tran end_level avg idiff0 from=$&after to=$&last
+  let rise_level = (off_level + on_level)/2
+  let fall_level = (on_level + end_level)/2
+  let rise_time = -1
+  let fall_time = -1
+  meas tran rise_time when idiff0=$&rise_level rise=1 from=$&rise_edge to=$&settled
+  meas tran fall_time when idiff0=$&fall_level fall=1 from=$&fall_edge to=$&after
+  let rise_delay = rise_time - rise_edge
+  let fall_delay = fall_time - fall_edge
+  echo "diff_rise_0_$&k = $&rise_delay"
+  echo "diff_fall_0_$&k = $&fall_delay"
   meas tran off_level avg i(vport1) from=$&before to=$&rise_edge
   meas tran on_level avg i(vport1) from=$&settled to=$&fall_edge
   meas tran end_level avg i(vport1) from=$&after to=$&last
@@ -283,6 +304,19 @@ while k < 16
   let fall_delay = fall_time - fall_edge
   echo "rise_1_$&k = $&rise_delay"
   echo "fall_1_$&k = $&fall_delay"
+  meas tran off_level avg idiff1 from=$&before to=$&rise_edge
+  meas tran on_level avg idiff1 from=$&settled to=$&fall_edge
+  meas tran end_level avg idiff1 from=$&after to=$&last
+  let rise_level = (off_level + on_level)/2
+  let fall_level = (on_level + end_level)/2
+  let rise_time = -1
+  let fall_time = -1
+  meas tran rise_time when idiff1=$&rise_level rise=1 from=$&rise_edge to=$&settled
+  meas tran fall_time when idiff1=$&fall_level fall=1 from=$&fall_edge to=$&after
+  let rise_delay = rise_time - rise_edge
+  let fall_delay = fall_time - fall_edge
+  echo "diff_rise_1_$&k = $&rise_delay"
+  echo "diff_fall_1_$&k = $&fall_delay"
   let k = k + 1
 end
 .endc

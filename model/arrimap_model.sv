@@ -521,18 +521,20 @@ module arrimap_model #(
     figure("seeds", real'(seeds));
   endtask
 
-  // A +20 ps cell and a +1% cell read through this corner's sensor, each against an error-free cell,
-  // and scaled with the typical corner's chain gain and ramp slope, the constants a chip would hold
+  // A +20 ps cell and a +1% cell read through this corner's chain gain and rotation (the rest of the
+  // sensor typical), each against an error-free cell, and scaled with the typical corner's chain
+  // gain and ramp slope, the constants a chip would hold
   task automatic run_sensor();
     sensor_t sensor, typical;
     cell_error_t error;
     int skewed [4], scaled [4], clean [4];
     real skew_scale, amplitude_scale;
-    lsb_current_a = positive("lsb_current_a");
-    sensor = read_sensor();
+    typical = sensor_typical();
+    sensor = typical;
+    sensor.gain_v_per_a = positive("gain_v_per_a");
+    sensor.rotation_deg = lookup("rotation_deg");
     refuse_unknown();
     if (failed) return;
-    typical = sensor_typical();
 
     error.amplitude = 0.0;
     error.rise_s = 0.0;

@@ -5,15 +5,16 @@ import sys
 from log_values import finite_value, pooled_sigma
 
 EDGE_LINE = re.compile(r"^(rise|fall)_(\d+)_(\d+)\s*=\s*(\S*)")
+DIFFERENTIAL_LINE = re.compile(r"^diff_(rise|fall)_(\d+)_(\d+)\s*=\s*(\S*)")
 ARRAYS = 2
 CELLS = 16
 
 
-def parse_delays(log_text):
+def parse_delays(log_text, pattern=EDGE_LINE):
     """Return {edge: {array: {cell: delay in seconds}}} from the lines that the bench echoes."""
     delays = {"rise": {}, "fall": {}}
     for line in log_text.splitlines():
-        match = EDGE_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         value = finite_value(match.group(4), line, "delay")
@@ -26,9 +27,9 @@ def parse_delays(log_text):
     return delays
 
 
-def figures(log_text, arrays_expected=ARRAYS, cells_expected=CELLS):
+def figures(log_text, arrays_expected=ARRAYS, cells_expected=CELLS, pattern=EDGE_LINE):
     """Timing figures in ps, refusing a log that lacks any edge."""
-    delays = parse_delays(log_text)
+    delays = parse_delays(log_text, pattern)
     expected = {array: set(range(cells_expected)) for array in range(arrays_expected)}
     for edge, arrays in delays.items():
         if {array: set(cells) for array, cells in arrays.items()} != expected:
@@ -43,16 +44,26 @@ def figures(log_text, arrays_expected=ARRAYS, cells_expected=CELLS):
     return result
 
 
+def differential_figures(log_text, arrays_expected=ARRAYS, cells_expected=CELLS):
+    """Delays and spreads in ps from the crossings of OUTP minus OUTN, the model's delays."""
+    result = figures(log_text, arrays_expected, cells_expected, DIFFERENTIAL_LINE)
+    return {"delay_diff_rise_ps": result["delay_rise_ps"], "delay_diff_fall_ps": result["delay_fall_ps"],
+            "sigma_diff_rise_ps": result["sigma_rise_ps"], "sigma_diff_fall_ps": result["sigma_fall_ps"]}
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: array_timing.py RUN_LOG")
     try:
         with open(argv[1]) as handle:
-            result = figures(handle.read())
+            text = handle.read()
+        result = figures(text)
+        result.update(differential_figures(text))
     except (OSError, ValueError) as error:
         sys.exit(f"array_timing: {error}")
     print(f"cells = {result['cells']}")
-    for name in ("delay_rise_ps", "delay_fall_ps", "sigma_rise_ps", "sigma_fall_ps", "sigma_t_ps"):
+    for name in ("delay_rise_ps", "delay_fall_ps", "sigma_rise_ps", "sigma_fall_ps", "sigma_t_ps",
+                 "delay_diff_rise_ps", "delay_diff_fall_ps", "sigma_diff_rise_ps", "sigma_diff_fall_ps"):
         print(f"{name} = {result[name]:.3f}")
 
 

@@ -176,7 +176,7 @@ def test_counts_saturate_at_the_window_edges():
 
 
 def test_sensor_estimates_at_the_typical_gain():
-    typical = dict(SENSOR, gain_v_per_a=40.765e3, rotation_deg=7.08)
+    typical = {"gain_v_per_a": 40.765e3, "rotation_deg": 7.08}
     figures = model_run.run_model("sensor", typical)
     assert 18 < figures["model_skew_ps"] < 22
     assert 0.9 < figures["model_amp_pct"] < 1.1

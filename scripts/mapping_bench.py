@@ -1,0 +1,182 @@
+"""Mapping testbench: block runs of one corner and mismatch sample, then the model over 200 seeds.
+
+The DC sigma, timing, chain, offset, kick and TIA decks run through the sign-off header and netlist,
+at most three ngspice processes at once. Their figures set the model's cells, delays and sensor, and
+the model prints the median SFDR in natural, static-mismatch and dynamic-mismatch order.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import array_sigma
+import array_timing
+import spice_parts
+from log_values import finite_value
+from model_run import ModelError, run_model
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+LANES = 3
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+# Longest runs first, so that the three lanes finish close together
+DECKS = ("array_timing", "chain", "kick", "sensor_offsets", "array_sigma", "tia")
+
+# Turn-on delay growth per doubling of the off time, extracted array, from the history runs of the
+# timing testbench recorded in the design notes (606 to 713 ps from 10 ns to 2.56 us at tt, and
+# 96 ps and 128 ps over the same eight doublings at ss_cold and ff_hot). No CI bench measures it yet.
+DWELL_S = {"tt": 13.4e-12, "ss_cold": 12.0e-12, "ff_hot": 16.0e-12}
+
+# Output pole of 50 ohm and the 2 pF pad capacitor of the testbenches
+POLE_HZ = 1 / (2 * math.pi * 50 * 2e-12)
+
+RECORD = {"seeds": 200, "samples": 1024, "bin": 409, "period_s": 10e-9, "base_seed": 1}
+
+
+class BenchError(Exception):
+    pass
+
+
+# BLOCK RUNS
+
+def run_decks(names, folder, header, netlist, lanes=LANES, simulator="ngspice"):
+    """Run each deck in its own folder, at most lanes at once; return {name: log text}."""
+    folder = Path(folder)
+    empty = folder / "no_part.inc"
+    empty.write_text("* the deck as written\n")
+    waiting = list(names)
+    running = []
+    failed = []
+    while waiting or running:
+        while waiting and len(running) < lanes:
+            name = waiting.pop(0)
+            deck = BENCHES / f"{name}.sp"
+            if not deck.is_file():
+                raise BenchError(f"{deck}: no such file")
+            work = folder / name
+            work.mkdir(parents=True, exist_ok=True)
+            (work / "run.sp").write_text(spice_parts.part_deck(deck.read_text(), deck.parent, header, netlist, empty))
+            link = work / "cosim.vvp"
+            if not link.exists():
+                link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
+            log = open(work / "run.log", "w")
+            running.append((name, work, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=work, stdout=log,
+                                                              stderr=subprocess.STDOUT)))
+        finished = [entry for entry in running if entry[3].poll() is not None]
+        if not finished:
+            time.sleep(0.5)
+            continue
+        running.remove(finished[0])
+        name, work, log, process = finished[0]
+        code = process.returncode
+        log.close()
+        text = (work / "run.log").read_text(errors="replace")
+        found = spice_parts.FAILURE.search(text)
+        if code != 0 or found:
+            reason = f"exit code {code}" if code != 0 else f"'{found.group(0).strip()}' in its log"
+            failed.append(f"{name} ({reason}, {work / 'run.log'})")
+    if failed:
+        raise BenchError("failed runs: " + "; ".join(failed))
+    return {name: (folder / name / "run.log").read_text(errors="replace") for name in names}
+
+
+def printed(text, names):
+    """Figures that a run printed as name = value; a missing or unparsed one raises ValueError."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = finite_value(match.group(2), line)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def rms(values):
+    return math.sqrt(sum(value * value for value in values) / len(values))
+
+
+# MODEL PARAMETERS
+
+def sensor_parameters(chain, kick, offsets, tia):
+    """The model's sensor from the chain, kick, sensor_offsets and tia runs of one corner and sample."""
+    if not chain["q_gain_mv_ua"] > 0:
+        raise ValueError(f"chain gain {chain['q_gain_mv_ua']} mV/uA is not positive")
+    if not kick["mv_per_count"] > 0 or not kick["vcm_above_vrst_mv"] > 0:
+        raise ValueError("the kick run gives no ramp slope or window")
+    return {
+        "gain_v_per_a": chain["q_gain_mv_ua"] * 1e3,
+        "rotation_deg": chain["rotation_deg"],
+        "ramp_v_per_count": kick["mv_per_count"] * 1e-3,
+        "vcm_above_vrst_v": kick["vcm_above_vrst_mv"] * 1e-3,
+        "output_cm_v": tia["out_cm_mv"] * 1e-3,
+        # the rms of one die's offsets stands for their sigma over dice
+        "tia_offset_sigma_v": rms([offsets["tia_i_offset_mv"], offsets["tia_q_offset_mv"]]) * 1e-3,
+        "comparator_offset_sigma_v": rms([offsets[f"cmp_{side}_mv"] for side in ("ip", "in", "qp", "qn")]) * 1e-3,
+        # .noise estimate at the TIA input, through this sample's Rf, on each output
+        "noise_v": tia["noise_in_na"] * 1e-9 * offsets["rf_ohm"],
+    }
+
+
+CHAIN = ("q_gain_mv_ua", "i_gain_mv_ua", "rotation_deg")
+KICK = ("mv_per_count", "vcm_above_vrst_mv")
+OFFSETS = ("rf_ohm", "tia_i_offset_mv", "tia_q_offset_mv", "cmp_ip_mv", "cmp_in_mv", "cmp_qp_mv", "cmp_qn_mv")
+TIA = ("out_cm_mv", "noise_in_na")
+
+
+def model_parameters(logs, corner):
+    """Parameters of the mapping mode, and the block figures to print beside them."""
+    if corner not in DWELL_S:
+        raise ValueError(f"no turn-on delay growth is recorded for corner '{corner}'")
+    sigma_pct, cells = array_sigma.sigma_from_log(logs["array_sigma"])
+    currents = array_sigma.parse_currents(logs["array_sigma"])
+    unary = [current for array in currents.values() for current in array.values()]
+    lsb_current = sum(unary) / len(unary) / 16
+    timing = array_timing.figures(logs["array_timing"])
+    differential = array_timing.differential_figures(logs["array_timing"])
+    chain = printed(logs["chain"], CHAIN)
+    sensor = sensor_parameters(chain, printed(logs["kick"], KICK), printed(logs["sensor_offsets"], OFFSETS),
+                               printed(logs["tia"], TIA))
+    parameters = dict(RECORD, lsb_current_a=lsb_current, pole_hz=POLE_HZ,
+                      rise_delay_s=differential["delay_diff_rise_ps"] * 1e-12,
+                      fall_delay_s=differential["delay_diff_fall_ps"] * 1e-12,
+                      dwell_s=DWELL_S[corner], sigma_amp=sigma_pct / 100,
+                      sigma_rise_s=differential["sigma_diff_rise_ps"] * 1e-12,
+                      sigma_fall_s=differential["sigma_diff_fall_ps"] * 1e-12, **sensor)
+    blocks = {"sigma_amp_pct": sigma_pct, "sigma_t_ps": timing["sigma_t_ps"], "cells_amp": cells,
+              "cells_t": timing["cells"], "lsb_current_ua": lsb_current * 1e6}
+    blocks.update(differential)
+    blocks.update({"chain_q_gain_mv_ua": chain["q_gain_mv_ua"], "chain_rotation_deg": chain["rotation_deg"]})
+    return parameters, blocks
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as name:
+        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    try:
+        logs = run_decks(DECKS, folder, header, netlist)
+        parameters, blocks = model_parameters(logs, corner)
+        figures = run_model("mapping", parameters, folder=folder)
+    except (BenchError, ValueError, ModelError, OSError) as error:
+        sys.exit(f"error: {error}")
+
+    for name, value in blocks.items():
+        print(f"{name} = {value:.6g}")
+    for name in ("ramp_v_per_count", "gain_v_per_a", "rotation_deg", "tia_offset_sigma_v",
+                 "comparator_offset_sigma_v", "noise_v", "dwell_s"):
+        print(f"model_{name} = {parameters[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
