@@ -52,7 +52,7 @@ def run_decks(names, folder, header, netlist, lanes=LANES, simulator="ngspice"):
     running = []
     failed = []
     while waiting or running:
-        while waiting and len(running) < lanes:
+        while waiting and len(running) < lanes and not failed:
             name = waiting.pop(0)
             deck = BENCHES / f"{name}.sp"
             if not deck.is_file():
@@ -79,6 +79,9 @@ def run_decks(names, folder, header, netlist, lanes=LANES, simulator="ngspice"):
         if code != 0 or found:
             reason = f"exit code {code}" if code != 0 else f"'{found.group(0).strip()}' in its log"
             failed.append(f"{name} ({reason}, {work / 'run.log'})")
+            # no later run can save the bench, so stop the others
+            for entry in running:
+                entry[3].terminate()
     if failed:
         raise BenchError("failed runs: " + "; ".join(failed))
     return {name: (folder / name / "run.log").read_text(errors="replace") for name in names}
