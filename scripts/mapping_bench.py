@@ -35,6 +35,7 @@ DWELL_S = {"tt": 13.4e-12, "ss_cold": 12.0e-12, "ff_hot": 16.0e-12}
 POLE_HZ = 1 / (2 * math.pi * 50 * 2e-12)
 
 RECORD = {"seeds": 200, "samples": 1024, "bin": 409, "period_s": 10e-9, "base_seed": 1}
+MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -104,6 +105,12 @@ def rms(values):
     return math.sqrt(sum(value * value for value in values) / len(values))
 
 
+def has_mismatch(header_text):
+    """True when the sign-off header switches the kit's mismatch models on."""
+    found = MISMATCH.search(header_text)
+    return bool(found) and found.group(1) == "1"
+
+
 # MODEL PARAMETERS
 
 def sensor_parameters(chain, kick, offsets, tia):
@@ -165,7 +172,11 @@ def main():
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as name:
         sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    # Without a mismatch sample the sigmas would be the systematic spread alone, so the run stops
+    # before spending its block runs.
     try:
+        if not has_mismatch(Path(header).read_text()):
+            raise BenchError("this run has no mismatch sample, and the model's sigmas must come from one")
         logs = run_decks(DECKS, folder, header, netlist)
         parameters, blocks = model_parameters(logs, corner)
         figures = run_model("mapping", parameters, folder=folder)

@@ -127,6 +127,12 @@ def test_mapping_model_runs_on_block_figures():
 
 # RUNNER
 
+def test_mismatch_is_read_from_the_header():
+    assert mapping_bench.has_mismatch("* tt sample 1\n.param MC_MM_SWITCH=1\n")
+    assert not mapping_bench.has_mismatch("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not mapping_bench.has_mismatch("* tt\n")
+
+
 def test_failing_simulator_fails_the_bench(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     header.write_text("* header\n")
