@@ -332,6 +332,21 @@ module arrimap_model #(
     cell_phasors();
   endfunction
 
+  // Optional errors of single cells: amplitude_J, rise_error_J_s, fall_error_J_s, where J counts the
+  // unary cells from 0 and then the binary cells from the LSB up
+  function automatic void given_errors();
+    string name;
+    for (int index = 0; index < SLOTS; index++) begin
+      name = $sformatf("amplitude_%0d", index);
+      if (values.exists(name)) cell_current[index] = cell_current[index] * (1.0 + lookup(name));
+      name = $sformatf("rise_error_%0d_s", index);
+      if (values.exists(name)) cell_rise[index] = cell_rise[index] + lookup(name);
+      name = $sformatf("fall_error_%0d_s", index);
+      if (values.exists(name)) cell_fall[index] = cell_fall[index] + lookup(name);
+    end
+    cell_phasors();
+  endfunction
+
   function automatic void natural_order(output int rank [UNARY]);
     for (int index = 0; index < UNARY; index++) rank[index] = index;
   endfunction
@@ -381,11 +396,12 @@ module arrimap_model #(
     real sfdr;
     read_record();
     bin = whole("bin", 1, (samples - 1) / 2);
+    ideal_cells();
+    given_errors();
     refuse_unknown();
     if (failed) return;
     for (int sample = 0; sample < samples; sample++) codes[sample] = tone_code(sample, bin);
     build_edge_sums();
-    ideal_cells();
     natural_order(rank);
     spectrum(rank);
     sfdr = sfdr_db(bin, spur);
@@ -398,10 +414,11 @@ module arrimap_model #(
     read_record();
     for (int sample = 0; sample < samples; sample++)
       codes[sample] = whole($sformatf("code_%0d", sample), 0, CODE_FULL);
+    ideal_cells();
+    given_errors();
     refuse_unknown();
     if (failed) return;
     build_edge_sums();
-    ideal_cells();
     natural_order(rank);
     spectrum(rank);
     for (int bin = 1; bin <= top_bin; bin++) begin

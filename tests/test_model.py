@@ -60,6 +60,17 @@ def test_single_cell_pulse_matches_its_fourier_series(rise, fall):
         assert abs(result[bin - 1] - expected) < 1e-7 * abs(pulse_coefficient(1, samples, on_samples, 16 * LSB, 0, 0))
 
 
+def test_given_cell_errors_scale_and_shift_its_edges():
+    samples, on_samples = 64, 20
+    codes = [16] * on_samples + [0] * (samples - on_samples)
+    result = spectrum(codes, amplitude_0=0.1, rise_error_0_s=50e-12, fall_error_0_s=-30e-12, amplitude_1=0.5)
+    for bin in (1, 9):
+        expected = pulse_coefficient(bin, samples, on_samples, 1.1 * 16 * LSB, 50e-12, -30e-12)
+        assert abs(result[bin - 1] - expected) < 1e-7 * abs(expected)
+    with pytest.raises(model_run.ModelError):
+        spectrum(codes, amplitude_19=0.1)
+
+
 def test_binary_cell_carries_its_own_weight():
     samples, on_samples = 32, 8
     result = spectrum([4] * on_samples + [0] * (samples - on_samples))
