@@ -1,9 +1,4 @@
-"""Mapping testbench: block runs of one corner and mismatch sample, then the model over 200 seeds.
-
-The DC sigma, timing, chain, offset, kick and TIA decks run through the sign-off header and netlist,
-at most three ngspice processes at once. Their figures set the model's cells, delays and sensor, and
-the model prints the median SFDR in natural, static-mismatch and dynamic-mismatch order.
-"""
+"""Mapping testbench: block runs of one corner and mismatch sample, then the model over 200 seeds."""
 import math
 import os
 import re
