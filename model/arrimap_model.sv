@@ -147,7 +147,8 @@ module arrimap_model #(
   real pole_hz;
   real mean_rise_s;
   real mean_fall_s;
-  real dwell_s;
+  real dwell_s;                 // turn-on delay growth per doubling of the off time before it
+  real dwell_off_s;             // turn-off delay growth per doubling of the on time before it
   int codes [];
 
   // Per slot and bin, the sums of exp(-j 2 pi k n / N) over the slot's turn-on edges (with the dwell
@@ -183,14 +184,15 @@ module arrimap_model #(
     mean_rise_s = lookup("rise_delay_s");
     mean_fall_s = lookup("fall_delay_s");
     dwell_s = at_least_zero("dwell_s");
+    dwell_off_s = at_least_zero("dwell_off_s");
     top_bin = samples / 2;
     codes = new[samples];
   endtask
 
   task automatic build_edge_sums();
     real twiddle_re [], twiddle_im [];
-    int previous, off_length, base, turn;
-    real angle, off_time, dwell_re, dwell_im, term_re, term_im;
+    int previous, off_length, on_length, base, turn;
+    real angle, off_time, on_time, dwell_re, dwell_im, term_re, term_im;
     twiddle_re = new[samples];
     twiddle_im = new[samples];
     for (int index = 0; index < samples; index++) begin
@@ -235,10 +237,25 @@ module arrimap_model #(
             on_im[base + bin] += term_im;
           end
         end else begin
+          // on time before this edge, around the record
+          on_length = 1;
+          while (on_length < samples && slot_on(slot, codes[(sample + samples - 1 - on_length) % samples]))
+            on_length++;
+          on_time = real'(on_length) * period_s;
           for (int bin = 1; bin <= top_bin; bin++) begin
             turn = int'((longint'(bin) * longint'(sample)) % longint'(samples));
-            off_re[base + bin] += twiddle_re[turn];
-            off_im[base + bin] += twiddle_im[turn];
+            term_re = twiddle_re[turn];
+            term_im = twiddle_im[turn];
+            if (dwell_off_s > 0.0) begin
+              angle = -2.0 * PI * real'(bin) / (real'(samples) * period_s) * dwell_off_s * $ln(on_time / 10.0e-9) / $ln(2.0);
+              dwell_re = $cos(angle);
+              dwell_im = $sin(angle);
+              angle = term_re * dwell_re - term_im * dwell_im;
+              term_im = term_re * dwell_im + term_im * dwell_re;
+              term_re = angle;
+            end
+            off_re[base + bin] += term_re;
+            off_im[base + bin] += term_im;
           end
         end
       end

@@ -2,32 +2,26 @@
 import math
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import array_sigma
 import array_timing
+import sensor_room
 import spice_parts
 from log_values import finite_value
 from model_run import ModelError, run_model
+from tone_bench import BenchError as TimingError, cell_timing
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-LANES = 3
+# One ngspice process at a time: CI runs six of these benches beside the long whole-DAC runs, and the
+# timing run alone holds about 1.5 GB
+LANES = 1
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
-# Longest runs first, so that the three lanes finish close together
-DECKS = ("array_timing", "chain", "kick", "sensor_offsets", "array_sigma", "tia")
-
-# Turn-on delay growth per doubling of the off time, extracted array, from the history runs of the
-# timing testbench recorded in the design notes (606 to 713 ps from 10 ns to 2.56 us at tt, and
-# 96 ps and 128 ps over the same eight doublings at ss_cold and ff_hot). No CI bench measures it yet.
-DWELL_S = {"tt": 13.4e-12, "ss_cold": 12.0e-12, "ff_hot": 16.0e-12}
-
-# Output pole of 50 ohm and the 2 pF pad capacitor of the testbenches
-POLE_HZ = 1 / (2 * math.pi * 50 * 2e-12)
+# Longest runs first
+DECKS = ("array_timing", "chain", "kick", "sensor_offsets", "cell_delay", "array_sigma", "tia")
 
 RECORD = {"seeds": 200, "samples": 1024, "bin": 409, "period_s": 10e-9, "base_seed": 1}
 MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -40,47 +34,13 @@ class BenchError(Exception):
 # BLOCK RUNS
 
 def run_decks(names, folder, header, netlist, lanes=LANES, simulator="ngspice"):
-    """Run each deck in its own folder, at most lanes at once; return {name: log text}."""
-    folder = Path(folder)
-    empty = folder / "no_part.inc"
-    empty.write_text("* the deck as written\n")
-    waiting = list(names)
-    running = []
-    failed = []
-    while waiting or running:
-        while waiting and len(running) < lanes and not failed:
-            name = waiting.pop(0)
-            deck = BENCHES / f"{name}.sp"
-            if not deck.is_file():
-                raise BenchError(f"{deck}: no such file")
-            work = folder / name
-            work.mkdir(parents=True, exist_ok=True)
-            (work / "run.sp").write_text(spice_parts.part_deck(deck.read_text(), deck.parent, header, netlist, empty))
-            link = work / "cosim.vvp"
-            if not link.exists():
-                link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
-            log = open(work / "run.log", "w")
-            running.append((name, work, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=work, stdout=log,
-                                                              stderr=subprocess.STDOUT)))
-        finished = [entry for entry in running if entry[3].poll() is not None]
-        if not finished:
-            time.sleep(0.5)
-            continue
-        running.remove(finished[0])
-        name, work, log, process = finished[0]
-        code = process.returncode
-        log.close()
-        text = (work / "run.log").read_text(errors="replace")
-        found = spice_parts.FAILURE.search(text)
-        if code != 0 or found:
-            reason = f"exit code {code}" if code != 0 else f"'{found.group(0).strip()}' in its log"
-            failed.append(f"{name} ({reason}, {work / 'run.log'})")
-            # no later run can save the bench, so stop the others
-            for entry in running:
-                entry[3].terminate()
-    if failed:
-        raise BenchError("failed runs: " + "; ".join(failed))
-    return {name: (folder / name / "run.log").read_text(errors="replace") for name in names}
+    """Run each deck as written in its own folder; return {name: log text}."""
+    jobs = [(BENCHES / f"{name}.sp", None, name) for name in names]
+    try:
+        spice_parts.run_decks(jobs, folder, header, netlist, simulator, lanes)
+    except spice_parts.PartError as error:
+        raise BenchError(str(error)) from None
+    return {name: (Path(folder) / name / "run.log").read_text(errors="replace") for name in names}
 
 
 def printed(text, names):
@@ -134,29 +94,37 @@ OFFSETS = ("rf_ohm", "tia_i_offset_mv", "tia_q_offset_mv", "cmp_ip_mv", "cmp_in_
 TIA = ("out_cm_mv", "noise_in_na")
 
 
-def model_parameters(logs, corner):
-    """Parameters of the mapping mode, and the block figures to print beside them."""
-    if corner not in DWELL_S:
-        raise ValueError(f"no turn-on delay growth is recorded for corner '{corner}'")
+def model_parameters(logs):
+    """Parameters of the mapping mode, and the block figures to print beside them.
+
+    The mean delays, their growth with the off and on time and the output pole come from the
+    cell-delay run (centroids of the differential step), the spreads from the timing run's
+    differential crossings."""
     sigma_pct, cells = array_sigma.sigma_from_log(logs["array_sigma"])
     currents = array_sigma.parse_currents(logs["array_sigma"])
     unary = [current for array in currents.values() for current in array.values()]
     lsb_current = sum(unary) / len(unary) / 16
     timing = array_timing.figures(logs["array_timing"])
     differential = array_timing.differential_figures(logs["array_timing"])
+    try:
+        edges = cell_timing(logs["cell_delay"])
+    except TimingError as error:
+        raise ValueError(str(error)) from None
     chain = printed(logs["chain"], CHAIN)
     sensor = sensor_parameters(chain, printed(logs["kick"], KICK), printed(logs["sensor_offsets"], OFFSETS),
                                printed(logs["tia"], TIA))
-    parameters = dict(RECORD, lsb_current_a=lsb_current, pole_hz=POLE_HZ,
-                      rise_delay_s=differential["delay_diff_rise_ps"] * 1e-12,
-                      fall_delay_s=differential["delay_diff_fall_ps"] * 1e-12,
-                      dwell_s=DWELL_S[corner], sigma_amp=sigma_pct / 100,
+    room = sensor_room.room(sensor_room.read_values(logs["sensor_offsets"]))
+    parameters = dict(RECORD, lsb_current_a=lsb_current, pole_hz=edges["pole_hz"],
+                      rise_delay_s=edges["rise_delay_s"], fall_delay_s=edges["fall_delay_s"],
+                      dwell_s=edges["dwell_s"], dwell_off_s=edges["dwell_off_s"], sigma_amp=sigma_pct / 100,
                       sigma_rise_s=differential["sigma_diff_rise_ps"] * 1e-12,
                       sigma_fall_s=differential["sigma_diff_fall_ps"] * 1e-12, **sensor)
     blocks = {"sigma_amp_pct": sigma_pct, "sigma_t_ps": timing["sigma_t_ps"], "cells_amp": cells,
-              "cells_t": timing["cells"], "lsb_current_ua": lsb_current * 1e6}
+              "cells_t": timing["cells"], "lsb_current_ua": lsb_current * 1e6,
+              "sigma_room_pct": room["sigma_room_pct"], "room_mv": room["room_mv"]}
     blocks.update(differential)
-    blocks.update({"chain_q_gain_mv_ua": chain["q_gain_mv_ua"], "chain_rotation_deg": chain["rotation_deg"]})
+    blocks.update({"chain_q_gain_mv_ua": chain["q_gain_mv_ua"], "chain_rotation_deg": chain["rotation_deg"],
+                   "rise_delay_ps": edges["rise_delay_s"] * 1e12, "fall_delay_ps": edges["fall_delay_s"] * 1e12})
     return parameters, blocks
 
 
@@ -164,7 +132,6 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as name:
         sys.exit(f"error: {name} not set: run this as a sign-off command bench")
     # Without a mismatch sample the sigmas would be the systematic spread alone, so the run stops
@@ -173,7 +140,7 @@ def main():
         if not has_mismatch(Path(header).read_text()):
             raise BenchError("this run has no mismatch sample, and the model's sigmas must come from one")
         logs = run_decks(DECKS, folder, header, netlist)
-        parameters, blocks = model_parameters(logs, corner)
+        parameters, blocks = model_parameters(logs)
         figures = run_model("mapping", parameters, folder=folder)
     except (BenchError, ValueError, ModelError, OSError) as error:
         sys.exit(f"error: {error}")
@@ -181,7 +148,7 @@ def main():
     for name, value in blocks.items():
         print(f"{name} = {value:.6g}")
     for name in ("ramp_v_per_count", "gain_v_per_a", "rotation_deg", "tia_offset_sigma_v",
-                 "comparator_offset_sigma_v", "noise_v", "dwell_s"):
+                 "comparator_offset_sigma_v", "noise_v", "dwell_s", "dwell_off_s", "pole_hz"):
         print(f"model_{name} = {parameters[name]:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,34 +61,46 @@ def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice"):
     run_decks([(deck, stimulus, Path(stimulus).stem) for stimulus in stimuli], work, header, netlist, simulator)
 
 
-def run_decks(jobs, work, header, netlist, simulator="ngspice"):
-    """Run each (deck, stimulus or None, folder name) job in work/NAME, all at once; fail if any fails."""
+def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None):
+    """Run each (deck, stimulus or None, folder name) job in work/NAME, at most `lanes` at once (all by
+    default); fail if any fails, and stop the others at the first failure, since none can save the bench."""
     for deck, stimulus, name in jobs:
         if not Path(deck).is_file():
             raise PartError(f"{deck}: no such file")
         if stimulus is not None and not Path(stimulus).is_file():
             raise PartError(f"no such stimulus: {stimulus}")
-    runs = []
-    for deck, stimulus, name in jobs:
-        deck = Path(deck)
-        folder = Path(work) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(part_deck(deck.read_text(), deck.parent, header, netlist, stimulus))
-        link = folder / "cosim.vvp"
-        if not link.exists():
-            link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
-        log = open(folder / "run.log", "w")
-        runs.append((folder, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=folder, stdout=log,
-                                                   stderr=subprocess.STDOUT)))
+    waiting = list(jobs)
+    running = []
     failed = []
-    for folder, log, process in runs:
-        code = process.wait()
+    while waiting or running:
+        while waiting and not failed and (lanes is None or len(running) < lanes):
+            deck, stimulus, name = waiting.pop(0)
+            deck = Path(deck)
+            folder = Path(work) / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(part_deck(deck.read_text(), deck.parent, header, netlist, stimulus))
+            link = folder / "cosim.vvp"
+            if not link.exists():
+                link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
+            log = open(folder / "run.log", "w")
+            running.append((folder, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=folder, stdout=log,
+                                                          stderr=subprocess.STDOUT)))
+        if not running:
+            break
+        finished = next((entry for entry in running if entry[2].poll() is not None), None)
+        if finished is None:
+            time.sleep(0.5)
+            continue
+        running.remove(finished)
+        folder, log, process = finished
         log.close()
         text = (folder / "run.log").read_text(errors="replace")
         found = FAILURE.search(text)
-        if code != 0 or found:
-            reason = f"exit code {code}" if code != 0 else f"'{found.group(0).strip()}' in its log"
+        if process.returncode != 0 or found:
+            reason = f"exit code {process.returncode}" if process.returncode != 0 else f"'{found.group(0).strip()}' in its log"
             failed.append(f"{folder.name} ({reason}, {folder / 'run.log'})")
+            for entry in running:
+                entry[2].terminate()
     if failed:
         raise PartError("failed parts: " + "; ".join(failed))
 

@@ -76,17 +76,24 @@ LOGS = {
     "chain": "q_gain_mv_ua = 4.076500e+01\ni_gain_mv_ua = 5.06e+00\nrotation_deg = 7.08\n",
     "kick": "mv_per_count = 2.086\nvcm_above_vrst_mv = 217.5\n",
     "sensor_offsets": "rf_ohm = 50000\ntia_i_offset_mv = -17.3\ntia_q_offset_mv = -33.5\n"
-                      "cmp_ip_mv = 3.4\ncmp_in_mv = 11.6\ncmp_qp_mv = -0.1\ncmp_qn_mv = 6.8\n",
+                      "cmp_ip_mv = 3.4\ncmp_in_mv = 11.6\ncmp_qp_mv = -0.1\ncmp_qn_mv = 6.8\n"
+                      "vrst_v = 0.383\nside_ip_v = 0.60\nside_in_v = 0.61\nside_qp_v = 0.59\nside_qn_v = 0.62\n",
     "tia": "out_cm_mv = 4.0\nnoise_in_na = 5.3\n",
+    "cell_delay": "rise_short_s = 5.85e-10\nrise_short_centroid_s = 5.98e-10\nrise_short_step_s = 4.375e-10\n"
+                  "rise_short_a = 2.5e-4\nfall_short_s = 5.44e-10\nfall_short_centroid_s = 6.1e-10\n"
+                  "fall_short_b_centroid_s = 6.2e-10\nrise_long_centroid_s = 6.48e-10\n"
+                  "fall_long_centroid_s = 6.6e-10\n",
 }
 
 
 def test_model_parameters_from_known_block_figures():
-    parameters, blocks = mapping_bench.model_parameters(LOGS, "tt")
+    parameters, blocks = mapping_bench.model_parameters(LOGS)
     assert parameters["lsb_current_a"] == pytest.approx(125.5e-6 / 16)
     assert parameters["sigma_amp"] == pytest.approx(0.01 * math.sqrt(64 / 60), rel=1e-3)
-    assert parameters["rise_delay_s"] == pytest.approx(540e-12)
-    assert parameters["fall_delay_s"] == pytest.approx(530e-12)
+    # the mean delays are the cell-delay run's centroids, not the timing run's crossings
+    assert parameters["rise_delay_s"] == pytest.approx(598e-12)
+    assert parameters["fall_delay_s"] == pytest.approx(615e-12)
+    assert parameters["pole_hz"] == pytest.approx(800e6)
     assert parameters["sigma_rise_s"] == pytest.approx(3e-12 * math.sqrt(32 / 30), rel=1e-4)
     assert parameters["sigma_fall_s"] == pytest.approx(1e-12 * math.sqrt(32 / 30), rel=1e-4)
     assert parameters["gain_v_per_a"] == pytest.approx(40765)
@@ -96,14 +103,12 @@ def test_model_parameters_from_known_block_figures():
     assert parameters["comparator_offset_sigma_v"] == pytest.approx(
         math.sqrt((3.4 ** 2 + 11.6 ** 2 + 0.1 ** 2 + 6.8 ** 2) / 4) * 1e-3)
     assert parameters["noise_v"] == pytest.approx(5.3e-9 * 50000)
-    assert parameters["dwell_s"] == pytest.approx(13.4e-12)
+    assert parameters["dwell_s"] == pytest.approx(10e-12)
+    assert parameters["dwell_off_s"] == pytest.approx(9e-12)
     assert blocks["sigma_amp_pct"] == pytest.approx(100 * parameters["sigma_amp"])
     assert blocks["sigma_t_ps"] == pytest.approx(4 * math.sqrt(32 / 30), rel=1e-4)
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(ValueError):
-        mapping_bench.model_parameters(LOGS, "nokit_corner")
+    # the nearest trip level is VQN's, 0.62 V + 6.8 mV, 196.2 mV below the window's top at 0.823 V
+    assert blocks["room_mv"] == pytest.approx(196.2, abs=0.01)
 
 
 @pytest.mark.parametrize("name, text", [
@@ -112,14 +117,16 @@ def test_unknown_corner_fails():
     ("kick", "mv_per_count = x\nvcm_above_vrst_mv = 217.5\n"),
     ("tia", "out_cm_mv = 4.0\n"),
     ("array_sigma", sigma_log().rsplit("\n", 1)[0]),
+    ("cell_delay", "rise_short_s = 5.85e-10\n"),
+    ("sensor_offsets", "rf_ohm = 50000\n"),
 ])
 def test_missing_or_garbled_block_figure_fails(name, text):
     with pytest.raises(ValueError):
-        mapping_bench.model_parameters(dict(LOGS, **{name: text}), "tt")
+        mapping_bench.model_parameters(dict(LOGS, **{name: text}))
 
 
 def test_mapping_model_runs_on_block_figures():
-    parameters, _ = mapping_bench.model_parameters(LOGS, "tt")
+    parameters, _ = mapping_bench.model_parameters(LOGS)
     figures = mapping_bench.run_model("mapping", dict(parameters, seeds=20))
     assert figures["gain_db"] == pytest.approx(figures["mapped_sfdr_dbc"] - figures["natural_sfdr_dbc"])
     assert figures["saturated_pct"] == 0

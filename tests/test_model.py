@@ -12,7 +12,7 @@ from stimulus import tone_codes  # noqa: E402
 
 LSB = 2e-3 / 255
 RECORD = {"period_s": 10e-9, "lsb_current_a": LSB, "pole_hz": 1.59e9, "rise_delay_s": 0.0,
-          "fall_delay_s": 0.0, "dwell_s": 0.0}
+          "fall_delay_s": 0.0, "dwell_s": 0.0, "dwell_off_s": 0.0}
 SENSOR = {"lsb_current_a": LSB, "gain_v_per_a": 45.0e3, "rotation_deg": 0.0, "ramp_v_per_count": 0.534 / 256,
           "vcm_above_vrst_v": 0.2175, "output_cm_v": 0.0, "tia_offset_sigma_v": 0.0,
           "comparator_offset_sigma_v": 0.0, "noise_v": 0.0}
@@ -85,6 +85,16 @@ def test_dwell_delays_the_turn_on_by_the_log_of_the_off_time():
     rise = dwell * math.log2(44 * 10e-9 / 10e-9)
     for bin in (1, 5, 31):
         expected = pulse_coefficient(bin, samples, on_samples, 16 * LSB, rise, 0.0)
+        assert abs(result[bin - 1] - expected) < 1e-7 * abs(expected) + 1e-15
+
+
+def test_dwell_delays_the_turn_off_by_the_log_of_the_on_time():
+    samples, on_samples, dwell = 64, 20, 6.4e-12
+    result = spectrum([16] * on_samples + [0] * (samples - on_samples), dwell_off_s=dwell)
+    # 20 samples on before the edge at sample 20, and the turn-on keeps its delay
+    fall = dwell * math.log2(on_samples * 10e-9 / 10e-9)
+    for bin in (1, 5, 31):
+        expected = pulse_coefficient(bin, samples, on_samples, 16 * LSB, 0.0, fall)
         assert abs(result[bin - 1] - expected) < 1e-7 * abs(expected) + 1e-15
 
 
