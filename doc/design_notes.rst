@@ -1461,9 +1461,11 @@ Differential step                      250.5 uA
 The crossings put turn-on 41 ps behind turn-off, but the charges put it 13 ps ahead. The turn-off
 current falls fast through its middle and then leaves a slow tail, while the turn-on rises more
 evenly, so the half-way crossing is not where the charge is. The spectrum follows the charge: fed the
-crossings, the model puts the second harmonic of the 40 MHz tone at 52.6 dBc (bin 50) where the
-transistors show 56.5 dBc with bin 23 largest. Fed the centroids, it reads 56.55 dBc at bin 23. The
-model therefore takes the centroids, and the crossings are printed beside them.
+crossings, the model puts the second harmonic of the 40 MHz tone at 53.1 dBc (bin 50) where the
+transistors show 56.5 dBc with bin 23 largest. Fed the centroids, it reads 56.56 dBc at bin 23. The
+model therefore takes the centroids, and the crossings are printed beside them. The 32-cell timing
+run's crossings put turn-on about 51 ps after turn-off, and the first mapping runs, fed those, read
+about 50.6 dBc in every order and a median gain of -0.04 and +0.04 dB at tt (both samples).
 
 Both delays grow with the history: the turn-on by 5.6 ps and the turn-off by 6.4 ps per doubling of
 the off or on time before the edge (centroids, 10 ns against 320 ns). The model carries both. The
@@ -1471,14 +1473,15 @@ output pole is taken as a single pole with the turn-on step's 10 to 90% time (81
 current as the step over 32 (7.83 uA).
 
 Model against transistors on the two tones at tt, extracted array, no mismatch, SFDR of the
-continuous output over the 256-sample record (``signoff sim signoff/arrimap.toml tone nyquist
---corner tt`` of this revision, the model run on the same block figures):
+continuous output over the 256-sample record. The transistor runs are ``signoff sim
+signoff/arrimap.toml tone`` and ``nyquist`` at tt, and the model ran afterwards on the cell-delay
+figures of the same runs, with both delay growths:
 
 =======================  ===================  ===================  =========
 Tone                     Transistors          Model                agree_db
 =======================  ===================  ===================  =========
-5.08 MHz (bin 13)        60.95 dBc, bin 99    61.08 dBc, bin 99    0.12
-40.2 MHz (bin 103)       56.51 dBc, bin 23    56.55 dBc, bin 23    0.04
+5.08 MHz (bin 13)        60.95 dBc, bin 99    61.03 dBc, bin 99    0.08
+40.2 MHz (bin 103)       56.51 dBc, bin 23    56.56 dBc, bin 23    0.05
 =======================  ===================  ===================  =========
 
 The 40 MHz tone read 57.84 dBc with the period averages used before (see Design failures). The power
