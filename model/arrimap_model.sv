@@ -130,6 +130,22 @@ module arrimap_model #(
     return value;
   endfunction
 
+  // A parameter that may be left out, for listings that only the plots ask for
+  function automatic int optional_whole(string name, int absent, int low, int high);
+    if (!values.exists(name)) begin
+      known[name] = 1'b1;
+      return absent;
+    end
+    return whole(name, low, high);
+  endfunction
+
+  task automatic list_spectrum(string order);
+    for (int bin = 1; bin <= top_bin; bin++) begin
+      figure($sformatf("%s_re_%0d", order, bin), spectrum_re[bin]);
+      figure($sformatf("%s_im_%0d", order, bin), spectrum_im[bin]);
+    end
+  endtask
+
   task automatic refuse_unknown();
     foreach (values[name])
       if (!known.exists(name)) fail($sformatf("unknown parameter '%s'", name));
@@ -475,6 +491,7 @@ module arrimap_model #(
     int static_rank [15];
     int mapped_rank [15];
     int saturated_dice = 0;
+    int listing, listed_seed;
     bit saturated;
 
     read_record();
@@ -484,6 +501,8 @@ module arrimap_model #(
     sigma_amp = at_least_zero("sigma_amp");
     sigma_rise_s = at_least_zero("sigma_rise_s");
     sigma_fall_s = at_least_zero("sigma_fall_s");
+    listing = optional_whole("listing", 0, 0, 1);
+    listed_seed = optional_whole("listed_seed", -1, -1, 100000);
     sensor = read_sensor();
     refuse_unknown();
     if (UNARY != 15) fail("the sensor and the sort are built for 15 unary cells");
@@ -532,12 +551,19 @@ module arrimap_model #(
       natural_order(rank);
       spectrum(rank);
       natural[seed] = sfdr_db(bin, spur);
+      if (seed == listed_seed) list_spectrum("natural");
       if (!saturated) foreach (rank[index]) rank[index] = static_rank[index];
       spectrum(rank);
       static_order[seed] = sfdr_db(bin, spur);
       if (!saturated) foreach (rank[index]) rank[index] = mapped_rank[index];
       spectrum(rank);
       mapped[seed] = sfdr_db(bin, spur);
+      if (seed == listed_seed) list_spectrum("mapped");
+      if (listing) begin
+        figure($sformatf("natural_%0d", seed), natural[seed]);
+        figure($sformatf("static_%0d", seed), static_order[seed]);
+        figure($sformatf("mapped_%0d", seed), mapped[seed]);
+      end
     end
 
     sort_reals(natural);

@@ -10,7 +10,7 @@ import array_timing
 import sensor_room
 import spice_parts
 from log_values import finite_value
-from model_run import ModelError, run_model
+from model_run import ModelError, parameter_text, run_model
 from tone_bench import BenchError as TimingError, cell_timing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,6 +141,8 @@ def main():
             raise BenchError("this run has no mismatch sample, and the model's sigmas must come from one")
         logs = run_decks(DECKS, folder, header, netlist)
         parameters, blocks = model_parameters(logs)
+        # kept for scripts/plot_mapping.py, which lists every seed and one die's spectra
+        (folder / "mapping.par").write_text(parameter_text(parameters))
         figures = run_model("mapping", parameters, folder=folder)
     except (BenchError, ValueError, ModelError, OSError) as error:
         sys.exit(f"error: {error}")

@@ -84,7 +84,7 @@ def run_text(mode, text, expected, binary=BINARY, folder=None):
         path = Path(scratch) / f"{mode}.par"
         path.write_text(text)
         result = subprocess.run([str(binary), "+verilator+quiet", f"+mode={mode}", f"+parameters={path}"],
-                                capture_output=True, text=True, timeout=1800)
+                                capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"the model exited with {result.returncode}: {(result.stdout + result.stderr).strip()}")
     return read_figures(result.stdout, expected)
