@@ -1,0 +1,108 @@
+"""Write the datasheet's specification table from a sign-off run's values.csv and the configuration's rows."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Where each bench's figures come from
+SOURCES = {
+    "mapping": "model, with the extracted array's mismatch runs",
+    "sensor_model": "model, with the chain run",
+    "tone": "extracted array and model",
+    "logic": "RTL and model, Verilator",
+    "reset": "RTL, Icarus",
+    "rtl": "RTL, Icarus",
+    "flow": "routed logic, OpenROAD",
+}
+TRANSISTORS = "extracted array, other blocks schematic"
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    path = Path(config)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    data = tomllib.loads(path.read_text())
+    rows = []
+    include = data.get("include")
+    if include:
+        rows += rows_of(Path(include))
+    rows += data.get("spec", [])
+    return rows
+
+
+def read_values(path):
+    """{row: {where: value}} from values.csv; a row without a number fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{path}: cannot read the value in {record}") from None
+            values.setdefault(record["row"], {})[record["where"]] = value
+    if not values:
+        raise TableError(f"{path}: no rows")
+    return values
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    raise TableError(f"row {row['name']} has no bound")
+
+
+def cell(found, corner):
+    """The figure at a corner, or its samples in order, to three significant digits past the point."""
+    plain = [value for where, value in found.items() if where == corner]
+    sampled = sorted((where, value) for where, value in found.items() if where.startswith(f"{corner} sample"))
+    values = plain + [value for _, value in sampled]
+    return ", ".join(f"{value:.4g}" for value in values)
+
+
+def table(rows, values):
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        found = values.get(row["name"], {})
+        cells = [cell(found, corner) for corner in CORNERS]
+        if not any(cells):
+            cells[0] = "not measured"
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {SOURCES.get(bench, TRANSISTORS)} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="the sign-off configuration, for its rows and limits")
+    parser.add_argument("values", help="values.csv of a signoff run of that configuration")
+    args = parser.parse_args(argv)
+    try:
+        text = table(rows_of(args.config), read_values(args.values))
+    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

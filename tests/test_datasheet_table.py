@@ -1,0 +1,59 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet_table as dt  # noqa: E402
+
+LIMITS = """
+kind = "models"
+[[spec]]
+name = "gain"
+figure = "mapping.gain_db"
+min = 3
+unit = "dB"
+samples = 2
+"""
+CONFIG = """
+include = "{limits}"
+[[spec]]
+name = "span"
+figure = "sense.ramp_span_mv"
+min = 440
+max = 700
+unit = "mV"
+"""
+
+
+def write(tmp_path, values):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "config.toml").write_text(CONFIG.format(limits=tmp_path / "limits.toml"))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    return tmp_path / "config.toml", tmp_path / "values.csv"
+
+
+def test_table_orders_samples_and_corners(tmp_path):
+    config, values = write(tmp_path, "gain,tt sample 2,4.5,dB,schematic\ngain,tt sample 1,5.5,dB,schematic\n"
+                                     "span,ff_hot,624,mV,schematic\nspan,tt,534,mV,schematic\n")
+    lines = dt.table(dt.rows_of(config), dt.read_values(values)).splitlines()
+    assert lines[2] == "| gain | at least 3 | dB | 5.5, 4.5 |  |  | model, with the extracted array's mismatch runs |"
+    assert lines[3] == "| span | 440 to 700 | mV | 534 |  | 624 | extracted array, other blocks schematic |"
+
+
+def test_row_without_values_is_said_plainly(tmp_path):
+    config, values = write(tmp_path, "span,tt,534,mV,schematic\n")
+    assert "| gain | at least 3 | dB | not measured |" in dt.table(dt.rows_of(config), dt.read_values(values))
+
+
+@pytest.mark.parametrize("text", ["span,tt,x,mV,schematic\n", ""])
+def test_garbled_or_empty_values_fail(tmp_path, text):
+    config, values = write(tmp_path, text)
+    with pytest.raises(dt.TableError):
+        dt.read_values(values)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(dt.TableError):
+        dt.read_values(tmp_path / "none.csv")
+    assert dt.main([str(tmp_path / "none.toml"), str(tmp_path / "none.csv")]) == 1
