@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/demo
 
-.PHONY: all stim test check demo tolerance sigma crossed sweep layout layout-png clean
+.PHONY: all stim test check demo datasheet tolerance sigma crossed sweep layout layout-png clean
 
 all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds build/extracted/arrimap_array_merged.spice build/model/arrimap_model
 
@@ -33,6 +33,16 @@ demo: all
 	signoff sim signoff/arrimap.toml nyquist --corner tt --out $(DEMO)
 	$(PYTHON) scripts/plot_spectrum.py $(DEMO)/spec/nyquist/tt/nyquist/nyquist.dat benches/stim/nyquist.par $(DEMO)/nyquist_spectrum.png
 	@echo "spectrum: $(DEMO)/nyquist_spectrum.png"
+
+# Datasheet curves and table from a sign-off run of signoff/arrimap.toml (make check leaves one in RUN)
+RUN ?= build/signoff/arrimap
+datasheet:
+	$(PYTHON) scripts/plot_mapping.py $(RUN)/spec/mapping/tt_sample_1/mapping.par doc/datasheet_sfdr_dice.png \
+	  doc/datasheet_spectrum.png --label "(tt, sample 1)"
+	$(PYTHON) scripts/plot_ramp.py $(RUN)/spec/ramp/tt doc/datasheet_carry.png doc/datasheet_linearity.png
+	$(PYTHON) scripts/plot_sensor.py $(RUN)/spec/values.csv doc/datasheet_sensor.png
+	$(PYTHON) scripts/datasheet_table.py signoff/arrimap.toml $(RUN)/spec/values.csv > build/datasheet_table.md
+	@echo "table: build/datasheet_table.md"
 
 # Ramp bench at reltol 1e-5 against the configured 1e-4, recorded in doc/tolerance.txt
 tolerance: all

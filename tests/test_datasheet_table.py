@@ -57,3 +57,16 @@ def test_missing_files_fail(tmp_path):
     with pytest.raises(dt.TableError):
         dt.read_values(tmp_path / "none.csv")
     assert dt.main([str(tmp_path / "none.toml"), str(tmp_path / "none.csv")]) == 1
+
+
+def test_sensor_transfer_reads_both_figures_at_every_corner(tmp_path):
+    import plot_sensor
+    rows = "".join(f"sensor_model_skew,{corner},{skew},ps,schematic\nsensor_difference,{corner},{dvq},mV,schematic\n"
+                   for corner, skew, dvq in (("tt", 20.0, 11.5), ("ss_cold", 22.0, 12.6), ("ff_hot", 18.0, 10.1)))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
+    lines = plot_sensor.transfer(dt.read_values(tmp_path / "values.csv"))
+    assert lines["tt"] == (pytest.approx(plot_sensor.S_MV_PER_PS), 11.5)
+    assert lines["ss_cold"][0] == pytest.approx(22.0 / 20.0 * plot_sensor.S_MV_PER_PS)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + rows.replace("sensor_difference,ff_hot", "x,ff_hot"))
+    with pytest.raises(dt.TableError):
+        plot_sensor.transfer(dt.read_values(tmp_path / "values.csv"))
