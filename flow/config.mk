@@ -1,0 +1,24 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ARRIMAP_ROOT := $(abspath $(FLOW_DIR)/..)
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = arrimap_flow_top
+export DESIGN_NICKNAME = arrimap_logic
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(FLOW_DIR)/arrimap_flow_top.sv \
+  $(ARRIMAP_ROOT)/rtl/arrimap_decoder.sv $(ARRIMAP_ROOT)/rtl/arrimap_sense.sv
+export SDC_FILE = $(FLOW_DIR)/arrimap_logic.sdc
+
+# Timing corners
+# The flow repairs setup at the slow corner and hold at both.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
