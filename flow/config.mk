@@ -2,13 +2,14 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ARRIMAP_ROOT := $(abspath $(FLOW_DIR)/..)
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = arrimap_flow_top
+include $(ARRIMAP_ROOT)/rtl/Makefile.inc
+
+export DESIGN_NAME = arrimap_logic
 export DESIGN_NICKNAME = arrimap_logic
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(FLOW_DIR)/arrimap_flow_top.sv \
-  $(ARRIMAP_ROOT)/rtl/arrimap_decoder.sv $(ARRIMAP_ROOT)/rtl/arrimap_sense.sv
+export VERILOG_FILES = $(addprefix $(ARRIMAP_ROOT)/,$(filter-out rtl/arrimap_cosim.sv,$(RTL_SOURCES)))
 export SDC_FILE = $(FLOW_DIR)/arrimap_logic.sdc
 
 # Timing corners

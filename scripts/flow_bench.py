@@ -58,6 +58,9 @@ def design_paths(work):
 
 def run_flow(work, cores):
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores), WORK_HOME=str(work))
+    # A make above this script would pass its flags (-n among them) down to the flow's make
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={FLOW / 'config.mk'}"]
     with open(work / "flow.log", "w") as log:
