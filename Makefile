@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/demo
 
-.PHONY: all stim test check demo tolerance sigma crossed sweep layout layout-png clean
+.PHONY: all stim test check demo tolerance sigma crossed sweep sense-2fm flow layout layout-png clean
 
 all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds build/extracted/arrimap_array_merged.spice
 
@@ -68,6 +68,28 @@ crossed: all
 # DC sweep of the TIA input pair candidates against VCM at ss_cold
 sweep:
 	signoff sim signoff/arrimap.toml tia_sweep --corner ss_cold --out build/sweep
+
+# Sense testbench at 2fm with a late turn-on of cell 0, one corner after another, recorded in
+# doc/sense_2fm.txt. Each corner runs four ngspice processes of about 20 CPU minutes.
+SENSE_2FM_CORNERS := tt ss_cold ff_hot
+
+sense-2fm: all
+	@mkdir -p build/sense_2fm
+	set -o pipefail; for corner in $(SENSE_2FM_CORNERS); do \
+	  rm -rf build/sense_2fm/$$corner; \
+	  signoff sim signoff/arrimap.toml sense_2fm --corner $$corner --out build/sense_2fm/$$corner \
+	    | tee build/sense_2fm/$$corner.log || exit 1; \
+	done
+	$(PYTHON) scripts/sense_2fm.py record $(foreach corner,$(SENSE_2FM_CORNERS),$(corner)=build/sense_2fm/$(corner)) \
+	  > build/sense_2fm/sense_2fm.txt
+	cp build/sense_2fm/sense_2fm.txt doc/sense_2fm.txt
+	cat doc/sense_2fm.txt
+
+# The logic through the stock OpenROAD flow, its routed slack and violations, and its power with the
+# 40 MHz tone's activity
+flow:
+	$(PYTHON) scripts/flow_bench.py build/flow
+	$(PYTHON) scripts/logic_power.py build/flow build/flow
 
 # Drawn array, from the Magic script and the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
