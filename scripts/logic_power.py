@@ -15,6 +15,7 @@ FLOW = ROOT / "flow"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 RESULTS = "results/sky130hd/arrimap_logic/base"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ANNOTATED_LINE = re.compile(r"^Annotated (\d+) pin activities", re.MULTILINE)
 TOTAL_LINE = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\b", re.MULTILINE)
 
 
@@ -60,6 +61,15 @@ def parse_power(text):
     return total * 1e3
 
 
+def parse_annotation(text):
+    """Pins that the VCD annotated. The RTL's VCD names the ports and not the netlist's inner nets, so
+    the timer carries the ports' activity through the netlist; a VCD that annotates nothing is an error."""
+    matches = ANNOTATED_LINE.findall(text)
+    if len(matches) != 1 or int(matches[0]) == 0:
+        raise PowerError("the VCD annotated no pin of the netlist")
+    return int(matches[0])
+
+
 def rtl_sources():
     """RTL_SOURCES of rtl/Makefile.inc without the co-simulation wrapper."""
     text = (ROOT / "rtl/Makefile.inc").read_text().replace("\\\n", " ")
@@ -100,7 +110,7 @@ def power(work, flow_dir, vcd):
             raise PowerError(f"{name}: no file {path}")
     env = dict(os.environ, TMPDIR="/tmp", **{name: str(path) for name, path in files.items()})
     output = run(["sta", "-no_splash", "-exit", str(FLOW / "power.tcl")], work, "sta.log", env)
-    return parse_power(output)
+    return parse_power(output), parse_annotation(output)
 
 
 def main():
@@ -117,10 +127,11 @@ def main():
     work = Path(args.out).resolve() / "logic_power"
     work.mkdir(parents=True, exist_ok=True)
     try:
-        milliwatts = power(work, Path(args.flow_dir).resolve(), activity(work, args.par))
+        milliwatts, pins = power(work, Path(args.flow_dir).resolve(), activity(work, args.par))
     except (PowerError, OSError, ValueError) as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1
+    print(f"logic_vcd_pins = {pins}")
     print(f"logic_power_mw = {milliwatts:.4f}")
     return 0
 

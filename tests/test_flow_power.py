@@ -69,3 +69,15 @@ def test_garbled_par_fails(tmp_path):
     par.write_text("first_edge 1e-07\n")
     with pytest.raises(logic_power.PowerError, match="unparsed"):
         logic_power.read_par(par)
+
+
+# VCD ANNOTATION
+
+def test_annotated_pins_read():
+    assert logic_power.parse_annotation("Annotated 105 pin activities.\nvcd 105\nunannotated 36378\n") == 105
+
+
+@pytest.mark.parametrize("text", ["Annotated 0 pin activities.\n", "", "Annotated pin activities\n"])
+def test_no_annotation_fails(text):
+    with pytest.raises(logic_power.PowerError, match="annotated no pin"):
+        logic_power.parse_annotation(text)
