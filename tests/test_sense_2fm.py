@@ -130,7 +130,7 @@ def write_run(folder, corner, text):
 
 
 FIGURE_TEXT = ("di_2fm_mv = 0.41\ndq_2fm_mv = 5.2\ncode_di_2fm = 0\ncode_dq_2fm = 6\n"
-               "expected_dq_2fm_mv = 5.68\nsaturated = 0\n")
+               "expected_dq_2fm_mv = 5.68\nvq_2fm_idle_mv = -2.1\nsaturated = 0\n")
 
 
 def test_record_lists_corners_not_run(tmp_path):
