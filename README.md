@@ -32,10 +32,13 @@ logic can reorder the switching sequence.
 
 The state of the design: every analog block is a transistor schematic, and the unit-cell array with
 its switches is drawn in Magic from the kit's device generators and signed off on its own (DRC, LVS,
-extraction and its full-scale row). Every bench simulates the extracted array. The decoder and the
-sensing logic, with chopping, run with the transistors in ngspice. The real-number model, the sorter
-and the calibration sequencer are not built, and so the mapping rows are open. The list of open items
-is `signoff/pending`.
+extraction and its full-scale row). Every bench simulates the extracted array. The logic (decoder,
+sensing sequence, calibration sequencer and sorter) runs with the transistors in ngspice, and a
+self-checking bench runs whole calibrations of it in Verilator against the real-number model. The
+model (`model/`, SystemVerilog) sums each cell's edge train as a Fourier series, takes its delays from
+a cell-delay run and its sigmas from the extracted array's mismatch runs at the same corner, and shows
+the mapping's gain over 200 dice. The logic's OpenROAD flow and its power are scripted but not yet in
+CI. The list of open items is `signoff/pending`, and the datasheet is `doc/datasheet.md`.
 
 ![Layout of the drawn array](doc/arrimap_array_layout.png)
 
@@ -120,8 +123,12 @@ over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU tabl
 
     make check
 
-Other targets: `make` builds the logic image for the co-simulation, the array's GDS from
-`layout/arrimap_array.tcl` and the merged extraction that the benches simulate; `make layout-png`
+Other targets: `make` builds the logic image for the co-simulation, the model with Verilator, the
+array's GDS from `layout/arrimap_array.tcl` and the merged extraction that the benches simulate;
+`make datasheet RUN=FOLDER` redraws the datasheet's curves and writes its table from a `signoff run`
+folder; `make flow` runs the logic through the stock OpenROAD flow on sky130hd and OpenSTA's power
+with the 40 MHz tone's activity; `make sense-2fm` runs the sense testbench with the LO at 50 MHz at the
+three corners and records it in `doc/sense_2fm.txt`; `make layout-png`
 redraws the layout picture; `make tolerance` reruns the ramp bench at reltol 1e-5 and records the
 change in `doc/tolerance.txt`; `make sigma` runs the three mismatch benches at tt; `make crossed` runs
 each block's shortest bench at the crossings of process, supply and temperature that the locked
@@ -130,9 +137,10 @@ patterns in `benches/stim/` from `scripts/stimulus.py`.
 
 ## Tools
 
-The project needs ngspice with the Icarus bridge of d_cosim (`ivlng.so`), Icarus Verilog, Magic,
-Netgen and KLayout, Python 3 with NumPy, pytest and Matplotlib, the sky130A PDK under `$PDK_ROOT`,
-and `signoff`, the sign-off command installed on the machine. `signoff` runs the benches at the
+The project needs ngspice with the Icarus bridge of d_cosim (`ivlng.so`), Icarus Verilog, Verilator,
+Magic, Netgen and KLayout, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`
+(for the flow), Python 3 with NumPy, pytest and Matplotlib, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on the machine. `signoff` runs the benches at the
 corners of the locked limits, checks the drawn array, and holds each figure to the specification.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
@@ -143,10 +151,12 @@ failed is on the pending list.
 |---|---|
 | `cells/` | One block a file, hand-written SPICE. `arrimap.spice` wires them with the estimated wire loads outside the array |
 | `layout/` | `arrimap_array.tcl`, the Magic script that draws the array |
-| `rtl/` | Decoder, sensing sequence and the d_cosim wrapper, SystemVerilog |
+| `rtl/` | Decoder, sensing sequence, calibration sequencer, sorter, the logic top and the d_cosim wrapper, SystemVerilog |
+| `model/` | The real-number model of the DAC and the sensor, with the reference sort, SystemVerilog for Verilator |
+| `flow/` | The logic's OpenROAD flow settings, constraints, slack and power scripts |
 | `benches/` | ngspice testbenches, one per figure group, with shared parts in `benches/common/` |
-| `scripts/` | Measurement code, the part runner of the long benches, the extraction merge, stimulus generator, plots |
+| `scripts/` | Measurement code, the command benches (tones, mapping, sensor model, sense, 2fm), the part runner, the model's runner, the flow and power scripts, the extraction merge, stimulus generator, plots |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `corners/` | The configuration of the crossed corners, run by `make crossed` and never by CI |
 | `tests/` | Unit tests of the scripts and the RTL, planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes, recorded runs and pictures |
+| `doc/` | Datasheet, design review, design notes, recorded runs and pictures |
