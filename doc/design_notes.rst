@@ -1487,6 +1487,134 @@ Tone                     Transistors          Model                agree_db
 The 40 MHz tone read 57.84 dBc with the period averages used before (see Design failures). The power
 in the same nyquist run is 4.81 mW from the supplies, loads, IREF and clock sources.
 
+Model
+-----
+
+``model/arrimap_model.sv`` is a real-number SystemVerilog model, compiled with Verilator by ``make``
+(``build/model/arrimap_model``) and run by ``scripts/model_run.py``, one mode a call, from a file of
+``name = value`` parameters. A missing, repeated or unknown parameter stops it.
+
+- The DAC. Cell j carries I_LSB times its weight times (1 + a_j). The decoder switches unary cell j on
+  when the code's MSBs exceed its rank, as the RTL does. The output is the Fourier series of the edge
+  train over one coherent record, X_k = sum of dI_e exp(-j 2 pi k t_e / T) / (j 2 pi k / T), times a
+  single pole, so a picosecond delay needs no time grid. Each cell's edges are summed once per record
+  and multiplied by its delay phasor, and 200 dice of 1024 samples take about 1.3 s. The turn-on
+  delay grows by ``dwell_s`` per doubling of the off time before it and the turn-off by
+  ``dwell_off_s`` per doubling of the on time. The segmentation is a parameter of the module.
+- SFDR. The fundamental over the largest other bin from 1 to N/2, as for the transistors.
+- The sensor. ``model/arrimap_model_pkg.sv`` turns a cell's amplitude, rise and fall errors against
+  the reference into the four counts of a reading. The cell's drive is the 25 MHz square wave of the
+  sensing sequence, and the mixer reads its fundamental (LO at fm) or second harmonic (LO at 2fm)
+  through the chain gain and rotation of the corner. An amplitude error gives I at fm, a delay Q at
+  fm, and a turn-on later than the turn-off Q at 2fm. The TIA and comparator offsets are drawn per
+  die, the noise per reading, and each TIA output becomes a count with the corner's ramp slope, the
+  window from VRST and its saturation at 0 and 255. A chopped reading moves the drive by half a
+  period of the frequency read, so the chopped difference doubles the signal and cancels the
+  offsets.
+- The sort. ``sort_ranks`` is the reference of the RTL sorter, bit for bit: the mean of the 15
+  vectors is removed without fractions (15 v_j minus the sum), the cell with the largest vector
+  comes first, and each next cell is the one that keeps the squared length of the running sum
+  smallest, ties to the lowest index (Tang et al., section III.B, with the running sum in place of
+  the pair sum). Static-mismatch mapping is the same sort on the amplitude part alone.
+
+The model's tests (``tests/test_model.py``) compare a toggled cell with its analytic Fourier
+coefficients, the ideal tone with the codes' DFT times the hold's sinc, the second harmonic of a
+rise-fall difference with a direct Fourier sum, both delay growths with their phasors, the sort with
+hand-worked vectors in both orders, and the sensor's signs.
+
+Mapping
+-------
+
+The mapping bench (``scripts/mapping_bench.py``) runs at each corner and mismatch sample, with the
+kit's mismatch models: the DC sigma run (four arrays, 64 unary cells), one 32-cell timing run, the
+chain, kick, sensor-offset, cell-delay and TIA runs, one ngspice process at a time, and then the model
+over 200 dice of 1024 samples at 39.9 MHz (bin 409). Each die draws its cells from the measured
+sigmas (a binary cell of w units gets sigma_amp times the root of 16/w), and its TIA and comparator
+offsets from the rms of the sample's own offsets. A die with a saturated count keeps natural order.
+The rows array_sigma_amp, array_sigma_t and sensor_window_room take their figures from the same
+block runs, which simulate the decks of the array_sigma, array_timing and sensor_offsets benches.
+
+``signoff sim signoff/arrimap.toml mapping --corner ss_cold,ff_hot --samples 2`` of this revision,
+and the model of this revision on the tt block runs of the first mapping runs (the same decks, with the
+cell-delay run of the nyquist bench at tt in place of the mapping's own):
+
+================  ============  ============  ============  ============  ============  ============
+Figure            tt, 1         tt, 2         ss_cold, 1    ss_cold, 2    ff_hot, 1     ff_hot, 2
+================  ============  ============  ============  ============  ============  ============
+gain_db           5.83          5.43          4.88          5.54          5.58          5.08
+natural (dBc)     54.75         55.35         53.44         54.66         55.49         56.04
+static (dBc)      60.62         60.72         58.23         60.41         61.08         61.20
+mapped (dBc)      60.59         60.79         58.32         60.20         61.07         61.13
+sigma_amp_pct     1.424         1.330         1.532         1.436         1.300         1.204
+sigma_t_ps        4.18          3.79          5.04          4.33          3.77          3.09
+saturated_pct     0             0             0             0             0             0
+================  ============  ============  ============  ============  ============  ============
+
+The median gain is 4.9 to 5.8 dB against the 3 dB of the mapping_gain row, and the mapped median 58.3
+to 61.2 dBc against the 55 dBc of the stretch row, all from the model. Dynamic-mismatch mapping gains
+no more than static-mismatch mapping here: at sigma_t of 3 to 5 ps a cell's timing error at 40 MHz
+is 2 pi f sigma_t, about 0.1%, against 1.2% to 1.5% of amplitude error, so the amplitude half of the
+vector sets the order. The sensor's window held every die (saturated_pct 0).
+
+Logic
+-----
+
+``rtl/arrimap_logic.sv`` holds the decoder, the sensing sequence, the calibration sequencer and the
+sorter. A calibration (``calibrate``) waits 1.5 us for the LO, needs eight lo_sync periods of exactly
+four clocks in a row, takes 15 chopped readings at fm, raises lo_sel once, waits and locks again,
+takes 15 chopped readings at 2fm, lowers lo_sel once, sorts, loads the rank table and checks the
+decoder's refusal. The sequencer alone drives lo_sel. A saturated count, a sync time-out or a refused
+table reloads natural order and sets cal_error. A calibration takes about 76,000 clocks (0.76 ms).
+
+The sorter and the sequencer are bit-serial, one full adder a bit, with a carry-save serial-parallel
+multiplier for the squares and the vectors in a rotating store, so that every register path is a few
+gates at the slow corner. The first sorter squared with a 36-bit shift-and-add and the first
+sequencer stored vectors through an 11-bit subtract with indexed read-back, which a placed estimate at
+the slow corner put at 21 ns against 10 ns.
+
+The logic bench (``tests/rtl/tb_logic.sv``, Verilator) wraps the RTL in the sensor model: each
+comparator flips when the ramp's count reaches the count that the model gives, and an LO source
+settles 1 us after every change of lo_sel before lo_sync runs. It checks whole calibrations of drawn
+dice against the reference sort, exactly two lo_sel edges a calibration with no time-out, a bad rank
+table, a saturated count and a missing lo_sync (each natural order and error), the sign of a cell's
+2fm vector when its turn-on is later than its turn-off, and the one-clock and two-clock chop shifts.
+It passes 305 checks (``signoff sim signoff/arrimap.toml logic``). The planted fault
+``sorter_largest_sum`` keeps the largest running sum and fails 7 of them.
+
+Flow and the logic's power
+--------------------------
+
+``scripts/flow_bench.py`` runs the stock OpenROAD flow on sky130hd on ``arrimap_logic``, with the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 10 ns clock and a 5% derate in the
+constraints, and prints the worst routed setup and hold slack and the routing markers.
+``scripts/logic_power.py`` runs the RTL in Icarus with the 40 MHz tone's codes, and OpenSTA's power
+with that activity on the routed netlist. Neither is in CI yet:
+
+- The decoder and sensing sequence alone routed clean with 1.82 ns of setup and 0.12 ns of hold
+  slack in 10.4 CPU minutes.
+- The word-parallel sorter ended repair at -6.72 ns of setup slack at the slow corner, all on its
+  running sum. At 40% utilization global routing used 60% and 64% of met1 and met2, and detailed
+  routing stayed above 5000 markers. At 25% it fell to 43% and 47%, and the markers to 3406 after
+  three iterations, mostly met1 shorts, whose cause was not found.
+- The bit-serial sorter (6057 cells) stood at -3.1 ns after the floorplan's repair, on the enable
+  of its 660-flop store, before placement's buffering. That run was stopped to leave the machine to
+  the CI run.
+- After clock-tree synthesis of the word-parallel sorter, OpenSTA gave 12.48 mW at tt with the tone's
+  activity, 6.57 mW of it in the flops and 5.75 mW in the clock tree, because about 1500 flops are
+  clocked at 100 MHz while no calibration runs. With the 4.81 mW of the supplies that is about 17 mW
+  against 12 mW, so the calibration logic's clock must be gated outside a calibration.
+
+Sensing at 2fm
+--------------
+
+``make sense-2fm`` runs the sense testbench with the LO at 50 MHz (four phases of 25%) and the drive
+still at 25 MHz, cell 0 turning on 20 ps late and off on time against the unskewed run, each reading
+chopped by one clock. A pulse of half the drive period that turns on dt late loses about
+2 I_u fm dt of its second harmonic, twice the estimate of the plan, which gives S dt / 2 = 5.68 mV
+at tt. ``doc/sense_2fm.txt`` records 5.84 mV of Q and 0.20 mV of I at tt (8 counts of Q), and an
+unskewed Q of -2.48 mV, the pair's own duty-cycle difference. ss_cold and ff_hot were not run: the
+run costs about 150 CPU minutes a corner, four processes of about 38.
+
 Crossed corners
 ---------------
 
@@ -1638,7 +1766,7 @@ from the idle state (plates held, TIAs off), toggles for 1 us, converts, and sto
 (``stop when``), about 2.6 us at tt. The four runs take the same CPU time as two chopped pairs in
 two processes, in half the wall time.
 
-Every latch keeps its clock. CLKT carries the clock inputs of the other 18 latches
+Every latch keeps its clock. CLKT carries 18 copies of the latch itself as one instance with m = 18
 (``arrimap_clock_load`` in the top level) and the same 100 fF of wire as CLK, so cell 0 differs from
 the others only by the injected skew. The comparators are clocked only while RAMP_RST is low.
 
