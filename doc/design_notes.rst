@@ -1789,6 +1789,32 @@ saturated              1 if any of the sixteen counts hit 0 or 255
 Design failures
 ---------------
 
+- SFDR read from period means (measurement). The tone benches read SFDR from the mean of each clock
+  period, which drops the hold's sinc and folds the images back: the 40 MHz tone read 57.84 dBc that
+  way and 56.51 dBc from the spectrum of its continuous output. Every SFDR is now the continuous
+  output's spectrum over the coherent record, integrated exactly between the simulator's points.
+- Model fed the crossings (mapping). The first mapping runs took the mean delays from the 32-cell
+  timing run's differential crossings, which put turn-on about 51 ps after turn-off, and the turn-on
+  growth from the single-ended history runs (13.4 ps per doubling). The second harmonic then capped
+  every order near 50.6 dBc, and the median gain read -0.04 and +0.04 dB at tt. The model now takes
+  the centroids of the differential step and both growths from the cell-delay run (see Cell delays
+  for the model), and the gain reads 4.9 to 5.8 dB.
+- CLKT's load drifted from the latch (testbench loads). The load still had the latch's earlier
+  0.84/1.68 um clock inverters, so cell 0 switched 5.8 ps early at tt. It is now 18 copies of the
+  latch itself.
+- Sorter and sequencer too slow for the slow corner (logic). A word-parallel sorter and an indexed
+  vector store gave register paths of about 21 ns in a placed estimate at the slow corner and ended
+  the flow's repair at -6.72 ns. Both are now bit-serial. The rank load of the decoder, whose
+  permutation check missed by about 2 ns, takes three clocks.
+- Detailed routing of the logic did not converge (flow). At 40% utilization and 0.60 density the
+  word-parallel logic stayed above 5000 markers, and at 25% and 0.40 it stood at 3406 after three
+  iterations, mostly met1 shorts. Open, with the flow rows.
+- Calibration logic clocked while idle (power). OpenSTA puts about 12.5 mW in the flops and clock
+  tree of the word-parallel logic with the sensor idle. Open: the calibration logic's clock must be
+  gated outside a calibration before the logic's share joins the power row.
+- 2fm estimate off by two (plan). The plan took a duty-cycle error dt as I_u fm dt of second
+  harmonic, but a pulse of half the period that turns on dt late loses about 2 I_u fm dt. The 2fm run
+  reads 5.84 mV of Q at tt against 5.68 mV from the corrected estimate.
 - Switch headroom at ss_cold (array). With nfet_01v8 switches and cascodes the switch threshold was
   0.97 V, the switches dropped 0.15 V and the tail sat at 0.61 V, leaving the source under its vdsat.
   The switches and both cascode pairs became nfet_01v8_lvt, the switch width was doubled and Rcas
