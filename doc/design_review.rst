@@ -84,9 +84,11 @@ Second review
        the same drive phase); sense bench.
    * - Nothing sequences the 2fm measurements, and no output tells the LO source to change frequency.
      - serious
-     - arrimap_sense has a harmonic input and a lo_sel output. The sequencer that runs 15 cells at each
-       frequency with a settling wait after the change is not built yet.
-     - pending (control, sense_2fm).
+     - arrimap_control runs 15 chopped readings at fm, raises lo_sel once, waits a stated 1.5 us and
+       eight whole lo_sync periods, runs 15 at 2fm and lowers lo_sel once. It alone drives lo_sel.
+     - row logic_bench (an LO source that settles 1 us after each change: exactly two lo_sel edges and
+       no time-out per calibration; a missing lo_sync ends in natural order with error); make sense-2fm
+       (doc/sense_2fm.txt, tt).
    * - Settling judged against the end of the same 10 ns step hides a disturbance that decays with a
        4 ns time constant.
      - serious
@@ -97,10 +99,12 @@ Second review
        with a few mV of TIA offset saturates a count.
      - serious
      - The ramp is sized to cover VCM +- 192 mV at every corner (5.4 pF, 1.8 mV per count at tt). The
-       sense bench reads 392 mV over 256 counts at ss_cold. TIA and comparator offsets per die and the
-       corner's ramp slope go into the sensor model when it is built.
+       sense bench reads 392 mV over 256 counts at ss_cold. The sensor model draws TIA and comparator
+       offsets per die from each mismatch sample's own offsets and takes each corner's ramp slope and
+       window from its kick run, and a die with a saturated count keeps natural order.
      - row ramp_window (ramp rise over 256 counts at every corner, from the sense bench); row
-       sensor_window_room; pending (sensor_model_offsets).
+       sensor_window_room; mapping bench (saturated_pct, 0 at every corner and sample); row logic_bench
+       (a saturated count ends in natural order with error).
 
 Review of the first circuit
 ---------------------------
@@ -177,8 +181,10 @@ The plan as revised after the first circuit was checked again by hand calculatio
        2fm readings cancel their own signal and the sorter works on noise in two of its four dimensions.
      - serious
      - The chop input swaps the drive at fm and moves it one CLK (10 ns) later at 2fm.
-     - row rtl_unit_benches (tests/rtl/tb_sense.sv checks both shifts); the 2fm sense run and the logic
-       bench's unequal-edge case come with the sequencer (pending: sense_2fm, control).
+     - row rtl_unit_benches (tests/rtl/tb_sense.sv checks both shifts); row logic_bench (a cell whose
+       turn-on is later than its turn-off gives a nonzero 2fm vector of the sign that the Fourier
+       series gives); make sense-2fm (5.84 mV of chopped 2fm Q for a 20 ps later turn-on at tt,
+       doc/sense_2fm.txt).
    * - With the gain fixed, ff_hot reads about 5.3 counts for 20 ps (Rf 12% low, ramp 17% longer), short
        of the 6 counts that a difference of four floored counts needs.
      - serious
