@@ -207,8 +207,9 @@ module arrimap_model #(
 
   task automatic build_edge_sums();
     real twiddle_re [], twiddle_im [];
-    int previous, off_length, on_length, base, turn;
-    real angle, off_time, on_time, dwell_re, dwell_im, term_re, term_im;
+    int previous, held, base, turn;
+    bit turning_on;
+    real growth, angle, shift, shift_re, shift_im, term_re, term_im;
     twiddle_re = new[samples];
     twiddle_im = new[samples];
     for (int index = 0; index < samples; index++) begin
@@ -230,46 +231,32 @@ module arrimap_model #(
       base = slot * (top_bin + 1);
       for (int sample = 0; sample < samples; sample++) begin
         previous = (sample + samples - 1) % samples;
-        if (slot_on(slot, codes[sample]) == slot_on(slot, codes[previous])) continue;
-        if (slot_on(slot, codes[sample])) begin
-          // off time before this edge, around the record
-          off_length = 1;
-          while (off_length < samples && !slot_on(slot, codes[(sample + samples - 1 - off_length) % samples]))
-            off_length++;
-          off_time = real'(off_length) * period_s;
-          for (int bin = 1; bin <= top_bin; bin++) begin
-            turn = int'((longint'(bin) * longint'(sample)) % longint'(samples));
-            term_re = twiddle_re[turn];
-            term_im = twiddle_im[turn];
-            if (dwell_s > 0.0) begin
-              angle = -2.0 * PI * real'(bin) / (real'(samples) * period_s) * dwell_s * $ln(off_time / 10.0e-9) / $ln(2.0);
-              dwell_re = $cos(angle);
-              dwell_im = $sin(angle);
-              angle = term_re * dwell_re - term_im * dwell_im;
-              term_im = term_re * dwell_im + term_im * dwell_re;
-              term_re = angle;
-            end
+        turning_on = slot_on(slot, codes[sample]);
+        if (turning_on == slot_on(slot, codes[previous])) continue;
+
+        // time in the old state before this edge, around the record, and the delay it adds
+        held = 1;
+        while (held < samples && slot_on(slot, codes[(sample + samples - 1 - held) % samples]) != turning_on)
+          held++;
+        growth = turning_on ? dwell_s : dwell_off_s;
+        shift = growth * $ln(real'(held) * period_s / 10.0e-9) / $ln(2.0);
+
+        for (int bin = 1; bin <= top_bin; bin++) begin
+          turn = int'((longint'(bin) * longint'(sample)) % longint'(samples));
+          term_re = twiddle_re[turn];
+          term_im = twiddle_im[turn];
+          if (growth > 0.0) begin
+            angle = -2.0 * PI * real'(bin) / (real'(samples) * period_s) * shift;
+            shift_re = $cos(angle);
+            shift_im = $sin(angle);
+            angle = term_re * shift_re - term_im * shift_im;
+            term_im = term_re * shift_im + term_im * shift_re;
+            term_re = angle;
+          end
+          if (turning_on) begin
             on_re[base + bin] += term_re;
             on_im[base + bin] += term_im;
-          end
-        end else begin
-          // on time before this edge, around the record
-          on_length = 1;
-          while (on_length < samples && slot_on(slot, codes[(sample + samples - 1 - on_length) % samples]))
-            on_length++;
-          on_time = real'(on_length) * period_s;
-          for (int bin = 1; bin <= top_bin; bin++) begin
-            turn = int'((longint'(bin) * longint'(sample)) % longint'(samples));
-            term_re = twiddle_re[turn];
-            term_im = twiddle_im[turn];
-            if (dwell_off_s > 0.0) begin
-              angle = -2.0 * PI * real'(bin) / (real'(samples) * period_s) * dwell_off_s * $ln(on_time / 10.0e-9) / $ln(2.0);
-              dwell_re = $cos(angle);
-              dwell_im = $sin(angle);
-              angle = term_re * dwell_re - term_im * dwell_im;
-              term_im = term_re * dwell_im + term_im * dwell_re;
-              term_re = angle;
-            end
+          end else begin
             off_re[base + bin] += term_re;
             off_im[base + bin] += term_im;
           end

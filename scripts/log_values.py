@@ -1,6 +1,9 @@
 """Numbers read from ngspice run logs, and the spread of cells about their own array's mean."""
 
 import math
+import re
+
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 def finite_value(text, line, what="value"):
@@ -12,6 +15,20 @@ def finite_value(text, line, what="value"):
     if not math.isfinite(value):
         raise ValueError(f"{what} is not finite in '{line.strip()}'")
     return value
+
+
+def printed(text, names):
+    """The named figures that a run printed as name = value; a name missing, unparsed or not finite
+    raises ValueError."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = finite_value(match.group(2), line)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the run printed no {', '.join(missing)}")
+    return found
 
 
 def pooled_sigma(arrays):

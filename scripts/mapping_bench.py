@@ -9,7 +9,7 @@ import array_sigma
 import array_timing
 import sensor_room
 import spice_parts
-from log_values import finite_value
+from log_values import printed
 from model_run import ModelError, parameter_text, run_model
 from tone_bench import BenchError as TimingError, cell_timing
 
@@ -18,7 +18,6 @@ BENCHES = ROOT / "benches"
 # One ngspice process at a time: CI runs six of these benches beside the long whole-DAC runs, and the
 # timing run alone holds about 1.5 GB
 LANES = 1
-FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 # Longest runs first
 DECKS = ("array_timing", "chain", "kick", "sensor_offsets", "cell_delay", "array_sigma", "tia")
@@ -41,19 +40,6 @@ def run_decks(names, folder, header, netlist, lanes=LANES, simulator="ngspice"):
     except spice_parts.PartError as error:
         raise BenchError(str(error)) from None
     return {name: (Path(folder) / name / "run.log").read_text(errors="replace") for name in names}
-
-
-def printed(text, names):
-    """Figures that a run printed as name = value; a missing or unparsed one raises ValueError."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = finite_value(match.group(2), line)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"the run printed no {', '.join(missing)}")
-    return found
 
 
 def rms(values):

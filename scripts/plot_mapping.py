@@ -1,7 +1,6 @@
 """Plot the mapping bench's SFDR over seeds and one die's 40 MHz spectrum in natural and mapped order."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 

@@ -5,13 +5,11 @@ As a sign-off command bench it runs benches/sense_2fm.sp four times and prints t
 'record' it writes the recorded runs of the make target from their run folders.
 """
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import spice_parts
-from log_values import finite_value
 from record_crossed import read_figures
 from sense_bench import READINGS, S_MV_PER_PS, read_values
 

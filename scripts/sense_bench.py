@@ -4,12 +4,11 @@ Each run is one measurement of unary cell 0 against the reference, from the idle
 ngspice process of its own. The figures combine the runs and are printed as name = value for signoff.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
 import spice_parts
-from log_values import finite_value
+from log_values import printed
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sense.sp"
@@ -23,22 +22,13 @@ RUNS = {"unskewed": 0.0, "skewed": SKEW_PS}
 READINGS = ("vq_mv", "vi_mv", "qp", "qn", "ip", "in", "sat", "ramp_span_mv")
 VALUES = ("vq1_mv", "vq2_mv", "vi1_mv", "vi2_mv", "qp1", "qn1", "ip1", "in1", "sat1",
           "qp2", "qn2", "ip2", "in2", "sat2", "ramp_span_mv")
-LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.I)
 
 
 # RESULTS
 
 def read_values(text, names=VALUES):
     """Figures printed by one run; a name missing, unparsed or not finite raises ValueError."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = finite_value(match.group(2), line)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"missing from the run: {', '.join(missing)}")
-    return found
+    return printed(text, names)
 
 
 def pair(plain, chopped):

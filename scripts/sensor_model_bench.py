@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from mapping_bench import CHAIN, BenchError, printed, run_decks
+from log_values import printed
+from mapping_bench import CHAIN, BenchError, run_decks
 from model_run import ModelError, run_model
 
 

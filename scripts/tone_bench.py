@@ -3,13 +3,12 @@ the model with that run's figures, side by side. Printed as name = value for sig
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 import dacmeasure
 import spice_parts
-from log_values import finite_value
+from log_values import printed
 from model_run import ModelError, run_model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +16,6 @@ BENCHES = ROOT / "benches"
 TONES = {"tone": "tone", "nyquist": "nyquist"}
 DELAY_DECK = BENCHES / "cell_delay.sp"
 LONG_DOUBLINGS = 5                  # 320 ns against 10 ns of off or on time in the cell-delay testbench
-LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
 class BenchError(Exception):
@@ -28,18 +26,10 @@ class BenchError(Exception):
 
 def printed_values(text, names):
     """The named figures that a run printed; a name missing, unparsed or not finite raises BenchError."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = finite_value(match.group(2), line)
-            except ValueError as error:
-                raise BenchError(str(error)) from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return found
+    try:
+        return printed(text, names)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def cell_timing(text):
