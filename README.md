@@ -106,7 +106,9 @@ CI (`make crossed`), and `doc/crossed_corners.txt` records them, with nothing mi
 
 ![Spectrum of the whole DAC at 40.2 MHz](doc/nyquist_spectrum.png)
 
-The spectrum is from the nyquist bench at tt on the schematic of the first circuit (`make demo`).
+The spectrum is the continuous output's over the 256-sample record, from the nyquist bench at tt on
+the extracted array (`signoff sim signoff/arrimap.toml nyquist --corner tt` of this revision, drawn by
+`scripts/plot_spectrum.py`, as `make demo` does).
 
 ## Using it
 
