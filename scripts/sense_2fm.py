@@ -120,8 +120,7 @@ def bench():
             parts[name, chop] = stimulus
     stimuli = list(parts.values())
     try:
-        for first in range(0, len(stimuli), parallel):
-            spice_parts.run_parts(DECK, stimuli[first:first + parallel], folder, header, netlist)
+        spice_parts.run_parts(DECK, stimuli, folder, header, netlist, lanes=parallel)
     except spice_parts.PartError as error:
         sys.exit(f"error: {error}")
 

@@ -56,9 +56,10 @@ def part_deck(deck_text, deck_folder, header, netlist, stimulus):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice"):
-    """Run every part in its own folder under work, all at once; fail if any part fails."""
-    run_decks([(deck, stimulus, Path(stimulus).stem) for stimulus in stimuli], work, header, netlist, simulator)
+def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice", lanes=None):
+    """Run every part in its own folder under work, at most `lanes` at once; fail if any part fails."""
+    run_decks([(deck, stimulus, Path(stimulus).stem) for stimulus in stimuli], work, header, netlist, simulator,
+              lanes)
 
 
 def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None):
@@ -109,14 +110,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="the testbench deck, without its stimulus")
     parser.add_argument("stimuli", nargs="+", help="one stimulus include for each part")
+    parser.add_argument("--lanes", type=int, help="parts run at once (all by default)")
     args = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
         unset = [name for name in names if not os.environ.get(name)]
         if unset:
             raise PartError(f"{', '.join(unset)} not set: run this as a sign-off command bench")
+        if args.lanes is not None and args.lanes < 1:
+            raise PartError("--lanes must be at least 1")
         run_parts(args.deck, args.stimuli, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                  os.environ["SIGNOFF_NETLIST"])
+                  os.environ["SIGNOFF_NETLIST"], lanes=args.lanes)
     except PartError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

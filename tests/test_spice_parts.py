@@ -96,3 +96,23 @@ def test_a_failing_part_fails_the_run(tmp_path):
     with pytest.raises(sp.PartError, match="short"):
         sp.run_parts(tmp_path / "benches" / "deck.sp", stimuli, tmp_path / "work", tmp_path / "header.spice",
                      tmp_path / "cells.spice")
+
+
+def test_lanes_bound_the_runs_at_once(tmp_path):
+    # A stand-in simulator that notes when it starts while another run is still going
+    simulator = tmp_path / "simulator"
+    simulator.write_text(f"#!/bin/sh\n[ -e {tmp_path}/busy ] && echo overlap >> {tmp_path}/overlaps\n"
+                         f"touch {tmp_path}/busy\nsleep 0.3\nrm -f {tmp_path}/busy\n")
+    simulator.chmod(0o755)
+    deck, netlist = tmp_path / "deck.sp", tmp_path / "cells.spice"
+    deck.write_text("title\n.end\n")
+    netlist.write_text("")
+    stimuli = []
+    for index in range(3):
+        stimulus = tmp_path / f"part{index}.inc"
+        stimulus.write_text("* part\n")
+        stimuli.append(stimulus)
+    sp.run_parts(deck, stimuli, tmp_path / "one", "h", netlist, simulator=str(simulator), lanes=1)
+    assert not (tmp_path / "overlaps").exists()
+    sp.run_parts(deck, stimuli, tmp_path / "all", "h", netlist, simulator=str(simulator))
+    assert (tmp_path / "overlaps").exists()
