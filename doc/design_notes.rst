@@ -305,16 +305,19 @@ The DAC rows hold with this latch (extracted array, ``signoff sim`` of each benc
 Row                   Limit       tt
 ====================  ==========  ============
 full_scale_current    1.8-2.2 mA  2.009
-nyquist_sfdr          >= 55 dBc   57.84
+nyquist_sfdr          >= 55 dBc   57.84 (period means)
 power                 <= 12 mW    4.76
 ramp_settling         <= 0.5 LSB  0.0141
 ramp_inl              <= 0.5 LSB  0.0318
 ====================  ==========  ============
 
-The other corners of these benches were not run with this latch. The largest spur of the nyquist
-bench is bin 23 (57.84 dBc), and the second harmonic (bin 50) sits at 65.6 dBc. The latch of
-attempt 2 gave 57.85 dBc and 4.71 mW, and that of attempt 3 52.47 dBc with the second harmonic
-largest. The ramp's worst step is at the mid-scale carry (code 128).
+The other corners of these benches were not run with this latch. The SFDR figures of this section
+were read from the mean of each clock period, the definition used then. The largest spur of the
+nyquist bench is bin 23 (57.84 dBc), and the second harmonic (bin 50) sits at 65.6 dBc. The latch
+of attempt 2 gave 57.85 dBc and 4.71 mW, and that of attempt 3 52.47 dBc with the second harmonic
+largest. The ramp's worst step is at the mid-scale carry (code 128). From the continuous output over
+the same record, the kept latch reads 56.51 dBc with bin 23 largest (nyquist bench at tt of a later
+revision, see Cell delays for the model). Attempts 2 and 3 were not rerun that way.
 
 Attempts at the timing spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -345,8 +348,8 @@ ff_hot     208 ps, 260 ps (258, 273)        1.72 V, 91% (88%)
 
 It met the timing spread at every corner (4.09/3.69, 4.91/4.87 and 3.96/3.27 ps at tt, ss_cold and
 ff_hot in the clean-clone CI run of 2026-12-20, extracted array) and every other row of that run but
-one. The nyquist bench at tt read 52.47 dBc against at least 55, with the largest spur the second
-harmonic (bin 50 of 256 for the tone in bin 103). The latch of attempt 2 gives 57.85 dBc and
+one. The nyquist bench at tt read 52.47 dBc (period means) against at least 55, with the largest spur
+the second harmonic (bin 50 of 256 for the tone in bin 103). The latch of attempt 2 gives 57.85 dBc and
 4.71 mW in the same bench (``signoff sim signoff/arrimap.toml nyquist --corner tt``, extracted
 array). The rising and falling delays moved 60 ps apart at tt against 14 ps, and a cell whose
 turn-on and turn-off differ in delay adds an error at every change of code whose sign follows the
