@@ -252,12 +252,14 @@ XRmeas_n1 vdda measn1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 * CROSSING TIMES
 * Each edge is timed where the port current crosses half way between its settled levels before
 * and after it, so a cell's own amplitude error does not move its crossing. The OUTP crossings
-* (rise_, fall_) are the timing rows' figures. The model takes its delays from the crossings of the
-* differential current OUTP minus OUTN (diff_rise_, diff_fall_), because a single side's current
-* crosses its half level about 150 ps later on a rising edge than on a falling one. A failed meas
-* keeps its old value, so the differential crossings start from -1 s, which the post script refuses.
+* (rise_, fall_) are the timing rows' figures. The model takes the cells' spread from the crossings of
+* the differential current OUTP minus OUTN (diff_rise_, diff_fall_), because a single side's current
+* crosses its half level about 150 ps later on a rising edge than on a falling one; its mean delays
+* come from the cell-delay testbench. A failed meas keeps its old value, so the differential
+* crossings start from -1 s, which the post script refuses.
 .control
 set num_threads=1
+save i(vport0) i(vportn0) i(vport1) i(vportn1)
 run
 let idiff0 = i(vport0) - i(vportn0)
 let idiff1 = i(vport1) - i(vportn1)
