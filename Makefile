@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/demo
 
-.PHONY: all stim test check demo datasheet tolerance sigma crossed sweep sense-2fm flow layout layout-png clean
+.PHONY: all stim test check demo tone datasheet tolerance sigma crossed sweep sense-2fm flow layout layout-png clean
 
 all: build/rtl/arrimap_cosim.vvp build/layout/arrimap_array.gds build/extracted/arrimap_array_merged.spice build/model/arrimap_model
 
@@ -17,16 +17,31 @@ stim:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Tests, then every configuration through the sign-off command. OPEN and PASS pass.
+# Tests, then every configuration through the sign-off command. OPEN and PASS pass. The other
+# configurations (the array's own) run beside the macro's, one job at a time, so that their DRC, LVS
+# and fullscale runs on the unmerged extraction (1.9 GB each) fill the macro's run instead of
+# following it.
+MACRO := signoff/arrimap.toml
+
 check: test
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
+	@others=""; for config in $(filter-out $(MACRO),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff-$$name.log; \
+	  signoff run -j 1 $$config > build/signoff-$$name.log 2>&1 & others="$$others $$!"; \
+	done; \
+	signoff run $(MACRO) | tee build/signoff-arrimap.log; \
+	wait $$others; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  [ $$config = $(MACRO) ] || cat build/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# The 5 MHz tone with the model at tt, outside CI
+tone: all
+	signoff sim corners/arrimap_long.toml tone --corner tt --out build/tone
 
 # Main job at the typical corner: the whole DAC converting a 40 MHz tone
 demo: all
