@@ -46,7 +46,8 @@ tone: all
 # Main job at the typical corner: the whole DAC converting a 40 MHz tone
 demo: all
 	signoff sim signoff/arrimap.toml nyquist --corner tt --out $(DEMO)
-	$(PYTHON) scripts/plot_spectrum.py $(DEMO)/spec/nyquist/tt/nyquist/nyquist.dat benches/stim/nyquist.par $(DEMO)/nyquist_spectrum.png
+	$(PYTHON) scripts/plot_spectrum.py $(DEMO)/nyquist_spectrum.png \
+	  $(foreach part,nyquist_lower nyquist_upper,$(DEMO)/spec/nyquist/tt/$(part)/nyquist.dat benches/stim/$(part).par)
 	@echo "spectrum: $(DEMO)/nyquist_spectrum.png"
 
 # Datasheet curves and table from a sign-off run of signoff/arrimap.toml (make check leaves one in RUN)

@@ -189,21 +189,50 @@ def ramp_figures(parts):
             "inl_lsb": float(np.max(np.abs(inl))), "dnl_lsb": worst(dnl), "lsb_mv": lsb * 1e3}
 
 
-def tone_record(data, timing):
-    """The record's spectrum, bins 1 to N/2, and its tone bin from a tone or nyquist waveform and timing file."""
-    par = read_parameters(timing)
-    for key in ("first_edge", "period", "samples", "bin", "skip"):
-        if key not in par:
-            raise MeasureError(f"{timing} has no {key}")
-    time, (positive, negative) = read_waveform(data, 2)
-    start = par["first_edge"] + par["skip"] * par["period"]
-    spectrum = continuous_spectrum(time, positive - negative, start, par["period"], int(par["samples"]))
-    return spectrum, int(par["bin"])
+def tone_record(parts):
+    """The record's spectrum, bins 1 to N/2, and its tone bin, from the (waveform, timing) pair of each
+    part of a tone or nyquist run. Each part's measured samples are placed at their place in the record,
+    and the parts must cover it once, from sample 0 up."""
+    pieces, shape = [], None
+    for data, timing in parts:
+        par = read_parameters(timing)
+        for key in ("first_edge", "period", "samples", "bin", "skip"):
+            if key not in par:
+                raise MeasureError(f"{timing} has no {key}")
+        if shape is None:
+            shape = (par["period"], int(par["samples"]), int(par["bin"]))
+        elif shape != (par["period"], int(par["samples"]), int(par["bin"])):
+            raise MeasureError(f"{timing} belongs to another record")
+        first, count = int(par.get("first_sample", 0)), int(par.get("count", par["samples"]))
+        time, (positive, negative) = read_waveform(data, 2)
+        start = par["first_edge"] + par["skip"] * par["period"]
+        stop = start + count * par["period"]
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"{data}: the record runs outside the simulated time")
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        levels = np.interp(points, time, positive - negative)
+        pieces.append((first, count, points - start + first * par["period"], levels))
+    if not pieces:
+        raise MeasureError("no part of the record was given")
+    period, samples, bin_index = shape
+    pieces.sort(key=lambda piece: piece[0])
+    expected = 0
+    for first, count, _, _ in pieces:
+        if first != expected:
+            raise MeasureError(f"the parts do not cover the record: sample {expected} is missing or measured twice")
+        expected = first + count
+    if expected != samples:
+        raise MeasureError(f"the parts cover {expected} of the record's {samples} samples")
+    # Each later part starts where the one before ends; its first point gives way to the earlier end
+    time = np.concatenate([pieces[0][2]] + [piece[2][1:] for piece in pieces[1:]])
+    values = np.concatenate([pieces[0][3]] + [piece[3][1:] for piece in pieces[1:]])
+    return continuous_spectrum(time, values, 0.0, period, samples), bin_index
 
 
-def tone_figures(data, timing):
+def tone_figures(parts):
     """sfdr_dbc and the largest spur's bin of the continuous output over the coherent record."""
-    value, spur_bin = sfdr_of_spectrum(*tone_record(data, timing))
+    value, spur_bin = sfdr_of_spectrum(*tone_record(parts))
     return {"sfdr_dbc": value, "spur_bin": spur_bin}
 
 
@@ -212,13 +241,13 @@ def main(argv=None):
     parser.add_argument("kind", choices=["ramp", "tone"])
     parser.add_argument("files", nargs="+", metavar="data timing",
                         help="wrdata file with v(outp) and v(outn), then the stimulus timing file written by "
-                             "scripts/stimulus.py; the ramp takes one such pair for each of its parts")
+                             "scripts/stimulus.py, one such pair for each part of the run")
     args = parser.parse_args(argv)
     try:
-        if len(args.files) % 2 or (args.kind == "tone" and len(args.files) != 2):
-            raise MeasureError("give a waveform file and a timing file for each part, and one pair for a tone")
+        if len(args.files) % 2:
+            raise MeasureError("give a waveform file and a timing file for each part")
         pairs = list(zip(args.files[::2], args.files[1::2]))
-        figures = ramp_figures(pairs) if args.kind == "ramp" else tone_figures(*pairs[0])
+        figures = ramp_figures(pairs) if args.kind == "ramp" else tone_figures(pairs)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

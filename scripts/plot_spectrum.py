@@ -17,14 +17,17 @@ def spectrum_dbc(spectrum, bin_index):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data")
-    parser.add_argument("timing")
     parser.add_argument("png")
+    parser.add_argument("files", nargs="+", metavar="data timing",
+                        help="waveform and timing file of each part of the run")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
-        par = dm.read_parameters(args.timing)
-        spectrum, bin_index = dm.tone_record(args.data, args.timing)
+        if len(args.files) % 2:
+            raise dm.MeasureError("give a waveform file and a timing file for each part")
+        pairs = list(zip(args.files[::2], args.files[1::2]))
+        par = dm.read_parameters(pairs[0][1])
+        spectrum, bin_index = dm.tone_record(pairs)
         value, spur_bin = dm.sfdr_of_spectrum(spectrum, bin_index)
     except dm.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -87,14 +87,21 @@ def ramp(folder, hold):
         write(folder, name, slots, parameters, about, clocks)
 
 
-def tone(folder, name, samples, bin_index, skip):
-    """A coherent full-scale tone: `skip` samples to settle, then the record."""
+def tone(folder, name, samples, bin_index, skip, first=0, count=None):
+    """A coherent full-scale tone: `skip` samples to settle, then `count` samples of the record from sample
+    `first` on. A part of a record starts its code pattern `first` samples later, so that parts simulated
+    side by side join at a sample boundary with the same history behind it."""
+    count = samples if count is None else count
     codes = tone_codes(samples, bin_index)
-    slots = [(START - PERIOD + n * PERIOD + CODE_LEAD, codes[n % samples]) for n in range(skip + samples + 1)]
+    slots = [(START - PERIOD + n * PERIOD + CODE_LEAD, codes[(first + n) % samples]) for n in range(skip + count + 1)]
     parameters = {"first_edge": START, "period": PERIOD, "samples": samples, "bin": bin_index, "skip": skip,
-                  "t_record_start": START + skip * PERIOD, "t_record_stop": START + (skip + samples) * PERIOD,
-                  "t_stop": START + (skip + samples + 1) * PERIOD}
-    write(folder, name, slots, parameters, f"{samples}-sample tone in bin {bin_index} at 100 MS/s")
+                  "first_sample": first, "count": count,
+                  "t_record_start": START + skip * PERIOD, "t_record_stop": START + (skip + count) * PERIOD,
+                  "t_stop": START + (skip + count + 1) * PERIOD}
+    about = f"{samples}-sample tone in bin {bin_index} at 100 MS/s"
+    if count != samples:
+        about += f", samples {first} to {first + count - 1} of the record"
+    write(folder, name, slots, parameters, about)
 
 
 def main():
@@ -107,6 +114,9 @@ def main():
     ramp(folder, args.hold)
     tone(folder, "tone", 256, 13, 16)        # 5.078 MHz
     tone(folder, "nyquist", 256, 103, 16)    # 40.23 MHz
+    # The nyquist bench simulates its record in two halves side by side
+    tone(folder, "nyquist_lower", 256, 103, 16, 0, 128)
+    tone(folder, "nyquist_upper", 256, 103, 16, 128, 128)
 
 
 if __name__ == "__main__":

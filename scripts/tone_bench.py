@@ -13,7 +13,9 @@ from model_run import ModelError, run_model
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-TONES = {"tone": "tone", "nyquist": "nyquist"}
+# Each tone's record and the parts that simulate it side by side, halves of the record at 40 MHz,
+# so that the whole-DAC tone does not hold up the end of a CI run as one long process
+TONES = {"tone": ("tone", ["tone"]), "nyquist": ("nyquist", ["nyquist_lower", "nyquist_upper"])}
 DELAY_DECK = BENCHES / "cell_delay.sp"
 LONG_DOUBLINGS = 5                  # 320 ns against 10 ns of off or on time in the cell-delay testbench
 
@@ -59,6 +61,14 @@ def cell_timing(text):
     }
 
 
+def record_power(parts):
+    """Mean power over the record from each part's (mean power over its samples, sample count)."""
+    total = sum(count for _, count in parts)
+    if not parts or total <= 0:
+        raise BenchError("no samples to average the power over")
+    return sum(power * count for power, count in parts) / total
+
+
 def figures(spectrum_figures, timing, model, power=None):
     result = {"sfdr_dbc": spectrum_figures["sfdr_dbc"], "spur_bin": spectrum_figures["spur_bin"]}
     if power is not None:
@@ -89,18 +99,20 @@ def main(argv=None):
     except KeyError as name:
         sys.exit(f"error: {name} not set: run this as a sign-off command bench")
 
-    name = TONES[args.tone]
-    stimulus = BENCHES / "stim" / f"{name}.inc"
-    timing_file = BENCHES / "stim" / f"{name}.par"
+    name, parts = TONES[args.tone]
+    stimuli = BENCHES / "stim"
     try:
-        spice_parts.run_decks([(BENCHES / f"{name}.sp", stimulus, name), (DELAY_DECK, None, "cell_delay")],
-                              folder, header, netlist)
-        spectrum_figures = dacmeasure.tone_figures(folder / name / f"{name}.dat", timing_file)
+        jobs = [(BENCHES / f"{name}.sp", stimuli / f"{part}.inc", part) for part in parts]
+        spice_parts.run_decks(jobs + [(DELAY_DECK, None, "cell_delay")], folder, header, netlist)
+        spectrum_figures = dacmeasure.tone_figures([(folder / part / f"{name}.dat", stimuli / f"{part}.par")
+                                                    for part in parts])
         power = None
         if args.tone == "nyquist":
-            power = printed_values((folder / name / "run.log").read_text(errors="replace"), ["power_mw"])["power_mw"]
+            power = record_power([(printed_values((folder / part / "run.log").read_text(errors="replace"),
+                                                  ["power_mw"])["power_mw"],
+                                   dacmeasure.read_parameters(stimuli / f"{part}.par")["count"]) for part in parts])
         timing = cell_timing((folder / "cell_delay" / "run.log").read_text(errors="replace"))
-        record = dacmeasure.read_parameters(timing_file)
+        record = dacmeasure.read_parameters(stimuli / f"{name}.par")
         model = run_model("tone", {
             "samples": int(record["samples"]), "bin": int(record["bin"]), "period_s": record["period"],
             "lsb_current_a": timing["lsb_current_a"], "pole_hz": timing["pole_hz"],

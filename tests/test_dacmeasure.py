@@ -169,6 +169,43 @@ def test_a_delay_moves_no_sfdr():
     assert first[1] == second[1]
 
 
+def write_tone_part(folder, name, delay, edge, first, count, lead=16):
+    """One part of the held tone as a run of its own: `lead` samples before its first measured one."""
+    time, values, codes = held_tone(delay, edge)
+    shift = (first - lead) * PERIOD
+    keep = (time >= shift - PERIOD) & (time <= shift + (lead + count + 1) * PERIOD)
+    local = time[keep] - shift + 100e-9
+    local = np.concatenate([[0.0], local])
+    levels = np.concatenate([[values[keep][0]], values[keep]])
+    np.savetxt(folder / f"{name}.dat", np.column_stack([local, levels / 2 + 1.7, local, -levels / 2 + 1.7]))
+    (folder / f"{name}.par").write_text(f"first_edge = 100e-9\nperiod = {PERIOD}\nsamples = {COUNT}\nbin = 103\n"
+                                        f"skip = {lead}\nfirst_sample = {first}\ncount = {count}\n")
+    return folder / f"{name}.dat", folder / f"{name}.par"
+
+
+def test_a_record_in_two_parts_reads_as_one(tmp_path):
+    whole = dm.tone_figures([write_tone_part(tmp_path, "whole", 0.45e-9, 0.1e-9, 0, COUNT)])
+    lower = write_tone_part(tmp_path, "lower", 0.45e-9, 0.1e-9, 0, COUNT // 2)
+    upper = write_tone_part(tmp_path, "upper", 0.45e-9, 0.1e-9, COUNT // 2, COUNT // 2)
+    for parts in ([lower, upper], [upper, lower]):
+        split = dm.tone_figures(parts)
+        assert split["sfdr_dbc"] == pytest.approx(whole["sfdr_dbc"], abs=1e-6)
+        assert split["spur_bin"] == whole["spur_bin"]
+
+
+def test_parts_that_miss_or_repeat_samples_fail(tmp_path):
+    lower = write_tone_part(tmp_path, "lower", 0.45e-9, 0.1e-9, 0, COUNT // 2)
+    upper = write_tone_part(tmp_path, "upper", 0.45e-9, 0.1e-9, COUNT // 2, COUNT // 2)
+    with pytest.raises(dm.MeasureError):
+        dm.tone_figures([lower])
+    with pytest.raises(dm.MeasureError):
+        dm.tone_figures([lower, lower, upper])
+    other = tmp_path / "other.par"
+    other.write_text(upper[1].read_text().replace("bin = 103", "bin = 13"))
+    with pytest.raises(dm.MeasureError):
+        dm.tone_figures([lower, (upper[0], other)])
+
+
 def test_record_outside_the_run_fails():
     time, values, codes = held_tone(0.45e-9, 0.1e-9)
     with pytest.raises(dm.MeasureError):

@@ -60,3 +60,11 @@ def test_agreement_is_the_distance_in_both_orders():
     assert "power_mw" not in low
     assert tb.figures({"sfdr_dbc": 55.0, "spur_bin": 23}, timing, {"model_sfdr_dbc": 55.0, "model_spur_bin": 23},
                       power=4.5)["power_mw"] == 4.5
+
+
+def test_record_power_weights_each_part_by_its_samples():
+    assert tb.record_power([(4.0, 128), (6.0, 128)]) == pytest.approx(5.0)
+    assert tb.record_power([(6.0, 192), (4.0, 64)]) == pytest.approx(5.5)
+    assert tb.record_power([(4.0, 64), (6.0, 192)]) == pytest.approx(5.5)
+    with pytest.raises(tb.BenchError):
+        tb.record_power([])
