@@ -19,8 +19,8 @@ BENCHES = ROOT / "benches"
 # timing run alone holds about 1.5 GB
 LANES = 1
 
-# Longest runs first
-DECKS = ("array_timing", "chain", "kick", "sensor_offsets", "cell_delay", "array_sigma", "tia")
+# The timing run last: it holds about 1.3 GB, and CI's first hour also carries the ramp and sense runs
+DECKS = ("chain", "kick", "sensor_offsets", "cell_delay", "array_sigma", "tia", "array_timing")
 
 RECORD = {"seeds": 200, "samples": 1024, "bin": 409, "period_s": 10e-9, "base_seed": 1}
 MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)

@@ -19,10 +19,6 @@ S_MV_PER_PS = 0.6275 * 40.765 / 45.0
 SKEW_PS = 20.0
 
 RUNS = {"unskewed": 0.0, "skewed": SKEW_PS}
-
-# Two of the four runs at a time: CI runs the three corners beside the ramp's parts, and at about
-# 0.9 GB a process all twelve at once took the machine to within 1 GB of its memory
-LANES = 2
 READINGS = ("vq_mv", "vi_mv", "qp", "qn", "ip", "in", "sat", "ramp_span_mv")
 VALUES = ("vq1_mv", "vq2_mv", "vi1_mv", "vi2_mv", "qp1", "qn1", "ip1", "in1", "sat1",
           "qp2", "qn2", "ip2", "in2", "sat2", "ramp_span_mv")
@@ -76,7 +72,7 @@ def main():
             stimulus.write_text(f".param clkt_skew={skew * 1e-12:.6g} chop_level={chop}\n")
             parts[name, chop] = stimulus
     try:
-        spice_parts.run_parts(DECK, list(parts.values()), folder, header, netlist, lanes=LANES)
+        spice_parts.run_parts(DECK, list(parts.values()), folder, header, netlist)
     except spice_parts.PartError as error:
         sys.exit(f"error: {error}")
 
