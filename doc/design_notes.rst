@@ -1682,30 +1682,56 @@ steps. The long testbenches therefore run as several ngspice processes in one co
   split run reads 0.0035 LSB and 0.0055 LSB.
 - The sense testbench runs its four measurements as four processes (see Sense testbench).
 
-CPU minutes per bench and corner, extracted array (merged), on this machine with other jobs
-running. Figures marked (s) were measured on the schematic array, which simulates as fast.
+- The nyquist testbench runs the two halves of its 256-sample record side by side, each with 16
+  samples of lead-in, and ``scripts/dacmeasure.py`` joins them at sample 128 (tested against the
+  record read whole).
 
-==================  =========  =========  =========  ==============================================
-Bench               tt         ss_cold    ff_hot     Note
-==================  =========  =========  =========  ==============================================
-fullscale           2.2        2          2          code 255 and code 0, static gates
-ramp                45 (s)     about 45   about 45   four processes of 10 to 12 minutes each
-nyquist             26 (s)                           256 samples, one process
-tone                26 (s)                           256 samples, one process, out of CI for now
-sense               82         about 82   about 82   four processes of about 21 minutes each, bypass
-tia                 0.1        0.1        0.1        operating points, AC and noise
-chain               3.5        3.6        3.5        2.02 us transient, array static
-kick                1.5        1.8        2.0        2.8 us transient, four comparators clocked
-array_sigma         2 x 0.8    2 x 0.5    2 x 0.5    two seeds, DC sweep
-array_timing        2 x 8.1    2 x 7.5    2 x 7.5    two seeds, 32 cells each, four edges a cell
-sensor_offsets      2 x 1.3    2 x 1.3    2 x 1.3    two seeds, operating point and bisection
-==================  =========  =========  =========  ==============================================
+CPU minutes and peak memory per process, per bench and corner, extracted array (merged). The CPU
+figures are ngspice's, summed over a bench's processes, from the clean-clone CI run of this revision
+(commit 531ea9e), where up to 26 ngspice processes shared the eight cores. They are about a third
+higher than the same runs take on a quiet machine (ramp 45, sense 82, nyquist 31, tone 25). The
+memory is the largest resident size of one process, sampled every 10 s.
 
-The configuration of the whole macro takes about 490 CPU minutes without the tone testbench, 250
-of them in the sense bench, and the array's own configuration about 30 (DRC, LVS and three fullscale
-runs on signoff's unmerged extraction). The clean-clone CI run of this revision took 4324 s
-(72 minutes) on eight cores, against the 45 minutes aimed at, and that of the revision before
-device bypass 4853 s.
+==================  =========  =========  =========  =======  ==========================================
+Bench               tt         ss_cold    ff_hot     MB       Note
+==================  =========  =========  =========  =======  ==========================================
+fullscale           2.8        2.8        2.9        708      code 255 and code 0, static gates
+ramp                60.0       61.1       57.4       758      four processes, two at a time from now on
+sense               118        136        106        935      four processes at once, bypass
+tia                 0.1        0.1        0.1        167      operating points, AC and noise
+mapping, sample 1   34         about 33   about 33   1470     seven decks one after the other, 200 dice
+mapping, sample 2   33         about 33   about 33   1470     of which the timing deck about 16
+nyquist             about 40                         933      one process here; as two halves, 38 in all
+tone                about 33                         758      out of CI from now on (make tone)
+sensor_model        5.3        5.6        5.4        399      the chain run and the model
+cell_delay          1.4                              708      inside nyquist, tone and mapping
+chain               4.5                              399      inside mapping and sensor_model
+sense_2fm           152                              917      make sense-2fm, four processes
+flow                over 100                         --       make flow, OpenROAD, not in CI
+==================  =========  =========  =========  =======  ==========================================
+
+The memory sets how many runs can share the machine. In the CI run above, the twelve ramp and twelve
+sense processes and two mapping runs held 23.2 GB of the machine's 23.5 GB for about an hour, and the
+run came within 0.9 GB of being stopped. The structure since then:
+
+- the ramp bench runs its parts two at a time, and the mapping bench its decks one at a time with
+  the 1.3 GB timing deck last;
+- the 5 MHz tone leaves CI (``make tone``), so that model_agreement is met outside it and listed as
+  such in ``signoff/pending``;
+- the nyquist record runs as two halves, so that the whole-DAC tone, whose row comes after the
+  mapping's in the locked order and so starts late, does not end the run as one 40-minute process.
+  ``signoff sim signoff/arrimap.toml nyquist --corner tt`` with the halves reads 56.50 dBc (bin 23),
+  4.808 mW and agree_db 0.05, against 56.51 dBc and 4.808 mW from the record run whole;
+- the array's own configuration runs beside the macro's with one job at a time (``make check``),
+  instead of after it.
+
+The configuration of the whole macro took about 870 CPU minutes in the CI run of commit 531ea9e
+(sense about 360, ramp 180, mapping 200, the two tones 73), and the array's own configuration about
+30 (DRC, LVS and three fullscale runs on signoff's unmerged extraction). That run passed 120 minutes
+of wall time while its tones, which started last, were still running, so it would not have landed.
+Without the 5 MHz tone and with the changes above, the run needs about 800 CPU minutes, which is
+about 100 to 115 minutes on eight cores, near the 120 after which a run does not land. The landing
+run of the revision before (4152 s) took about 520 CPU minutes.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice
