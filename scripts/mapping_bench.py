@@ -1,6 +1,5 @@
 """Mapping testbench: block runs of one corner and mismatch sample, then the model over 200 seeds."""
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -115,11 +114,7 @@ def model_parameters(logs):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as name:
-        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    folder, header, netlist = spice_parts.signoff_run()
     # Without a mismatch sample the sigmas would be the systematic spread alone, so the run stops
     # before spending its block runs.
     try:

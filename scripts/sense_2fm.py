@@ -103,11 +103,7 @@ def combine(plain, chopped):
 # BENCH
 
 def bench():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as name:
-        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    folder, header, netlist = spice_parts.signoff_run()
     parallel = int(os.environ.get("SENSE_2FM_PARALLEL", "4"))
     if parallel < 1:
         sys.exit("error: SENSE_2FM_PARALLEL must be at least 1")

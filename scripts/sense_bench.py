@@ -3,7 +3,6 @@
 Each run is one measurement of unary cell 0 against the reference, from the idle state, in an
 ngspice process of its own. The figures combine the runs and are printed as name = value for signoff.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -59,11 +58,7 @@ def figures(unskewed, skewed, scale=S_MV_PER_PS):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as name:
-        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    folder, header, netlist = spice_parts.signoff_run()
 
     parts = {}
     for name, skew in RUNS.items():

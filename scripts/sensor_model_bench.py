@@ -1,19 +1,14 @@
 """Sensor-model testbench: the chain run of one corner, and a +20 ps and a +1% cell through the model."""
-import os
 import sys
-from pathlib import Path
 
+import spice_parts
 from log_values import printed
 from mapping_bench import CHAIN, BenchError, run_decks
 from model_run import ModelError, run_model
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as name:
-        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    folder, header, netlist = spice_parts.signoff_run()
     try:
         chain = printed(run_decks(["chain"], folder, header, netlist)["chain"], CHAIN)
         if not chain["q_gain_mv_ua"] > 0:

@@ -56,6 +56,15 @@ def part_deck(deck_text, deck_folder, header, netlist, stimulus):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def signoff_run():
+    """The run folder, model header and cell netlist that signoff gives a command bench; stops the
+    script with an error where one is missing."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as name:
+        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+
+
 def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice", lanes=None):
     """Run every part in its own folder under work, at most `lanes` at once; fail if any part fails."""
     run_decks([(deck, stimulus, Path(stimulus).stem) for stimulus in stimuli], work, header, netlist, simulator,

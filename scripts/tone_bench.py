@@ -2,7 +2,6 @@
 the model with that run's figures, side by side. Printed as name = value for signoff."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -93,11 +92,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("tone", choices=sorted(TONES))
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as name:
-        sys.exit(f"error: {name} not set: run this as a sign-off command bench")
+    folder, header, netlist = spice_parts.signoff_run()
 
     name, parts = TONES[args.tone]
     stimuli = BENCHES / "stim"
