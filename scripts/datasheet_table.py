@@ -19,6 +19,13 @@ SOURCES = {
     "flow": "routed logic, OpenROAD",
 }
 TRANSISTORS = "extracted array, other blocks schematic"
+# Figures whose source differs from their bench's
+FIGURES = {
+    "mapping.sigma_amp_pct": "extracted array with the kit's mismatch models",
+    "mapping.sigma_t_ps": "extracted array with the kit's mismatch models",
+    "mapping.sigma_room_pct": "extracted array and sensor with the kit's mismatch models",
+    "nyquist.agree_db": "extracted array and model",
+}
 
 
 class TableError(Exception):
@@ -86,7 +93,7 @@ def table(rows, values):
             cells[0] = "not measured"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {SOURCES.get(bench, TRANSISTORS)} |")
+                     + f" | {FIGURES.get(row['figure'], SOURCES.get(bench, TRANSISTORS))} |")
     return "\n".join(lines) + "\n"
 
 

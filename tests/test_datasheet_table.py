@@ -41,6 +41,13 @@ def test_table_orders_samples_and_corners(tmp_path):
     assert lines[3] == "| span | 440 to 700 | mV | 534 |  | 624 | extracted array, other blocks schematic |"
 
 
+def test_a_mismatch_figure_of_the_mapping_bench_is_the_array_s(tmp_path):
+    config, values = write(tmp_path, "gain,tt sample 1,5.5,dB,schematic\n")
+    rows = [{"name": "sigma", "figure": "mapping.sigma_amp_pct", "min": 0.75, "unit": "%"}]
+    line = dt.table(rows, dt.read_values(values)).splitlines()[2]
+    assert line.endswith("| extracted array with the kit's mismatch models |")
+
+
 def test_row_without_values_is_said_plainly(tmp_path):
     config, values = write(tmp_path, "span,tt,534,mV,schematic\n")
     assert "| gain | at least 3 | dB | not measured |" in dt.table(dt.rows_of(config), dt.read_values(values))

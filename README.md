@@ -48,57 +48,58 @@ in the middle row, a ring of 260 dummy units, and H-tree buses to OUTP, OUTN, ME
 
 ## Results
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Full-scale differential current (mA), extracted array | 1.8 to 2.2 | 2.009 | 2.003 | 2.015 | fullscale |
-| Ramp settling error 8 ns after each step (LSB) | at most 0.5 | 0.014 | 0.018 | 0.021 | ramp |
-| Ramp endpoint INL (LSB) | at most 0.5 | 0.032 | 0.019 | 0.023 | ramp |
-| SFDR, full-scale tone at 40.2 MHz (dBc) | at least 55 | 57.8 |  |  | nyquist |
-| Supply power, same tone, sensor idle (mW) | at most 12 | 4.76 |  |  | nyquist |
-| Skew estimate for +20 ps (ps) | 15 to 25 | 20.3 | 22.1 | 17.8 | sense |
-| TIA quadrature difference for +20 ps (mV) | at least 3 | 11.53 | 12.56 | 10.12 | sense |
-| Digitised quadrature difference, chopped (counts) | at least 4 | 16 | 16 | 8 | sense |
-| Ramp rise over 256 counts (mV), own row | at least 440 | 534 | 455 | 624 | sense |
-| VCM above VRST (mV), own row | at least 192 | 217.5 | 237.0 | 196.2 | kick |
-| Ramp top above VCM (mV), own row | at least 192 | 319.2 | 219.1 | 432.7 | kick |
-| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 0.176 | 0.199 | 0.067 | kick |
-| Sensor Q conversion gain (mV/uA), ideal 45.0 | printed | 40.77 | 45.01 | 35.82 | chain (1) |
-| Sensor rotation (deg) | printed | 7.08 | 5.71 | 8.96 | chain (1) |
-| TIA differential phase margin (deg), mixer on / open | at least 60 | 90.6 / 77.5 | 97.0 / 82.7 | 82.0 / 71.7 | tia |
-| TIA common-mode phase margin (deg), mixer on / open | at least 60 | 73.7 / 83.2 | 79.6 / 81.7 | 65.1 / 75.1 | tia |
-| TIA virtual-ground impedance, differential (Ohm) | printed | 1.57 | 1.21 | 2.32 | tia |
-| TIA DC gain (dB) | printed | 105.2 | 107.9 | 101.1 | tia |
-| TIA supply current (uA) | printed | 370 | 350 | 385 | tia |
-| TIA output common mode above VCM (mV) | printed | 4.0 | 0.2 | 6.5 | tia |
-| TIA input noise, .noise estimate (nA rms) | under 10 | 5.3 | 4.3 | 6.9 | tia |
-| Unary sigma(I)/I over 64 cells (%), seeds 1, 2, own row | at least 0.75 | 1.42, 1.33 | 1.53, 1.44 | 1.30, 1.20 | array_sigma |
-| Cell timing spread sigma_t (ps), seeds 1, 2, own row | at most 6.7 | 4.18, 3.79 | 5.04, 4.33 | 3.77, 3.09 | array_timing |
-| sigma(I)/I that the window holds at full gain (%), seeds 1, 2, own row | at least 1.65 | 2.55, 2.43 | 2.23, 2.11 | 2.82, 2.96 | sensor_offsets |
+The datasheet (`doc/datasheet.md`) holds every row with its source. The main ones:
 
-Every figure not marked is from one clean-clone CI run of this revision (`.ci/run`, `signoff run`,
-2026-12-20), on the extracted array (signoff's extraction with the parallel units merged, see
-`doc/design_notes.rst`), with every other block on its schematic. tt is 1.80 V and 27 C, ss_cold
-1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and 85 C with both low. The own
-rows with seeds run the kit's mismatch models with two fixed seeds at each corner. The run took
-4324 s on eight cores and ended in SIGNOFF OPEN for the macro, with only the rows of the model, the
-logic bench and the flow open, and SIGNOFF PASS for the array's own configuration.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Full-scale differential current (mA) | 1.8 to 2.2 | 1.997 | 1.996 | 1.999 |
+| Ramp settling error 8 ns after each step (LSB) | at most 0.5 | 0.01407 | 0.01816 | 0.02101 |
+| Ramp endpoint INL (LSB) | at most 0.5 | 0.03183 | 0.01866 | 0.0228 |
+| SFDR, full-scale tone at 40.2 MHz, continuous output (dBc) | at least 55 | 56.51 |  |  |
+| Model against transistors at 40.2 MHz (dB), own row | at most 3 | 0.04604 |  |  |
+| Supply power, same tone, sensor idle, without the logic (mW) | at most 12 | 4.808 |  |  |
+| Median mapping gain over 200 dice, samples 1, 2 (dB), model | at least 3 | 5.26, 6.035 | 4.879, 5.541 | 5.576, 5.084 |
+| Median mapped SFDR at 39.9 MHz (dBc), model, stretch (2) | at least 55 | 59.52, 61.31 | 58.32, 60.2 | 61.07, 61.13 |
+| Skew estimate for +20 ps (ps) | 15 to 25 | 20.34 | 22.41 | 17.97 |
+| TIA quadrature difference for +20 ps (mV) | at least 3 | 11.56 | 12.74 | 10.22 |
+| Digitised quadrature difference, chopped (counts) | at least 4 | 10 | 12 | 8 |
+| Sensor model, +20 ps cell (ps), own row | 15 to 25 | 20.18 | 22.02 | 18.35 |
+| Sensor model, +1% cell (%), own row | 0.8 to 1.2 | 0.9545 | 1.101 | 0.8811 |
+| Ramp rise over 256 counts (mV), own row | at least 440 | 535 | 455.2 | 626.3 |
+| VCM above VRST (mV), own row | at least 192 | 217.5 | 237 | 196.2 |
+| Ramp top above VCM (mV), own row | at least 192 | 319.2 | 219.1 | 432.7 |
+| Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 0.1756 | 0.1991 | 0.0668 |
+| TIA differential phase margin (deg) | at least 60 | 77.5 | 82.74 | 71.65 |
+| TIA common-mode phase margin (deg) | at least 60 | 83.19 | 81.73 | 75.08 |
+| Unary sigma(I)/I, samples 1, 2 (%), own row | at least 0.75 | 1.424, 1.33 | 1.532, 1.436 | 1.3, 1.204 |
+| Cell timing spread sigma_t, samples 1, 2 (ps), own row | at most 6.7 | 4.181, 3.788 | 5.038, 4.335 | 3.772, 3.091 |
+| sigma(I)/I that the window holds (%), samples 1, 2, own row | at least 1.65 | 2.547, 2.433 | 2.231, 2.11 | 2.821, 2.963 |
+| Logic bench failures, own RTL and model | at most 0 | 0 |  |  |
+| Unknown output bits after reset | at most 0 | 0 |  |  |
 
-(1) From `signoff sim signoff/arrimap.toml chain --corner C` on this revision, on the extracted array,
-because CI runs no bench that no row uses.
+Every figure is from the in-session clean-clone CI run of commit 531ea9e (`.ci/run`, `signoff run`,
+2026-12-21), on the extracted array (signoff's extraction with the parallel units merged, see
+`doc/design_notes.rst`), with every other block on its schematic, except where a row says model. tt
+is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and
+85 C with both low. Samples 1 and 2 are the kit's mismatch models with two fixed seeds. The macro
+ended SPEC OPEN with 25 of 28 items passed, the three open ones the flow rows of `signoff/pending`.
+That run took longer than the 120 minutes after which a CI run does not land, because its 5 MHz and
+40 MHz tones started last. The 5 MHz tone (row model_agreement, 0.08 dB in that run) has since left
+CI for `make tone`, and the 40 MHz tone runs as two halves (see Simulation time in the design notes).
 
-The skew estimate divides the TIA quadrature difference by S = 0.5684 mV/ps, the ideal 0.6275 mV/ps
-scaled by the chain bench's Q gain at tt on the extracted array (40.77 mV/uA) against its ideal
-45.0 mV/uA. The two-stage TIA holds the sensor gain at 91% of the ideal, and it moves +10.4% and
--12.1% over the corners, about as Rf does (+9.7% and -10.5%). Each TIA senses its common mode at its
-outputs, so the window holds a 3 sigma cell error beside the idle offsets at every corner. The
-digitised difference reads 16, 16 and 8 counts where the voltages and ramps give about 11, 14 and 8:
-the comparators sample TIA outputs that carry about 50 mV of common-mode ripple from the commutating
-mixer, so the counts move on a grid of two, and single runs without device bypass read 8 at every corner
-(listed in `signoff/pending`). The sense bench runs with ngspice's device bypass, which saves a
-quarter of its time (see Simulation time in the design notes). The TIA's input noise is an estimate
-from .noise, because ngspice has no periodic noise analysis. The power figure holds the supplies,
-loads, IREF and clock sources, not the logic, whose share comes from OpenSTA once the logic has its
-flow.
+(2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
+stops. The figures are those that the sampled runs print.
+
+The model takes each corner's delays from the cell-delay testbench as the centroids of the
+differential step, which carry the charge where the transistors put it. It agrees with the 40 MHz
+tone within 0.05 dB and with the 5 MHz tone within 0.08 dB. Over 200 dice the mapping gains 4.9 to
+6.0 dB of median SFDR at 39.9 MHz. The skew estimate divides the TIA quadrature difference by S =
+0.5684 mV/ps, the ideal 0.6275 mV/ps scaled by the chain bench's Q gain at tt against its ideal
+45.0 mV/uA. The digitised difference reads 10, 12 and 8 counts, where the voltages and ramps give
+about 11, 14 and 8, because the comparators sample TIA outputs that carry common-mode ripple from
+the commutating mixer (listed in `signoff/pending`). The TIA's input noise is an estimate from
+.noise, because ngspice has no periodic noise analysis. The power figure holds the supplies, loads,
+IREF and clock sources, not the logic, whose share is open.
 
 Crossed corners (ss at 85 C and 1.71 V, ff at -20 C and 1.89 V, ff at 85 C and 1.71 V, sf, fs, and
 the resistor and capacitor corners crossed) run the fullscale, tia, chain and kick benches outside
@@ -119,8 +120,8 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. Its simulations take about 500 CPU minutes, 72 minutes on eight cores,
-over the 45 minutes aimed at, most of it in the sense and ramp benches (CPU table in
+or SIGNOFF OPEN. Its simulations take about 800 CPU minutes, about 100 to 115 minutes on eight
+cores, over the 45 minutes aimed at, most of it in the sense, ramp and mapping benches (CPU table in
 `doc/design_notes.rst`):
 
     make check

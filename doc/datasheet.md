@@ -54,18 +54,67 @@ A calibration takes about 76,000 clocks (0.76 ms at 100 MHz).
 
 ## Specification
 
-SPEC_TABLE
+Every figure below is from the in-session clean-clone CI run of commit 531ea9e (`bash .ci/run`,
+2026-12-21), on the extracted array with every other block on its schematic. The table is written by
+`scripts/datasheet_table.py` from that run's values (`make datasheet RUN=FOLDER`). Samples 1 and 2
+are the kit's mismatch models with two fixed seeds. That run still held the 5 MHz tone (row
+model_agreement), which CI now leaves out to stay inside its time limit (`make tone`). mapped_sfdr is
+a stretch row without samples, which the mapping bench cannot serve without mismatch; the sampled
+runs print it: 59.5 and 61.3 dBc at tt, 58.3 and 60.2 at ss_cold, 61.1 and 61.1 at ff_hot (model).
+The three flow rows are open: the flow script exists but is not in CI (see `signoff/pending`). The
+power holds the supplies, loads, IREF and clock sources, not the logic, whose share from OpenSTA is
+open.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| full_scale_current | 1.8 to 2.2 | mA | 1.997 | 1.996 | 1.999 | extracted array, other blocks schematic |
+| ramp_settling | at most 0.5 | LSB | 0.01407 | 0.01816 | 0.02101 | extracted array, other blocks schematic |
+| sensor_skew | 15 to 25 | ps | 20.34 | 22.41 | 17.97 | extracted array, other blocks schematic |
+| sensor_difference | at least 3 | mV | 11.56 | 12.74 | 10.22 | extracted array, other blocks schematic |
+| tia_phase_margin | at least 60 | deg | 77.5 | 82.74 | 71.65 | extracted array, other blocks schematic |
+| mapping_gain | at least 3 | dB | 5.26, 6.035 | 4.879, 5.541 | 5.576, 5.084 | model, with the extracted array's mismatch runs |
+| power | at most 12 | mW | 4.808 |  |  | extracted array, other blocks schematic |
+| model_agreement | at most 3 | dB | 0.07664 |  |  | extracted array and model |
+| mapped_sfdr (stretch) | at least 55 | dBc | not measured |  |  | model, with the extracted array's mismatch runs |
+| nyquist_sfdr | at least 55 | dBc | 56.51 |  |  | extracted array, other blocks schematic |
+| ramp_inl | at most 0.5 | LSB | 0.03183 | 0.01866 | 0.0228 | extracted array, other blocks schematic |
+| sensor_chain | at least 4 | counts | 10 | 12 | 8 | extracted array, other blocks schematic |
+| tia_cm_phase_margin | at least 60 | deg | 83.19 | 81.73 | 75.08 | extracted array, other blocks schematic |
+| logic_bench | at most 0 | checks | 0 |  |  | RTL and model, Verilator |
+| logic_reset | at most 0 | bits | 0 |  |  | RTL, Icarus |
+| flow_setup_slack | at least 0 | ns | not measured |  |  | routed logic, OpenROAD |
+| flow_hold_slack | at least 0 | ns | not measured |  |  | routed logic, OpenROAD |
+| flow_violations | at most 0 | markers | not measured |  |  | routed logic, OpenROAD |
+| model_agreement_40mhz | at most 3 | dB | 0.04604 |  |  | extracted array and model |
+| sensor_model_skew | 15 to 25 | ps | 20.18 | 22.02 | 18.35 | model, with the chain run |
+| sensor_model_amplitude | 0.8 to 1.2 | % | 0.9545 | 1.101 | 0.8811 | model, with the chain run |
+| rtl_unit_benches | at most 0 | checks | 0 |  |  | RTL, Icarus |
+| ramp_window | at least 440 | mV | 535 | 455.2 | 626.3 | extracted array, other blocks schematic |
+| window_below_vcm | at least 192 | mV | 217.5 | 237 | 196.2 | extracted array, other blocks schematic |
+| window_above_vcm | at least 192 | mV | 319.2 | 219.1 | 432.7 | extracted array, other blocks schematic |
+| comparator_kick | at most 0.5 | mV | 0.1756 | 0.1991 | 0.0668 | extracted array, other blocks schematic |
+| array_sigma_amp | at least 0.75 | % | 1.424, 1.33 | 1.532, 1.436 | 1.3, 1.204 | extracted array with the kit's mismatch models |
+| array_sigma_t | at most 6.7 | ps | 4.181, 3.788 | 5.038, 4.335 | 3.772, 3.091 | extracted array with the kit's mismatch models |
+| sensor_window_room | at least 1.65 | % | 2.547, 2.433 | 2.231, 2.11 | 2.821, 2.963 | extracted array and sensor with the kit's mismatch models |
+
+The 40 MHz spectrum of the whole DAC reads 56.5 dBc at tt with no mismatch. Over 200 dice of the model
+with the extracted array's sigmas, natural order gives a median of 53.4 to 56.0 dBc and dynamic-mismatch
+mapping 58.3 to 61.3 dBc. Static-mismatch mapping gains as much here, because at 3 to 5 ps of timing
+spread a cell's timing error at 40 MHz is about 0.1% against 1.2% to 1.5% of amplitude error.
 
 ## Curves
 
-![40 MHz spectrum of one die in natural order and with dynamic-mismatch mapping](datasheet_spectrum.png)
+The curves are drawn by `make datasheet` from the same run: the model's curves from the mapping
+bench's parameters of tt, sample 1, and the transistor curves from the ramp and sense runs at tt.
 
-![SFDR at 39.9 MHz over 200 dice](datasheet_sfdr_dice.png)
+![40 MHz spectrum of one die in natural order and with dynamic-mismatch mapping, model](datasheet_spectrum.png)
 
-![Mid-scale carry](datasheet_carry.png)
+![SFDR at 39.9 MHz over 200 dice in three orders, model](datasheet_sfdr_dice.png)
 
-![INL and DNL](datasheet_linearity.png)
+![Mid-scale carry at tt, extracted array](datasheet_carry.png)
 
-![Sensor transfer](datasheet_sensor.png)
+![INL and DNL at tt, extracted array](datasheet_linearity.png)
+
+![Sensor transfer, model lines and transistor points at +20 ps](datasheet_sensor.png)
 
 ![Layout of the drawn array](arrimap_array_layout.png)
