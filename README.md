@@ -83,8 +83,8 @@ Every figure is from the in-session clean-clone CI run of commit 531ea9e (`.ci/r
 is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and
 85 C with both low. Samples 1 and 2 are the kit's mismatch models with two fixed seeds. The macro
 ended SPEC OPEN with 25 of 28 items passed, the three open ones the flow rows of `signoff/pending`.
-That run took longer than the 120 minutes after which a CI run does not land, because its 5 MHz and
-40 MHz tones started last. The 5 MHz tone (row model_agreement, 0.08 dB in that run) has since left
+That run took 9385 s, longer than the 120 minutes after which a CI run does not land, because its
+5 MHz and 40 MHz tones started last; the array's own configuration gave SIGNOFF PASS. The 5 MHz tone (row model_agreement, 0.08 dB in that run) has since left
 CI for `make tone`, and the 40 MHz tone runs as two halves (see Simulation time in the design notes).
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
