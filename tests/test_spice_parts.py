@@ -99,10 +99,13 @@ def test_a_failing_part_fails_the_run(tmp_path):
 
 
 def test_lanes_bound_the_runs_at_once(tmp_path):
-    # A stand-in simulator that notes when it starts while another run is still going
+    # A stand-in simulator that marks itself running, waits, and then notes how many runs are marked:
+    # each run's own marker, so no two runs race on one file.
+    marks = tmp_path / "marks"
+    marks.mkdir()
     simulator = tmp_path / "simulator"
-    simulator.write_text(f"#!/bin/sh\n[ -e {tmp_path}/busy ] && echo overlap >> {tmp_path}/overlaps\n"
-                         f"touch {tmp_path}/busy\nsleep 0.3\nrm -f {tmp_path}/busy\n")
+    simulator.write_text(f"#!/bin/sh\ntouch {marks}/$$\nsleep 1\nls {marks} | wc -l >> {tmp_path}/counts\n"
+                         f"rm -f {marks}/$$\n")
     simulator.chmod(0o755)
     deck, netlist = tmp_path / "deck.sp", tmp_path / "cells.spice"
     deck.write_text("title\n.end\n")
@@ -112,7 +115,13 @@ def test_lanes_bound_the_runs_at_once(tmp_path):
         stimulus = tmp_path / f"part{index}.inc"
         stimulus.write_text("* part\n")
         stimuli.append(stimulus)
+
+    def counts():
+        values = [int(line) for line in (tmp_path / "counts").read_text().split()]
+        (tmp_path / "counts").unlink()
+        return values
+
     sp.run_parts(deck, stimuli, tmp_path / "one", "h", netlist, simulator=str(simulator), lanes=1)
-    assert not (tmp_path / "overlaps").exists()
+    assert counts() == [1, 1, 1]
     sp.run_parts(deck, stimuli, tmp_path / "all", "h", netlist, simulator=str(simulator))
-    assert (tmp_path / "overlaps").exists()
+    assert max(counts()) == 3
