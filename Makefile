@@ -39,9 +39,9 @@ check: test
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# The 5 MHz tone with the model at tt, outside CI
+# The 5 MHz tone with the model at tt
 tone: all
-	signoff sim corners/arrimap_long.toml tone --corner tt --out build/tone
+	signoff sim signoff/arrimap.toml tone --corner tt --out build/tone
 
 # Main job at the typical corner: the whole DAC converting a 40 MHz tone
 demo: all
@@ -96,20 +96,20 @@ crossed: all
 sweep:
 	signoff sim signoff/arrimap.toml tia_sweep --corner ss_cold --out build/sweep
 
-# Sense testbench at 2fm with a late turn-on of cell 0, one corner after another, recorded in
-# doc/sense_2fm.txt. Each corner runs four ngspice processes of about 20 CPU minutes.
+# Sense testbench at 2fm with a late turn-on of cell 0, the three corners side by side, recorded in
+# doc/sense_2fm.txt. Each corner runs four ngspice processes of about 20 CPU minutes (0.9 GB each).
 SENSE_2FM_CORNERS := tt ss_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 sense-2fm: all
-	@mkdir -p build/sense_2fm
-	set -o pipefail; for corner in $(SENSE_2FM_CORNERS); do \
-	  rm -rf build/sense_2fm/$$corner; \
-	  signoff sim signoff/arrimap.toml sense_2fm --corner $$corner --out build/sense_2fm/$$corner \
-	    | tee build/sense_2fm/$$corner.log || exit 1; \
-	done
-	$(PYTHON) scripts/sense_2fm.py record $(foreach corner,$(SENSE_2FM_CORNERS),$(corner)=build/sense_2fm/$(corner)) \
-	  > build/sense_2fm/sense_2fm.txt
-	cp build/sense_2fm/sense_2fm.txt doc/sense_2fm.txt
+	rm -rf build/sense_2fm
+	set -o pipefail; signoff sim signoff/arrimap.toml sense_2fm --corner $(subst $(space),$(comma),$(SENSE_2FM_CORNERS)) \
+	  -j 3 --out build/sense_2fm | tee build/sense_2fm.log
+	$(PYTHON) scripts/sense_2fm.py record $(foreach corner,$(SENSE_2FM_CORNERS),$(corner)=build/sense_2fm) \
+	  > build/sense_2fm.txt
+	cp build/sense_2fm.txt doc/sense_2fm.txt
 	cat doc/sense_2fm.txt
 
 # The logic through the stock OpenROAD flow, its routed slack and violations, and its power with the

@@ -125,6 +125,7 @@ XRload_n3 vdda outn3 0 sky130_fd_pr__res_high_po w=1 l=0.98 m=14
 XRmeas_p3 vdda measp3 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRmeas_n3 vdda measn3 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 
+.option klu
 .dc Vstep 0 15 1
 
 * CELL CURRENTS

@@ -247,6 +247,7 @@ XCpad_n1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XRmeas_p1 vdda measp1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRmeas_n1 vdda measn1 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 
+.option klu
 .tran 0.5n 660n
 
 * CROSSING TIMES

@@ -123,6 +123,7 @@ XCpad_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XRmeas_p vdda measp 0 sky130_fd_pr__res_high_po w=1 l=4.98
 XRmeas_n vdda measn 0 sky130_fd_pr__res_high_po w=1 l=4.98
 
+.option klu
 .tran 0.5n 700n
 
 * DELAYS

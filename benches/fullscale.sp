@@ -142,6 +142,7 @@ XRmeas_p vdda measp 0 sky130_fd_pr__res_high_po w=1 l=4.98
 XRmeas_n vdda measn 0 sky130_fd_pr__res_high_po w=1 l=4.98
 
 * MEASUREMENTS
+.option klu
 .tran 10p 32n
 .meas tran i_code255 avg i(Vsense_p) from=8n to=12n
 .meas tran i_code0 avg i(Vsense_p) from=28n to=32n

@@ -74,6 +74,7 @@ vrf_top rf_top 0 0.7
 vrf_bottom rf_bottom 0 0.6
 XRf_copy rf_top rf_bottom 0 sky130_fd_pr__res_high_po w=0.69 l=105
 
+.option klu
 .tran 0.5n 1u
 
 .control

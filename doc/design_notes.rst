@@ -1682,13 +1682,13 @@ steps. The long testbenches therefore run as several ngspice processes in one co
   split run reads 0.0035 LSB and 0.0055 LSB.
 - The sense testbench runs its four measurements as four processes (see Sense testbench).
 
-- The nyquist testbench runs the two halves of its 256-sample record side by side, each with 16
-  samples of lead-in, and ``scripts/dacmeasure.py`` joins them at sample 128 (tested against the
-  record read whole).
+- The nyquist and tone testbenches run the two halves of their 256-sample records side by side,
+  each with 16 samples of lead-in, and ``scripts/dacmeasure.py`` joins them at sample 128 (tested
+  against the record read whole).
 
 CPU minutes and peak memory per process, per bench and corner, extracted array (merged). The CPU
-figures are ngspice's, summed over a bench's processes, from the clean-clone CI run of this revision
-(commit 531ea9e), where up to 26 ngspice processes shared the eight cores. They are about a third
+figures are ngspice's, summed over a bench's processes, from the clean-clone CI run of commit
+531ea9e, where up to 26 ngspice processes shared the eight cores. They are about a third
 higher than the same runs take on a quiet machine (ramp 45, sense 82, nyquist 31, tone 25). The
 memory is the largest resident size of one process, sampled every 10 s.
 
@@ -1700,9 +1700,10 @@ ramp                60.0       61.1       57.4       758      four processes, tw
 sense               118        136        106        935      four processes at once, bypass
 tia                 0.1        0.1        0.1        167      operating points, AC and noise
 mapping, sample 1   34         about 33   about 33   1470     seven decks one after the other, 200 dice
-mapping, sample 2   33         about 33   about 33   1470     of which the timing deck about 16
+mapping, sample 2   33         about 33   about 33   1470     of which the timing deck about 16 (KLU
+                                                              since then, about half)
 nyquist             about 40                         933      one process here; as two halves, 38 in all
-tone                about 33                         758      out of CI from now on (make tone)
+tone                about 33                         758      one process here; as two halves since then
 sensor_model        5.3        5.6        5.4        399      the chain run and the model
 cell_delay          1.4                              708      inside nyquist, tone and mapping
 chain               4.5                              399      inside mapping and sensor_model
@@ -1716,8 +1717,7 @@ run came within 0.9 GB of being stopped. The structure since then:
 
 - the ramp bench runs its parts two at a time, and the mapping bench its decks one at a time with
   the 1.3 GB timing deck last;
-- the 5 MHz tone leaves CI (``make tone``), so that model_agreement is met outside it and listed as
-  such in ``signoff/pending``;
+- the 5 MHz tone runs as two halves of its record, like the 40 MHz tone below, and stays in CI;
 - the nyquist record runs as two halves, so that the whole-DAC tone, whose row comes after the
   mapping's in the locked order and so starts late, does not end the run as one 40-minute process.
   ``signoff sim signoff/arrimap.toml nyquist --corner tt`` with the halves reads 56.50 dBc (bin 23),
@@ -1780,6 +1780,18 @@ Attempts at the 45-minute aim, each recorded with its figures:
   memory after about 22 minutes: on the unmerged extraction each ngspice process holds 1.9 GB, and
   the macro's benches already held most of the machine's 23 GB. The configurations run one after the
   other again.
+- Attempt 6, the KLU solver in the block decks. The timing, cell-delay, sensor-offset, DC sigma
+  and fullscale decks still used ngspice's default sparse solver, which the whole-DAC decks had
+  left long before. The 32-cell timing deck with ``.option klu`` at tt (``signoff sim`` with
+  ``--samples 2``, both samples side by side beside other runs) took 7.4 minutes of wall time, and
+  without it more than 12.5 CPU minutes, when it was stopped unfinished. Every one of the 128 rise
+  and fall delays of both samples was the same to the printed digit as in the CI run of commit
+  531ea9e. The option is kept in all five decks.
+- Attempt 7, device bypass in the timing and ramp decks. On the same two samples at tt the timing
+  deck with bypass moved single delays by up to 6.3 ps and the means by about 1 ps, and sigma_t of
+  sample 1 read 5.07 ps against 4.18 ps. The ramp bench at tt with bypass read settle_lsb = 0.0239
+  and inl_lsb = 0.0365 against 0.0141 and 0.0318 without it. Both decks judge effects of that size,
+  so bypass stays in the sense bench alone.
 
 The aim is therefore not met. Under the present circuit the sense bench alone needs about 250 CPU
 minutes over three corners, 31 minutes of eight cores, before any other bench runs.
@@ -1818,6 +1830,10 @@ saturated              1 if any of the sixteen counts hit 0 or 255
 Design failures
 ---------------
 
+- Lane test racing on one file (test). The test of the part runner's lanes had every stand-in run
+  look for one shared marker file before touching it, so runs started in the same instant could
+  miss each other, and a clean-clone CI run failed on it. Each run now marks itself with a file of
+  its own, waits a second and counts the marks.
 - SFDR read from period means (measurement). The tone benches read SFDR from the mean of each clock
   period, which drops the hold's sinc and folds the images back: the 40 MHz tone read 57.84 dBc that
   way and 56.51 dBc from the spectrum of its continuous output. Every SFDR is now the continuous

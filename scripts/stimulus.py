@@ -114,7 +114,9 @@ def main():
     ramp(folder, args.hold)
     tone(folder, "tone", 256, 13, 16)        # 5.078 MHz
     tone(folder, "nyquist", 256, 103, 16)    # 40.23 MHz
-    # The nyquist bench simulates its record in two halves side by side
+    # The tone benches simulate their records in two halves side by side
+    tone(folder, "tone_lower", 256, 13, 16, 0, 128)
+    tone(folder, "tone_upper", 256, 13, 16, 128, 128)
     tone(folder, "nyquist_lower", 256, 103, 16, 0, 128)
     tone(folder, "nyquist_upper", 256, 103, 16, 128, 128)
 

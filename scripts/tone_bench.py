@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 # Each tone's record and the parts that simulate it side by side, halves of the record at 40 MHz,
 # so that the whole-DAC tone does not hold up the end of a CI run as one long process
-TONES = {"tone": ("tone", ["tone"]), "nyquist": ("nyquist", ["nyquist_lower", "nyquist_upper"])}
+TONES = {"tone": ("tone", ["tone_lower", "tone_upper"]), "nyquist": ("nyquist", ["nyquist_lower", "nyquist_upper"])}
 DELAY_DECK = BENCHES / "cell_delay.sp"
 LONG_DOUBLINGS = 5                  # 320 ns against 10 ns of off or on time in the cell-delay testbench
 

@@ -129,8 +129,7 @@ cores, over the 45 minutes aimed at, most of it in the sense, ramp and mapping b
 Other targets: `make` builds the logic image for the co-simulation, the model with Verilator, the
 array's GDS from `layout/arrimap_array.tcl` and the merged extraction that the benches simulate;
 `make datasheet RUN=FOLDER` redraws the datasheet's curves and writes its table from a `signoff run`
-folder; `make tone` runs the 5 MHz tone beside the model at tt, the run of the model_agreement row,
-which CI leaves out for time; `make flow` runs the logic through the stock OpenROAD flow on sky130hd and OpenSTA's power
+folder; `make tone` runs the 5 MHz tone beside the model at tt alone, the run of the model_agreement row; `make flow` runs the logic through the stock OpenROAD flow on sky130hd and OpenSTA's power
 with the 40 MHz tone's activity; `make sense-2fm` runs the sense testbench with the LO at 50 MHz at the
 three corners and records it in `doc/sense_2fm.txt`; `make layout-png`
 redraws the layout picture; `make tolerance` reruns the ramp bench at reltol 1e-5 and records the
