@@ -39,6 +39,7 @@ module arrimap_logic (
   logic         sort_align, store_write, store_skip, sort_start, sort_busy, sort_done;
   logic [10:0]  store_data;
   logic [659:0] vectors;
+  logic         calibration_clk;
 
   // DECODER
   arrimap_decoder decoder (
@@ -64,9 +65,16 @@ module arrimap_logic (
 
   assign error = rank_error | sense_error;
 
+  // CALIBRATION CLOCK
+  // The sequencer and the sorter stop between calibrations, so that only the decoder's path and the
+  // sensing sequence toggle while the DAC converts. They still see every clock of reset.
+  arrimap_clock_gate calibration_gate (
+    .clk, .enable (!rst_n | calibrate | cal_busy | sort_busy), .gated_clk (calibration_clk)
+  );
+
   // CALIBRATION SEQUENCE
   arrimap_control control (
-    .clk, .rst_n, .calibrate, .lo_sync, .lo_sel,
+    .clk (calibration_clk), .rst_n, .calibrate, .lo_sync, .lo_sel,
     .sense_start (control_start), .sense_cell (control_cell),
     .sense_harmonic (control_harmonic), .sense_chop (control_chop),
     .sense_done (done), .sense_error, .sense_saturated (saturated),
@@ -80,7 +88,8 @@ module arrimap_logic (
   // SORTER
   // The store's parallel view is left unused here; the logic bench reads it.
   arrimap_sorter sorter (
-    .clk, .rst_n, .align (sort_align), .store_write, .store_skip, .store_data, .start (sort_start),
+    .clk (calibration_clk), .rst_n, .align (sort_align), .store_write, .store_skip, .store_data,
+    .start (sort_start),
     .busy (sort_busy), .done (sort_done), .rank_table (sort_ranks), .vectors
   );
 

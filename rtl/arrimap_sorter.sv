@@ -31,6 +31,7 @@ module arrimap_sorter (
   logic [5:0]      remaining;      // rotations left to align
   logic            shift_store;    // the store rotates at the end of this clock
   logic            store_enable;   // the store rotates or takes a word
+  logic            store_clk;
   logic [XW-1:0]   total [4];      // ring of sum v over the cells, head is the current dimension
   logic [XW-1:0]   running [4];    // ring of S, the sum of w over the placed cells
   logic [XW-1:0]   trial [4];      // ring of S + w of the candidate
@@ -88,19 +89,24 @@ module arrimap_sorter (
                            | (partial_carry & partial_product);
 
   // STORE
-  // The 660 store flops take their enable from flops only: the sequencer's write and skip, or
-  // shift_store, which the sequence below sets one clock ahead of each rotation.
+  // The 660 store flops sit behind their own clock gate and load on every clock it passes, so no
+  // enable reaches them. The gate opens in reset too, as the store resets synchronously.
   assign store_enable = shift_store | store_write | store_skip;
 
-  always_ff @(posedge clk) begin
+  arrimap_clock_gate store_gate (.clk, .enable (store_enable | !rst_n), .gated_clk (store_clk));
+
+  always_ff @(posedge store_clk) begin
     if (!rst_n) begin
       for (int w = 0; w < 60; w++) store[w] <= '0;
-      head_index <= '0;
-    end else if (store_enable) begin
+    end else begin
       for (int w = 0; w < 59; w++) store[w] <= store[w + 1];
-      store[59]  <= store_write ? store_data : store[0];
-      head_index <= (head_index == 6'd59) ? '0 : head_index + 6'd1;
+      store[59] <= store_write ? store_data : store[0];
     end
+  end
+
+  always_ff @(posedge clk) begin
+    if (!rst_n)            head_index <= '0;
+    else if (store_enable) head_index <= (head_index == 6'd59) ? '0 : head_index + 6'd1;
   end
 
   always_comb
@@ -404,5 +410,26 @@ module arrimap_sorter (
   end
 
   assign busy = state != IDLE;
+
+endmodule
+
+
+// Clock gate. The flow maps it to the library's integrated clock gating cell.
+module arrimap_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (.CK (clk), .E (enable), .GCK (gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
