@@ -12,6 +12,9 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(ARRIMAP_ROOT)/,$(filter-out rtl/arrimap_cosim.sv,$(RTL_SOURCES)))
 export SDC_FILE = $(FLOW_DIR)/arrimap_logic.sdc
 
+# The platform's clock gate model becomes the kit's integrated clock gating cell only with this define
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # Timing corners
 # The flow repairs setup at the slow corner and hold at both.
 export CORNERS = slow fast

@@ -53,6 +53,7 @@ module arrimap_control (
   logic [2:0]          period;
   logic [3:0]          good_periods;   // bit 3 set once eight periods are seen
   logic [59:0]         natural;
+  logic                use_natural;    // the next load gives natural order, not the sorter's
   logic [10:0]         in_phase, quadrature;   // v of I and Q, accumulated serially
   logic [7:0]          in_phase_count, quadrature_count;
   logic                in_phase_carry, quadrature_carry;
@@ -100,7 +101,7 @@ module arrimap_control (
       store_data   <= '0;
       sort_start   <= 1'b0;
       rank_valid   <= 1'b0;
-      rank_table   <= '0;
+      use_natural  <= 1'b1;
       busy         <= 1'b0;
       done         <= 1'b0;
       error        <= 1'b0;
@@ -249,12 +250,13 @@ module arrimap_control (
           end
         end
 
+        // The sorter holds its table until the next sort, so the load reads it straight.
         SORT: if (sort_done) begin
-          rank_table <= sort_ranks;
-          rank_valid <= 1'b1;
-          timer      <= 9'd2;
-          expired    <= 1'b0;
-          state      <= LOAD;
+          use_natural <= 1'b0;
+          rank_valid  <= 1'b1;
+          timer       <= 9'd2;
+          expired     <= 1'b0;
+          state       <= LOAD;
         end
 
         // The decoder answers a load three clocks after it.
@@ -269,12 +271,12 @@ module arrimap_control (
 
         // Natural order goes back in, whatever an earlier calibration had loaded.
         FAIL: begin
-          lo_sel     <= 1'b0;
-          rank_table <= natural;
-          rank_valid <= 1'b1;
-          timer      <= 9'd2;
-          expired    <= 1'b0;
-          state      <= FINISH;
+          lo_sel      <= 1'b0;
+          use_natural <= 1'b1;
+          rank_valid  <= 1'b1;
+          timer       <= 9'd2;
+          expired     <= 1'b0;
+          state       <= FINISH;
         end
 
         FINISH: if (expired) begin
@@ -292,6 +294,7 @@ module arrimap_control (
     end
   end
 
+  assign rank_table     = use_natural ? natural : sort_ranks;
   assign sense_cell     = target;
   assign sense_harmonic = harmonic;
   assign sense_chop     = chop;
