@@ -24,5 +24,14 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY = 0.40
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.60
+
+# The router's pin access weighs every pair of abutting cells' access patterns against each other,
+# which took 6 CPU minutes at every call with the cells packed. A site on each side leaves no cell
+# abutting another.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Clock tree
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
