@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power of the routed logic in OpenSTA, with the activity of the nyquist tone from an Icarus run."""
+"""Power of the routed logic in OpenSTA, with the activity of the nyquist tone from a gate-level Icarus run."""
 import argparse
 import os
 import re
@@ -12,10 +12,14 @@ from stimulus import CODE_LEAD, tone_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 RESULTS = "results/sky130hd/arrimap_logic/base"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ANNOTATED_LINE = re.compile(r"^Annotated (\d+) pin activities", re.MULTILINE)
+ANNOTATED_LINE = re.compile(r"^vcd\s+(\d+)$", re.MULTILINE)
+UNANNOTATED_LINE = re.compile(r"^unannotated\s+(\d+)$", re.MULTILINE)
+LEAST_ANNOTATED = 0.5
 TOTAL_LINE = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\b", re.MULTILINE)
 
 
@@ -62,21 +66,18 @@ def parse_power(text):
 
 
 def parse_annotation(text):
-    """Pins that the VCD annotated. The RTL's VCD names the ports and not the netlist's inner nets, so
-    the timer carries the ports' activity through the netlist; a VCD that annotates nothing is an error."""
-    matches = ANNOTATED_LINE.findall(text)
-    if len(matches) != 1 or int(matches[0]) == 0:
-        raise PowerError("the VCD annotated no pin of the netlist")
-    return int(matches[0])
-
-
-def rtl_sources():
-    """RTL_SOURCES of rtl/Makefile.inc without the co-simulation wrapper."""
-    text = (ROOT / "rtl/Makefile.inc").read_text().replace("\\\n", " ")
-    match = re.search(r"^RTL_SOURCES\s*:?=\s*(.+)$", text, re.MULTILINE)
-    if not match:
-        raise PowerError("no RTL_SOURCES in rtl/Makefile.inc")
-    return [ROOT / name for name in match.group(1).split() if not name.endswith("arrimap_cosim.sv")]
+    """Pins that the VCD annotated, out of all. The VCD comes from the synthesized netlist, so the
+    buffers, clock tree and hold cells that the flow added later take the timer's propagated activity.
+    A VCD that annotates under half of the pins names another netlist, and is an error."""
+    annotated = ANNOTATED_LINE.findall(text)
+    unannotated = UNANNOTATED_LINE.findall(text)
+    if len(annotated) != 1 or len(unannotated) != 1:
+        raise PowerError("no activity annotation report")
+    pins = int(annotated[0])
+    total = pins + int(unannotated[0])
+    if total == 0 or pins < LEAST_ANNOTATED * total:
+        raise PowerError(f"the VCD annotated only {pins} of {total} pins")
+    return pins, total
 
 
 def run(command, work, log_name, env=None):
@@ -87,11 +88,17 @@ def run(command, work, log_name, env=None):
     return result.stdout
 
 
-def activity(work, par_file):
+def activity(work, flow_dir, par_file):
+    """VCD of the synthesized netlist on the kit's functional cell models, zero delay, over the record."""
     slots, first_slot, record_start, record_stop = code_schedule(read_par(par_file))
     (work / "codes.hex").write_text("".join(f"{code:02x}\n" for code in slots))
-    run(["iverilog", "-g2012", "-s", "power_tb", "-o", "power_tb.vvp", str(FLOW / "power_tb.sv"),
-         *map(str, rtl_sources())], work, "iverilog.log")
+    sources = [FLOW / "power_tb.sv", Path(flow_dir) / RESULTS / "1_2_yosys.v",
+               *(KIT / "verilog" / name for name in CELL_MODELS)]
+    for path in sources:
+        if not path.is_file():
+            raise PowerError(f"no file {path}")
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", "power_tb", "-o", "power_tb.vvp",
+         *map(str, sources)], work, "iverilog.log")
     output = run(["vvp", "-n", "power_tb.vvp", "+codes=codes.hex", f"+slots={len(slots)}",
                   f"+first_slot={first_slot}", f"+record_start={record_start}",
                   f"+record_stop={record_stop}", "+vcd=tone.vcd"], work, "vvp.log")
@@ -102,8 +109,7 @@ def activity(work, par_file):
 
 def power(work, flow_dir, vcd):
     results = Path(flow_dir) / RESULTS
-    lib_dir = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-    files = {"POWER_LIB": lib_dir / TYPICAL_LIB, "POWER_NETLIST": results / "6_final.v",
+    files = {"POWER_LIB": KIT / "lib" / TYPICAL_LIB, "POWER_NETLIST": results / "6_final.v",
              "POWER_SPEF": results / "6_final.spef", "POWER_SDC": FLOW / "arrimap_logic.sdc", "POWER_VCD": vcd}
     for name, path in files.items():
         if not Path(path).is_file():
@@ -127,11 +133,13 @@ def main():
     work = Path(args.out).resolve() / "logic_power"
     work.mkdir(parents=True, exist_ok=True)
     try:
-        milliwatts, pins = power(work, Path(args.flow_dir).resolve(), activity(work, args.par))
+        flow_dir = Path(args.flow_dir).resolve()
+        milliwatts, (pins, total) = power(work, flow_dir, activity(work, flow_dir, args.par))
     except (PowerError, OSError, ValueError) as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1
     print(f"logic_vcd_pins = {pins}")
+    print(f"logic_pins = {total}")
     print(f"logic_power_mw = {milliwatts:.4f}")
     return 0
 

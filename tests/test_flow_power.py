@@ -74,10 +74,18 @@ def test_garbled_par_fails(tmp_path):
 # VCD ANNOTATION
 
 def test_annotated_pins_read():
-    assert logic_power.parse_annotation("Annotated 105 pin activities.\nvcd 105\nunannotated 36378\n") == 105
+    text = "Annotated 19103 pin activities.\nvcd         19103\nunannotated  1670\n"
+    assert logic_power.parse_annotation(text) == (19103, 20773)
 
 
-@pytest.mark.parametrize("text", ["Annotated 0 pin activities.\n", "", "Annotated pin activities\n"])
-def test_no_annotation_fails(text):
-    with pytest.raises(logic_power.PowerError, match="annotated no pin"):
+def test_annotation_of_under_half_the_pins_fails():
+    text = "Annotated 105 pin activities.\nvcd           105\nunannotated 20668\n"
+    with pytest.raises(logic_power.PowerError, match="only 105 of 20773"):
+        logic_power.parse_annotation(text)
+
+
+@pytest.mark.parametrize("text", ["Annotated 0 pin activities.\nvcd 0\nunannotated 0\n", "",
+                                  "vcd 12\n", "vcd twelve\nunannotated 3\n"])
+def test_missing_or_empty_annotation_fails(text):
+    with pytest.raises(logic_power.PowerError):
         logic_power.parse_annotation(text)
