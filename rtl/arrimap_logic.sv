@@ -39,7 +39,7 @@ module arrimap_logic (
   logic         sort_align, store_write, store_skip, sort_start, sort_busy, sort_done;
   logic [10:0]  store_data;
   logic [659:0] vectors;
-  logic         calibration_clk;
+  logic         calibration_clk, sense_clk;
 
   // DECODER
   arrimap_decoder decoder (
@@ -53,8 +53,12 @@ module arrimap_logic (
   assign sense_harmonic = cal_busy ? control_harmonic : harmonic;
   assign sense_chop     = cal_busy ? control_chop     : chop;
 
+  // The sensing sequence stops between readings. Its cell data pass through without a register, and
+  // its phase and LO sync are taken afresh at every start.
+  arrimap_clock_gate sense_gate (.clk, .enable (!rst_n | sense_start | busy), .gated_clk (sense_clk));
+
   arrimap_sense sense (
-    .clk, .rst_n,
+    .clk (sense_clk), .rst_n,
     .start (sense_start), .cell_index (sense_cell), .lo_sync,
     .harmonic (sense_harmonic), .chop (sense_chop), .cmp,
     .d_in ({binary, 1'b1, unary}),
@@ -66,8 +70,8 @@ module arrimap_logic (
   assign error = rank_error | sense_error;
 
   // CALIBRATION CLOCK
-  // The sequencer and the sorter stop between calibrations, so that only the decoder's path and the
-  // sensing sequence toggle while the DAC converts. They still see every clock of reset.
+  // The sequencer and the sorter stop between calibrations, so that only the decoder toggles while
+  // the DAC converts. Like the sensing sequence, they still see every clock of reset.
   arrimap_clock_gate calibration_gate (
     .clk, .enable (!rst_n | calibrate | cal_busy | sort_busy), .gated_clk (calibration_clk)
   );
