@@ -27,9 +27,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.60
 
-# The router's pin access weighs every pair of abutting cells' access patterns against each other,
-# which took 6 CPU minutes at every call with the cells packed. A site on each side leaves no cell
-# abutting another.
+# The router's pin access checks every pair of access patterns of each two abutting cells, which took
+# 6 to 8 CPU minutes at each of its two calls. A site of padding on each side of every cell keeps most
+# cells apart and brings it under 2 CPU minutes.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
