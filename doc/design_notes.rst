@@ -1589,23 +1589,55 @@ Flow and the logic's power
 
 ``scripts/flow_bench.py`` runs the stock OpenROAD flow on sky130hd on ``arrimap_logic``, with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 10 ns clock and a 5% derate in the
-constraints, and prints the worst routed setup and hold slack and the routing markers.
-``scripts/logic_power.py`` runs the RTL in Icarus with the 40 MHz tone's codes, and OpenSTA's power
-with that activity on the routed netlist. Neither is in CI yet:
+constraints, and prints the worst routed setup and hold slack and the routing markers. It runs in CI
+as the flow bench on two cores. ``scripts/logic_power.py`` then runs the synthesized netlist on the
+kit's cell models in Icarus (zero delay) with the 40 MHz tone's codes, and gives OpenSTA's power at
+tt with that activity on the routed netlist and the flow's parasitics.
 
-- The decoder and sensing sequence alone routed clean with 1.82 ns of setup and 0.12 ns of hold
-  slack in 10.4 CPU minutes.
-- The word-parallel sorter ended repair at -6.72 ns of setup slack at the slow corner, all on its
-  running sum. At 40% utilization global routing used 60% and 64% of met1 and met2, and detailed
-  routing stayed above 5000 markers. At 25% it fell to 43% and 47%, and the markers to 3406 after
-  three iterations, mostly met1 shorts, whose cause was not found.
-- The bit-serial sorter (6057 cells) stood at -3.1 ns after the floorplan's repair, on the enable
-  of its 660-flop store, before placement's buffering. That run was stopped to leave the machine to
-  the CI run.
-- After clock-tree synthesis of the word-parallel sorter, OpenSTA gave 12.48 mW at tt with the tone's
-  activity, 6.57 mW of it in the flops and 5.75 mW in the clock tree, because about 1500 flops are
-  clocked at 100 MHz while no calibration runs. With the 4.81 mW of the supplies that is about 17 mW
-  against 12 mW, so the calibration logic's clock must be gated outside a calibration.
+The sequencer and sorter run on a clock gate that opens only in reset and during a calibration, the
+sensing sequence on one that opens in reset and for a reading, and the sorter's 660-flop store on its
+own gate, so that its flops need no enable. Each gate is the kit's integrated clock gating cell in
+the flow and a latch and an AND in simulation. The decoder takes the sorter's table or natural order
+through a select in the sequencer instead of a 60-flop copy. The place runs at 50% utilization and
+0.60 density, with one site of padding beside every cell, and the clock tree is built from clkbuf_4
+and clkbuf_8.
+
+==========================  ===========  ==========  ==========  =======  ========  ========
+Run                         Setup (ns)   Hold (ns)   Markers     CPU min  Wall min  Power mW
+==========================  ===========  ==========  ==========  =======  ========  ========
+sequence and sorter gated   0.601        0.065       0           35.1     21.2      2.21
+sensing sequence gated too  0.358        0.083       0           46.7     27.1      1.77
+==========================  ===========  ==========  ==========  =======  ========  ========
+
+Both runs are ``signoff sim signoff/arrimap.toml flow`` in a work tree on two cores. In the second
+the flops take 0.68 mW, the logic 0.26 mW and the clock tree 0.83 mW, and the gated clocks do not
+toggle while the tone runs. Most of the flops left are the decoder's 157, of which the 135 rank and
+table flops change only at a rank load. The worst setup path runs from the sensing state to the
+cell outputs at the slow corner, and the worst hold path from the sorter's rank table to the
+decoder at the fast corner. Detailed routing takes 26 to 37 of the CPU minutes, in four to seven
+iterations, and the rest of the flow about 9.
+
+Failures met on the way:
+
+- Store enable fanout. The store's 660 flops each had an enable mux on one net, and the floorplan's
+  repair, which inserts no buffers, stalled at -3.1 ns. With the store behind its own clock gate the
+  floorplan stood at -0.43 ns on the sorter's ring enables, which placement's repair buffered.
+- Hold after clock-tree synthesis. The latency between the root and the gated trees left 1665 to
+  2006 failing hold endpoints, which hold repair fixed with about 85 to 140 buffers.
+- Pin access. The router's pin access took 6 to 8 CPU minutes at each of its two calls, on every
+  pair of access patterns of abutting cells. One site of padding beside every cell in global and
+  detailed placement brought each call under 2 minutes.
+- Sparse floorplan. At 25% utilization the die was 504 um square, with 3330 tap cells among 9678
+  instances and 164 mm of wire. It now runs at 50% with density 0.60.
+- Power from port activity. With a VCD of the RTL ports only, OpenSTA derives each flop's output
+  from its D input starting at zero duty, so the sequencer's one-hot idle bit read as busy and both
+  gate enables came out at duty 1. The logic read 12.89 mW that way on a routed netlist that reads
+  2.21 mW from the gate-level run, which annotates about 92% of the routed pins. The script now
+  fails below half.
+- Earlier, before the gates: the word-parallel sorter ended repair at -6.72 ns of setup slack on
+  its running sum and did not converge in detailed routing (3406 markers after three iterations at
+  25% utilization), and after clock-tree synthesis it read 12.48 mW, about 1500 flops clocked at
+  100 MHz while no calibration runs.
 
 Sensing at 2fm
 --------------
@@ -1614,9 +1646,21 @@ Sensing at 2fm
 still at 25 MHz, cell 0 turning on 20 ps late and off on time against the unskewed run, each reading
 chopped by one clock. A pulse of half the drive period that turns on dt late loses about
 2 I_u fm dt of its second harmonic, twice the estimate of the plan, which gives S dt / 2 = 5.68 mV
-at tt. ``doc/sense_2fm.txt`` records 5.84 mV of Q and 0.20 mV of I at tt (8 counts of Q), and an
-unskewed Q of -2.48 mV, the pair's own duty-cycle difference. ss_cold and ff_hot were not run: the
-run costs about 150 CPU minutes a corner, four processes of about 38.
+at tt. ``doc/sense_2fm.txt`` records the three corners, run side by side at commit 0118b77 (twelve
+processes of 36 to 40 CPU minutes each):
+
+=========  ===========  ===========  ==========  ==========  ===============
+Corner     dQ (mV)      dI (mV)      dQ counts   dI counts   unskewed Q (mV)
+=========  ===========  ===========  ==========  ==========  ===============
+tt         5.96         0.17         6           0           -2.52
+ss_cold    6.48         0.15         8           1           -5.96
+ff_hot     5.23         0.23         5           0           -1.80
+=========  ===========  ===========  ==========  ==========  ===============
+
+The Q difference follows the conversion gain over the corners, as the skew estimate at fm does, and
+the I difference stays under 0.25 mV. The unskewed Q is the pair's own duty-cycle difference. An
+earlier run at tt, on the logic before the sequencer took over lo_sel, read 5.84 mV and 8 counts;
+the changes between the two runs were not separated.
 
 Crossed corners
 ---------------
@@ -1708,7 +1752,7 @@ sensor_model        5.3        5.6        5.4        399      the chain run and 
 cell_delay          1.4                              708      inside nyquist, tone and mapping
 chain               4.5                              399      inside mapping and sensor_model
 sense_2fm           152                              917      make sense-2fm, four processes
-flow                over 100                         --       make flow, OpenROAD, not in CI
+flow                35 to 47                         --       OpenROAD on two cores, in CI from now on
 ==================  =========  =========  =========  =======  ==========================================
 
 The memory sets how many runs can share the machine. In the CI run above, the twelve ramp and twelve
@@ -1853,10 +1897,11 @@ Design failures
   permutation check missed by about 2 ns, takes three clocks.
 - Detailed routing of the logic did not converge (flow). At 40% utilization and 0.60 density the
   word-parallel logic stayed above 5000 markers, and at 25% and 0.40 it stood at 3406 after three
-  iterations, mostly met1 shorts. Open, with the flow rows.
-- Calibration logic clocked while idle (power). OpenSTA puts about 12.5 mW in the flops and clock
-  tree of the word-parallel logic with the sensor idle. Open: the calibration logic's clock must be
-  gated outside a calibration before the logic's share joins the power row.
+  iterations, mostly met1 shorts. The bit-serial logic with its clock gates routes clean at 50% with
+  padding beside every cell (see Flow and the logic's power).
+- Calibration logic clocked while idle (power). OpenSTA put about 12.5 mW in the flops and clock
+  tree of the word-parallel logic with the sensor idle. The sequencer, sorter and sensing sequence
+  now run on gated clocks, and the routed logic reads 1.77 mW.
 - 2fm estimate off by two (plan). The plan took a duty-cycle error dt as I_u fm dt of second
   harmonic, but a pulse of half the period that turns on dt late loses about 2 I_u fm dt. The 2fm run
   reads 5.84 mV of Q at tt against 5.68 mV from the corrected estimate.

@@ -245,7 +245,8 @@ spectrum was recomputed from the ``make demo`` run of a clean clone.
        whose figures are recorded in doc/sense_2fm.txt. The circuit fault names a short own row, the
        sensor-model bench, which passes the chain bench's gain and rotation through the sensor model.
        The mapping bench takes sigma_t from one 32-cell run per sample and runs its decks one after the
-       other. No fault names a sense, ramp, nyquist, tone or mapping row.
+       other, and the block decks use the KLU solver, which halves the timing deck. Both tones run as
+       two halves of their records. No fault names a sense, ramp, nyquist, tone or mapping row.
      - .ci/run prints its wall time; the design notes keep CPU minutes and peak memory per bench and
        corner.
    * - SFDR was read from the mean of each clock period, which drops the hold's sinc and folds the

@@ -37,8 +37,9 @@ sensing sequence, calibration sequencer and sorter) runs with the transistors in
 self-checking bench runs whole calibrations of it in Verilator against the real-number model. The
 model (`model/`, SystemVerilog) sums each cell's edge train as a Fourier series, takes its delays from
 a cell-delay run and its sigmas from the extracted array's mismatch runs at the same corner, and shows
-the mapping's gain over 200 dice. The logic's OpenROAD flow and its power are scripted but not yet in
-CI. The list of open items is `signoff/pending`, and the datasheet is `doc/datasheet.md`.
+the mapping's gain over 200 dice. The logic goes through the stock OpenROAD flow on sky130hd in CI,
+with its routed slack and OpenSTA's power over the 40 MHz record. The list of open items is
+`signoff/pending`, and the datasheet is `doc/datasheet.md`.
 
 ![Layout of the drawn array](doc/arrimap_array_layout.png)
 
