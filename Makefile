@@ -39,9 +39,9 @@ check: test
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# The 5 MHz tone with the model at tt
+# The 5 MHz tone with the model at tt, outside CI
 tone: all
-	signoff sim signoff/arrimap.toml tone --corner tt --out build/tone
+	signoff sim corners/arrimap_long.toml tone --corner tt --out build/tone
 
 # Main job at the typical corner: the whole DAC converting a 40 MHz tone
 demo: all
@@ -113,10 +113,9 @@ sense-2fm: all
 	cat doc/sense_2fm.txt
 
 # The logic through the stock OpenROAD flow, its routed slack and violations, and its power with the
-# 40 MHz tone's activity
-flow:
-	$(PYTHON) scripts/flow_bench.py build/flow
-	$(PYTHON) scripts/logic_power.py build/flow build/flow
+# 40 MHz tone's activity, outside CI
+flow: all
+	signoff sim corners/arrimap_long.toml flow --out build/flow
 
 # Drawn array, from the Magic script and the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

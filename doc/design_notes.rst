@@ -1559,6 +1559,14 @@ no more than static-mismatch mapping here: at sigma_t of 3 to 5 ps a cell's timi
 is 2 pi f sigma_t, about 0.1%, against 1.2% to 1.5% of amplitude error, so the amplitude half of the
 vector sets the order. The sensor's window held every die (saturated_pct 0).
 
+The mapping bench at tt with the KLU block decks (``signoff sim signoff/arrimap.toml mapping --corner
+tt --samples 2``, commit 0118b77) read gain_db 5.77 and 5.99 and mapped 60.54 to 61.27 dBc, with the
+same sigma_amp, sigma_t and window room as the CI run of commit 531ea9e to four digits. Its
+cell-delay run of sample 1 gave 595.3 and 608.1 ps, growths of 5.70 and 6.14 ps and a pole of 820.7
+MHz, against 594.3 and 611.4 ps, 5.80 and 5.47 ps and 824.6 MHz in that CI run, and the comparator
+offsets moved by under 1%. The cause of the change was not isolated; the 32-cell timing deck gave
+the same delays with and without KLU.
+
 Logic
 -----
 
@@ -1589,8 +1597,8 @@ Flow and the logic's power
 
 ``scripts/flow_bench.py`` runs the stock OpenROAD flow on sky130hd on ``arrimap_logic``, with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 10 ns clock and a 5% derate in the
-constraints, and prints the worst routed setup and hold slack and the routing markers. It runs in CI
-as the flow bench on two cores. ``scripts/logic_power.py`` then runs the synthesized netlist on the
+constraints, and prints the worst routed setup and hold slack and the routing markers. It runs on two
+cores as the flow bench of ``corners/arrimap_long.toml`` (``make flow``), outside CI for time. ``scripts/logic_power.py`` then runs the synthesized netlist on the
 kit's cell models in Icarus (zero delay) with the 40 MHz tone's codes, and gives OpenSTA's power at
 tt with that activity on the routed netlist and the flow's parasitics.
 
@@ -1747,12 +1755,12 @@ mapping, sample 1   34         about 33   about 33   1470     seven decks one af
 mapping, sample 2   33         about 33   about 33   1470     of which the timing deck about 16 (KLU
                                                               since then, about half)
 nyquist             about 40                         933      one process here; as two halves, 38 in all
-tone                about 33                         758      one process here; as two halves since then
+tone                about 33                         758      as two halves since then, make tone
 sensor_model        5.3        5.6        5.4        399      the chain run and the model
 cell_delay          1.4                              708      inside nyquist, tone and mapping
 chain               4.5                              399      inside mapping and sensor_model
 sense_2fm           152                              917      make sense-2fm, four processes
-flow                35 to 47                         --       OpenROAD on two cores, in CI from now on
+flow                35 to 47                         --       OpenROAD on two cores, make flow
 ==================  =========  =========  =========  =======  ==========================================
 
 The memory sets how many runs can share the machine. In the CI run above, the twelve ramp and twelve
@@ -1761,7 +1769,9 @@ run came within 0.9 GB of being stopped. The structure since then:
 
 - the ramp bench runs its parts two at a time, and the mapping bench its decks one at a time with
   the 1.3 GB timing deck last;
-- the 5 MHz tone runs as two halves of its record, like the 40 MHz tone below, and stays in CI;
+- the 5 MHz tone runs as two halves of its record, like the 40 MHz tone below, and with the logic's
+  flow it runs outside CI (``make tone``, ``make flow``, from ``corners/arrimap_long.toml``), so that
+  model_agreement and the flow rows are met outside it and listed as such in ``signoff/pending``;
 - the nyquist record runs as two halves, so that the whole-DAC tone, whose row comes after the
   mapping's in the locked order and so starts late, does not end the run as one 40-minute process.
   ``signoff sim signoff/arrimap.toml nyquist --corner tt`` with the halves reads 56.50 dBc (bin 23),
@@ -1773,9 +1783,16 @@ The configuration of the whole macro took about 870 CPU minutes in the CI run of
 (sense about 360, ramp 180, mapping 200, the two tones 73), and the array's own configuration about
 30 (DRC, LVS and three fullscale runs on signoff's unmerged extraction). That run passed 120 minutes
 of wall time while its tones, which started last, were still running, so it would not have landed.
-Without the 5 MHz tone and with the changes above, the run needs about 800 CPU minutes, which is
-about 100 to 115 minutes on eight cores, near the 120 after which a run does not land. The landing
-run of the revision before (4152 s) took about 520 CPU minutes.
+The landing run of the revision before (4152 s) took about 520 CPU minutes.
+
+The in-session clean-clone run of commit 3ab02cf held both tones as halves, the flow bench and the
+KLU decks. At 80 minutes of wall time it had used 539 CPU minutes (ngspice and OpenROAD, sampled every
+10 s), about 6.9 a minute with about twenty processes on the eight cores, and the sense and ramp runs
+were still going: per corner the sense bench took about 100 CPU minutes there against 82 on a quiet
+machine, the ramp bench about 50, and the mapping bench 20.6 per sample (timing 8.2, chain 4.4,
+kick 3.4, offsets 1.9, DC sigma 1.4, cell delay 1.2). At that rate the whole run needs about 130
+minutes, past the 120 after which a run does not land, so the 5 MHz tone and the flow (about 80 CPU
+minutes together, both late in the locked order) run outside CI again.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice

@@ -37,9 +37,9 @@ sensing sequence, calibration sequencer and sorter) runs with the transistors in
 self-checking bench runs whole calibrations of it in Verilator against the real-number model. The
 model (`model/`, SystemVerilog) sums each cell's edge train as a Fourier series, takes its delays from
 a cell-delay run and its sigmas from the extracted array's mismatch runs at the same corner, and shows
-the mapping's gain over 200 dice. The logic goes through the stock OpenROAD flow on sky130hd in CI,
-with its routed slack and OpenSTA's power over the 40 MHz record. The list of open items is
-`signoff/pending`, and the datasheet is `doc/datasheet.md`.
+the mapping's gain over 200 dice. The logic goes through the stock OpenROAD flow on sky130hd, with
+its routed slack and OpenSTA's power over the 40 MHz record (`make flow`, outside CI for time). The
+list of open items is `signoff/pending`, and the datasheet is `doc/datasheet.md`.
 
 ![Layout of the drawn array](doc/arrimap_array_layout.png)
 
@@ -85,8 +85,17 @@ is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high,
 85 C with both low. Samples 1 and 2 are the kit's mismatch models with two fixed seeds. The macro
 ended SPEC OPEN with 25 of 28 items passed, the three open ones the flow rows of `signoff/pending`.
 That run took 9385 s, longer than the 120 minutes after which a CI run does not land, because its
-5 MHz and 40 MHz tones started last; the array's own configuration gave SIGNOFF PASS. The 5 MHz tone (row model_agreement, 0.08 dB in that run) has since left
-CI for `make tone`, and the 40 MHz tone runs as two halves (see Simulation time in the design notes).
+5 MHz and 40 MHz tones started last; the array's own configuration gave SIGNOFF PASS. Since then the
+block decks use the KLU solver (the same 128 delays of both samples at tt, to the printed digit), the
+logic's clocks are gated (the cosimulation's outputs are the same at every clock over 60000 clocks
+of codes and sense readings in Icarus), and the tones run as two halves of their records. Later
+runs at tt with `signoff sim` (commits 0118b77 and 3ab02cf): the 5 MHz tone 60.96 dBc on transistors
+and 61.03 dBc in the model (0.075 dB, row model_agreement), the mapping bench's two samples with the
+sigmas of the table and median gains of 5.77 and 5.99 dB (its cell-delay run of sample 1 gave
+595.3 and 608.1 ps against 594.3 and 611.4 ps in the run of commit 531ea9e, a change whose cause
+was not isolated), the fullscale bench 1.9971 mA, and the flow 0.358 ns of setup slack, 0.083 ns of hold slack, no
+routing markers and 1.77 mW of logic power. The 5 MHz tone and the flow run outside CI for time
+(`make tone`, `make flow`), and `signoff/pending` lists their rows as met outside it.
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
 stops. The figures are those that the sampled runs print.
@@ -130,7 +139,9 @@ cores, over the 45 minutes aimed at, most of it in the sense, ramp and mapping b
 Other targets: `make` builds the logic image for the co-simulation, the model with Verilator, the
 array's GDS from `layout/arrimap_array.tcl` and the merged extraction that the benches simulate;
 `make datasheet RUN=FOLDER` redraws the datasheet's curves and writes its table from a `signoff run`
-folder; `make tone` runs the 5 MHz tone beside the model at tt alone, the run of the model_agreement row; `make flow` runs the logic through the stock OpenROAD flow on sky130hd and OpenSTA's power
+folder; `make tone` runs the 5 MHz tone beside the model at tt, the run of the model_agreement row,
+which CI leaves out for time; `make flow` runs the logic through the stock OpenROAD flow on sky130hd and OpenSTA's power,
+outside CI,
 with the 40 MHz tone's activity; `make sense-2fm` runs the sense testbench with the LO at 50 MHz at the
 three corners and records it in `doc/sense_2fm.txt`; `make layout-png`
 redraws the layout picture; `make tolerance` reruns the ramp bench at reltol 1e-5 and records the

@@ -58,12 +58,15 @@ Every figure below is from the in-session clean-clone CI run of commit 531ea9e (
 2026-12-21), on the extracted array with every other block on its schematic. The table is written by
 `scripts/datasheet_table.py` from that run's values (`make datasheet RUN=FOLDER`). Samples 1 and 2
 are the kit's mismatch models with two fixed seeds. That run still held the 5 MHz tone (row
-model_agreement), which CI now leaves out to stay inside its time limit (`make tone`). mapped_sfdr is
+model_agreement), which CI now leaves out to stay inside its time limit (`make tone`); a later run at
+tt read 60.96 dBc on transistors and 61.03 dBc in the model (0.075 dB). mapped_sfdr is
 a stretch row without samples, which the mapping bench cannot serve without mismatch; the sampled
 runs print it: 59.5 and 61.3 dBc at tt, 58.3 and 60.2 at ss_cold, 61.1 and 61.1 at ff_hot (model).
-The three flow rows are open: the flow script exists but is not in CI (see `signoff/pending`). The
-power holds the supplies, loads, IREF and clock sources, not the logic, whose share from OpenSTA is
-open.
+The three flow rows were not run in that CI run. The flow (`make flow`, outside CI for time) routes
+the logic with 0.358 ns of setup slack at the slow corner, 0.083 ns of hold slack at the fast corner
+and no routing markers (`signoff sim` of the flow bench, commit 3ab02cf). The power holds the
+supplies, loads, IREF and clock sources, not the logic, whose routed share from OpenSTA with the
+40 MHz record's activity is 1.77 mW in the same flow run.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
