@@ -1790,9 +1790,11 @@ KLU decks. At 80 minutes of wall time it had used 539 CPU minutes (ngspice and O
 10 s), about 6.9 a minute with about twenty processes on the eight cores, and the sense and ramp runs
 were still going: per corner the sense bench took about 100 CPU minutes there against 82 on a quiet
 machine, the ramp bench about 50, and the mapping bench 20.6 per sample (timing 8.2, chain 4.4,
-kick 3.4, offsets 1.9, DC sigma 1.4, cell delay 1.2). At that rate the whole run needs about 130
-minutes, past the 120 after which a run does not land, so the 5 MHz tone and the flow (about 80 CPU
-minutes together, both late in the locked order) run outside CI again.
+kick 3.4, offsets 1.9, DC sigma 1.4, cell delay 1.2). Its spec check passed all 28 items of the
+macro, the flow rows and model_agreement among them, after 7963 s, past the 120 minutes after which a
+run does not land, so the 5 MHz tone and the flow (about 80 CPU minutes together, both late in the
+locked order) run outside CI again. The nyquist record was also tried as four quarters, which took
+about 45 CPU minutes against 31 for the halves, and was not kept.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice

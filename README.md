@@ -95,7 +95,9 @@ sigmas of the table and median gains of 5.77 and 5.99 dB (its cell-delay run of 
 595.3 and 608.1 ps against 594.3 and 611.4 ps in the run of commit 531ea9e, a change whose cause
 was not isolated), the fullscale bench 1.9971 mA, and the flow 0.358 ns of setup slack, 0.083 ns of hold slack, no
 routing markers and 1.77 mW of logic power. The 5 MHz tone and the flow run outside CI for time
-(`make tone`, `make flow`), and `signoff/pending` lists their rows as met outside it.
+(`make tone`, `make flow`), and `signoff/pending` lists their rows as met outside it. The
+in-session clean-clone CI run of commit 3ab02cf, which still held both, passed all 28 spec items of
+the macro after 133 minutes.
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
 stops. The figures are those that the sampled runs print.
