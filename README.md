@@ -97,7 +97,7 @@ was not isolated), the fullscale bench 1.9971 mA, and the flow 0.358 ns of setup
 routing markers and 1.77 mW of logic power. The 5 MHz tone and the flow run outside CI for time
 (`make tone`, `make flow`), and `signoff/pending` lists their rows as met outside it. The
 in-session clean-clone CI run of commit 3ab02cf, which still held both, passed all 28 spec items of
-the macro after 133 minutes.
+the macro about 137 minutes after it started.
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
 stops. The figures are those that the sampled runs print.
