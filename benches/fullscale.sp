@@ -141,9 +141,10 @@ XCpad_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XRmeas_p vdda measp 0 sky130_fd_pr__res_high_po w=1 l=4.98
 XRmeas_n vdda measn 0 sky130_fd_pr__res_high_po w=1 l=4.98
 
-* MEASUREMENTS
 .option klu
 .tran 10p 32n
+
+* MEASUREMENTS
 .meas tran i_code255 avg i(Vsense_p) from=8n to=12n
 .meas tran i_code0 avg i(Vsense_p) from=28n to=32n
 .meas tran ifs_ma param='(i_code255-i_code0)*1e3'

@@ -12,8 +12,8 @@ from model_run import ModelError, run_model
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-# Each tone's record and the parts that simulate it side by side, halves of the record at 40 MHz,
-# so that the whole-DAC tone does not hold up the end of a CI run as one long process
+# Each tone's record and the halves that simulate it side by side, so that a whole-DAC tone does not
+# hold up the end of a run as one long process
 TONES = {"tone": ("tone", ["tone_lower", "tone_upper"]), "nyquist": ("nyquist", ["nyquist_lower", "nyquist_upper"])}
 DELAY_DECK = BENCHES / "cell_delay.sp"
 LONG_DOUBLINGS = 5                  # 320 ns against 10 ns of off or on time in the cell-delay testbench
