@@ -20,12 +20,16 @@ test: all
 # Tests, then every configuration through the sign-off command. OPEN and PASS pass. The other
 # configurations (the array's own) run beside the macro's, one job at a time, so that their DRC, LVS
 # and fullscale runs on the unmerged extraction (1.9 GB each) fill the macro's run instead of
-# following it.
+# following it. The benches' own ngspice processes share one lock-file slot per core
+# (ARRIMAP_SPICE_SLOTS, scripts/spice_parts.py), so that the whole-DAC parts do not crowd the cores.
 MACRO := signoff/arrimap.toml
+SLOTS_DIR := build/spice-slots
 
 check: test
 	@mkdir -p build
-	@others=""; for config in $(filter-out $(MACRO),$(CONFIGS)); do \
+	@rm -rf $(SLOTS_DIR)
+	@export ARRIMAP_SPICE_SLOTS=$(CURDIR)/$(SLOTS_DIR):$$(nproc); \
+	others=""; for config in $(filter-out $(MACRO),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run -j 1 $$config > build/signoff-$$name.log 2>&1 & others="$$others $$!"; \
 	done; \
@@ -113,9 +117,13 @@ sense-2fm: all
 	cat doc/sense_2fm.txt
 
 # The logic through the stock OpenROAD flow, its routed slack and violations, and its power with the
-# 40 MHz tone's activity, outside CI
+# 40 MHz tone's activity, outside CI. The power goes into doc/logic_power.txt, which the nyquist bench
+# adds to its transistor power and refuses once the logic, the flow or the tone has changed.
 flow: all
-	signoff sim corners/arrimap_long.toml flow --out build/flow
+	rm -rf build/flow
+	set -o pipefail; signoff sim corners/arrimap_long.toml flow --out build/flow | tee build/flow.log
+	cp build/flow/spec/flow/tt/logic_power.txt doc/logic_power.txt
+	cat doc/logic_power.txt
 
 # Drawn array, from the Magic script and the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -78,7 +78,9 @@ cw_vqp VQP 0 30f
 cw_vqn VQN 0 30f
 cw_ramp RAMP 0 50f
 
-.option klu
+* Device bypass skips the load of the static array's devices, which halves the run. At tt it moved the
+* Q gain from 40.765 to 40.751 mV/uA and the rotation from 7.083 to 7.095 degrees.
+.option klu bypass=1
 .tran 0.5n {t_stop}
 .control
 set num_threads=1

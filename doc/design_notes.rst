@@ -1602,6 +1602,14 @@ cores as the flow bench of ``corners/arrimap_long.toml`` (``make flow``), outsid
 kit's cell models in Icarus (zero delay) with the 40 MHz tone's codes, and gives OpenSTA's power at
 tt with that activity on the routed netlist and the flow's parasitics.
 
+The nyquist bench's power_mw is the transistor power of its run (supplies, loads, IREF and clock
+sources, printed as transistor_power_mw) plus this routed power (logic_power_mw). Since the flow runs
+outside CI, ``make flow`` writes its power into ``doc/logic_power.txt``, a generated record with a
+SHA-256 digest of the files that the routed logic and its activity come from (the synthesized RTL,
+``flow/``, the tone's timing file and the power script). The nyquist bench computes the digest again
+and stops with an error when it differs, so the figure cannot stay in the power row after a change of
+the logic, the flow or the tone; the record is then made again by ``make flow``.
+
 The sequencer and sorter run on a clock gate that opens only in reset and during a calibration, the
 sensing sequence on one that opens in reset and for a reading, and the sorter's 660-flop store on its
 own gate, so that its flops need no enable. Each gate is the kit's integrated clock gating cell in
@@ -1855,6 +1863,27 @@ Attempts at the 45-minute aim, each recorded with its figures:
   sample 1 read 5.07 ps against 4.18 ps. The ramp bench at tt with bypass read settle_lsb = 0.0239
   and inl_lsb = 0.0365 against 0.0141 and 0.0318 without it. Both decks judge effects of that size,
   so bypass stays in the sense bench alone.
+- Attempt 8, one slot per core for the benches' ngspice processes. signoff runs eight benches at
+  once and the whole-DAC benches run two to four processes each, so over twenty processes shared the
+  eight cores, and every process took more CPU time than alone (sense about 100 CPU minutes a corner
+  against 82). Copies of a 250 ns slice of the unskewed sense run at tt (the deck of a CI run, plain
+  ``ngspice -b``, ``/usr/bin/time``) took 143 s alone, 146 to 154 s each as eight at once and 177 s
+  each on average as sixteen at once. ``make check`` now sets ``ARRIMAP_SPICE_SLOTS`` to a folder
+  and the core count, and ``scripts/spice_parts.py`` takes one lock file of that folder for each
+  process it starts and holds it until the process ends, across every bench and the fault runs.
+  signoff's own deck benches (fullscale, tia) and the array's configuration run outside the slots;
+  they are short. Kept; its effect on the whole run is in the CI figures below.
+- Attempt 9, shorter halves in the chain testbench, which runs in every mapping sample, in the
+  sensor_model bench and in the fault run that CI ends with. With the flip at 0.52, 0.62 and 0.82 us
+  in place of 1.02 us (run of the tt chain deck of ``signoff sim signoff/arrimap.toml sensor_model
+  --corner tt``, each half as long as the first), the Q gain read 38.33, 39.85 and 40.66 mV/uA
+  against 40.765, and the rotation 5.56, 6.40 and 6.97 degrees against 7.08: the TIAs settle after
+  the enable and the flip with a time constant of about 0.1 us. The halves stay 1 us.
+- Attempt 10, device bypass in the chain testbench, where the array is static. The same tt deck took
+  147 CPU seconds against about 285, and read 40.751 mV/uA and 7.095 degrees against 40.765 mV/uA
+  and 7.083 degrees. Kept: the sensor-model rows take the gain to 0.04%, well inside their 15 to 25 ps
+  and 0.8 to 1.2% windows, and the Rf-halved fault halves it. The crossed-corner record
+  (``doc/crossed_corners.txt``) was made before this change and was not run again.
 
 The aim is therefore not met. Under the present circuit the sense bench alone needs about 250 CPU
 minutes over three corners, 31 minutes of eight cores, before any other bench runs.

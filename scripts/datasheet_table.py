@@ -25,6 +25,7 @@ FIGURES = {
     "mapping.sigma_t_ps": "extracted array with the kit's mismatch models",
     "mapping.sigma_room_pct": "extracted array and sensor with the kit's mismatch models",
     "nyquist.agree_db": "extracted array and model",
+    "nyquist.power_mw": "extracted array, other blocks schematic, and the routed logic in OpenSTA (make flow)",
 }
 
 

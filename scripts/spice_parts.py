@@ -1,6 +1,7 @@
 """Run one testbench deck as several ngspice processes side by side, one for each stimulus part."""
 
 import argparse
+import fcntl
 import os
 import re
 import subprocess
@@ -18,6 +19,46 @@ FAILURE = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too
 
 class PartError(Exception):
     pass
+
+
+# MACHINE-WIDE BOUND
+# signoff runs up to eight benches side by side and a whole-DAC bench runs up to four ngspice processes,
+# so over twenty shared the eight cores in CI. Crowding costs CPU time: a 250 ns slice of the sense
+# testbench took 143 s alone, 146 to 154 s each as eight copies at once and 177 s each as sixteen.
+# Where ARRIMAP_SPICE_SLOTS is FOLDER:N (make check sets N to the core count), every run first takes
+# one of N lock files in FOLDER and holds it until it ends, across all benches at once. The lock is the
+# kernel's, so a bench that is stopped gives its slots back.
+SLOTS = "ARRIMAP_SPICE_SLOTS"
+
+
+class Slots:
+    """N lock files in one folder; take() gives an open, locked file, or None while all are held."""
+
+    def __init__(self, value):
+        folder, _, count = value.rpartition(":")
+        if not folder or not count.isdigit() or int(count) < 1:
+            raise PartError(f"{SLOTS} must be FOLDER:N with N at least 1, not '{value}'")
+        self.folder, self.count = Path(folder), int(count)
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise PartError(f"{SLOTS}: cannot make {folder}: {error}") from error
+
+    def take(self):
+        for index in range(self.count):
+            handle = open(self.folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        return None
+
+
+def machine_slots():
+    """The machine-wide slots that the environment names, or None where it names none."""
+    value = os.environ.get(SLOTS, "")
+    return Slots(value) if value else None
 
 
 def part_deck(deck_text, deck_folder, header, netlist, stimulus):
@@ -79,11 +120,15 @@ def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None):
             raise PartError(f"{deck}: no such file")
         if stimulus is not None and not Path(stimulus).is_file():
             raise PartError(f"no such stimulus: {stimulus}")
+    slots = machine_slots()
     waiting = list(jobs)
     running = []
     failed = []
     while waiting or running:
         while waiting and not failed and (lanes is None or len(running) < lanes):
+            slot = slots.take() if slots else None
+            if slots and slot is None:
+                break
             deck, stimulus, name = waiting.pop(0)
             deck = Path(deck)
             folder = Path(work) / name
@@ -94,16 +139,18 @@ def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None):
                 link.symlink_to(ROOT / "build" / "rtl" / "arrimap_cosim.vvp")
             log = open(folder / "run.log", "w")
             running.append((folder, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=folder, stdout=log,
-                                                          stderr=subprocess.STDOUT)))
-        if not running:
+                                                          stderr=subprocess.STDOUT), slot))
+        if not running and (failed or not waiting):
             break
         finished = next((entry for entry in running if entry[2].poll() is not None), None)
         if finished is None:
             time.sleep(0.5)
             continue
         running.remove(finished)
-        folder, log, process = finished
+        folder, log, process, slot = finished
         log.close()
+        if slot is not None:
+            slot.close()
         text = (folder / "run.log").read_text(errors="replace")
         found = FAILURE.search(text)
         if process.returncode != 0 or found:

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import dacmeasure
+import logic_power
 import spice_parts
 from log_values import printed
 from model_run import ModelError, run_model
@@ -69,9 +70,13 @@ def record_power(parts):
 
 
 def figures(spectrum_figures, timing, model, power=None):
+    """The bench's figures; power, where given, is (transistor power, routed logic power) in mW, and
+    power_mw is their sum."""
     result = {"sfdr_dbc": spectrum_figures["sfdr_dbc"], "spur_bin": spectrum_figures["spur_bin"]}
     if power is not None:
-        result["power_mw"] = power
+        transistors, logic = power
+        result.update({"transistor_power_mw": transistors, "logic_power_mw": logic,
+                       "power_mw": transistors + logic})
     result.update({
         "rise_delay_ps": timing["rise_delay_s"] * 1e12,
         "fall_delay_ps": timing["fall_delay_s"] * 1e12,
@@ -103,9 +108,11 @@ def main(argv=None):
                                                     for part in parts])
         power = None
         if args.tone == "nyquist":
-            power = record_power([(printed_values((folder / part / "run.log").read_text(errors="replace"),
-                                                  ["power_mw"])["power_mw"],
-                                   dacmeasure.read_parameters(stimuli / f"{part}.par")["count"]) for part in parts])
+            # The supplies, loads, IREF and clock sources from ngspice, and the routed logic from make flow
+            power = (record_power([(printed_values((folder / part / "run.log").read_text(errors="replace"),
+                                                   ["power_mw"])["power_mw"],
+                                    dacmeasure.read_parameters(stimuli / f"{part}.par")["count"]) for part in parts]),
+                     logic_power.read_record())
         timing = cell_timing((folder / "cell_delay" / "run.log").read_text(errors="replace"))
         record = dacmeasure.read_parameters(stimuli / f"{name}.par")
         model = run_model("tone", {
@@ -113,7 +120,7 @@ def main(argv=None):
             "lsb_current_a": timing["lsb_current_a"], "pole_hz": timing["pole_hz"],
             "rise_delay_s": timing["rise_delay_s"], "fall_delay_s": timing["fall_delay_s"],
             "dwell_s": timing["dwell_s"], "dwell_off_s": timing["dwell_off_s"]})
-    except (spice_parts.PartError, dacmeasure.MeasureError, BenchError, ModelError) as error:
+    except (spice_parts.PartError, dacmeasure.MeasureError, BenchError, ModelError, logic_power.PowerError) as error:
         sys.exit(f"error: {error}")
 
     for key, value in figures(spectrum_figures, timing, model, power).items():

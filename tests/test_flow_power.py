@@ -89,3 +89,63 @@ def test_annotation_of_under_half_the_pins_fails():
 def test_missing_or_empty_annotation_fails(text):
     with pytest.raises(logic_power.PowerError):
         logic_power.parse_annotation(text)
+
+
+def flow_tree(root):
+    """A stand-in project with the files that the record's digest covers."""
+    (root / "rtl").mkdir()
+    (root / "flow").mkdir()
+    (root / "benches" / "stim").mkdir(parents=True)
+    (root / "scripts").mkdir()
+    (root / "rtl" / "arrimap_sorter.sv").write_text("module arrimap_sorter; endmodule\n")
+    (root / "rtl" / "arrimap_cosim.sv").write_text("module arrimap_cosim; endmodule\n")
+    (root / "flow" / "config.mk").write_text("export CORE_UTILIZATION = 50\n")
+    (root / "benches" / "stim" / "nyquist.par").write_text("bin = 103\n")
+    (root / "scripts" / "logic_power.py").write_text("# power\n")
+
+
+def test_record_gives_back_its_power(tmp_path):
+    flow_tree(tmp_path)
+    logic_power.write_record(tmp_path / "record.txt", 1.7652, tmp_path)
+    assert logic_power.read_record(tmp_path / "record.txt", tmp_path) == pytest.approx(1.7652)
+
+
+@pytest.mark.parametrize("changed", ["rtl/arrimap_sorter.sv", "flow/config.mk", "benches/stim/nyquist.par",
+                                     "scripts/logic_power.py"])
+def test_record_of_other_files_is_refused(tmp_path, changed):
+    flow_tree(tmp_path)
+    logic_power.write_record(tmp_path / "record.txt", 1.7652, tmp_path)
+    with open(tmp_path / changed, "a") as handle:
+        handle.write("// changed\n")
+    with pytest.raises(logic_power.PowerError, match="make flow"):
+        logic_power.read_record(tmp_path / "record.txt", tmp_path)
+
+
+def test_record_leaves_the_cosim_wrapper_out(tmp_path):
+    # The wrapper is not synthesized, so a change to it keeps the record
+    flow_tree(tmp_path)
+    logic_power.write_record(tmp_path / "record.txt", 2.5, tmp_path)
+    (tmp_path / "rtl" / "arrimap_cosim.sv").write_text("module arrimap_cosim; wire w; endmodule\n")
+    assert logic_power.read_record(tmp_path / "record.txt", tmp_path) == pytest.approx(2.5)
+
+
+def test_missing_record_fails(tmp_path):
+    flow_tree(tmp_path)
+    with pytest.raises(logic_power.PowerError, match="no logic power record"):
+        logic_power.read_record(tmp_path / "record.txt", tmp_path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("logic_power_mw = 1.7652", "logic_power_mw = lots"),
+    lambda text: text.replace("logic_power_mw = 1.7652\n", ""),
+    lambda text: text.replace("logic_power_mw = 1.7652", "logic_power_mw = -1.7652"),
+    lambda text: text + "logic_power_mw = 1.7652\n",
+    lambda text: text + "a line of nothing\n",
+])
+def test_garbled_record_fails(tmp_path, edit):
+    flow_tree(tmp_path)
+    logic_power.write_record(tmp_path / "record.txt", 1.7652, tmp_path)
+    path = tmp_path / "record.txt"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(logic_power.PowerError):
+        logic_power.read_record(path, tmp_path)

@@ -98,9 +98,9 @@ def test_a_failing_part_fails_the_run(tmp_path):
                      tmp_path / "cells.spice")
 
 
-def test_lanes_bound_the_runs_at_once(tmp_path):
-    # A stand-in simulator that marks itself running, waits, and then notes how many runs are marked:
-    # each run's own marker, so no two runs race on one file.
+def stand_in_case(tmp_path, parts):
+    """A stand-in simulator that marks itself running, waits and notes how many runs are marked, and
+    a deck with `parts` stimuli."""
     marks = tmp_path / "marks"
     marks.mkdir()
     simulator = tmp_path / "simulator"
@@ -111,17 +111,57 @@ def test_lanes_bound_the_runs_at_once(tmp_path):
     deck.write_text("title\n.end\n")
     netlist.write_text("")
     stimuli = []
-    for index in range(3):
+    for index in range(parts):
         stimulus = tmp_path / f"part{index}.inc"
         stimulus.write_text("* part\n")
         stimuli.append(stimulus)
+    return deck, netlist, stimuli, str(simulator)
+
+
+def test_lanes_bound_the_runs_at_once(tmp_path):
+    # Each stand-in run marks itself with a file of its own, so no two runs race on one file
+    deck, netlist, stimuli, simulator = stand_in_case(tmp_path, 3)
 
     def counts():
         values = [int(line) for line in (tmp_path / "counts").read_text().split()]
         (tmp_path / "counts").unlink()
         return values
 
-    sp.run_parts(deck, stimuli, tmp_path / "one", "h", netlist, simulator=str(simulator), lanes=1)
+    sp.run_parts(deck, stimuli, tmp_path / "one", "h", netlist, simulator=simulator, lanes=1)
     assert counts() == [1, 1, 1]
-    sp.run_parts(deck, stimuli, tmp_path / "all", "h", netlist, simulator=str(simulator))
+    sp.run_parts(deck, stimuli, tmp_path / "all", "h", netlist, simulator=simulator)
     assert max(counts()) == 3
+
+
+def test_machine_slots_bound_the_runs_of_every_bench(tmp_path, monkeypatch):
+    deck, netlist, stimuli, simulator = stand_in_case(tmp_path, 4)
+    monkeypatch.setenv(sp.SLOTS, f"{tmp_path / 'slots'}:2")
+    sp.run_parts(deck, stimuli, tmp_path / "two", "h", netlist, simulator=simulator)
+    counts = [int(line) for line in (tmp_path / "counts").read_text().split()]
+    assert len(counts) == 4 and max(counts) == 2
+    (tmp_path / "counts").unlink()
+    # Another bench holds one of the two slots, so this one runs its parts one at a time
+    held = sp.Slots(f"{tmp_path / 'slots'}:2").take()
+    assert held is not None
+    sp.run_parts(deck, stimuli, tmp_path / "one", "h", netlist, simulator=simulator)
+    counts = [int(line) for line in (tmp_path / "counts").read_text().split()]
+    assert counts == [1, 1, 1, 1]
+    held.close()
+
+
+def test_slots_are_given_back_after_a_run(tmp_path, monkeypatch):
+    deck, netlist, stimuli, simulator = stand_in_case(tmp_path, 1)
+    monkeypatch.setenv(sp.SLOTS, f"{tmp_path / 'slots'}:1")
+    sp.run_parts(deck, stimuli, tmp_path / "work", "h", netlist, simulator=simulator)
+    taken = sp.Slots(f"{tmp_path / 'slots'}:1").take()
+    assert taken is not None
+    taken.close()
+
+
+@pytest.mark.parametrize("value", ["nowhere", "slots:0", "slots:two", ":4", "slots:"])
+def test_garbled_slot_setting_fails(tmp_path, monkeypatch, value):
+    deck, netlist, stimuli, simulator = stand_in_case(tmp_path, 1)
+    monkeypatch.setenv(sp.SLOTS, value)
+    with pytest.raises(sp.PartError, match=sp.SLOTS):
+        sp.run_parts(deck, stimuli, tmp_path / "work", "h", netlist, simulator=simulator)
+    assert not (tmp_path / "counts").exists()

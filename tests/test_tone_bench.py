@@ -58,8 +58,10 @@ def test_agreement_is_the_distance_in_both_orders():
     assert low["agree_db"] == pytest.approx(2.5)
     assert high["agree_db"] == pytest.approx(2.5)
     assert "power_mw" not in low
-    assert tb.figures({"sfdr_dbc": 55.0, "spur_bin": 23}, timing, {"model_sfdr_dbc": 55.0, "model_spur_bin": 23},
-                      power=4.5)["power_mw"] == 4.5
+    powered = tb.figures({"sfdr_dbc": 55.0, "spur_bin": 23}, timing, {"model_sfdr_dbc": 55.0, "model_spur_bin": 23},
+                         power=(4.5, 1.5))
+    assert powered["power_mw"] == pytest.approx(6.0)
+    assert powered["transistor_power_mw"] == 4.5 and powered["logic_power_mw"] == 1.5
 
 
 def test_record_power_weights_each_part_by_its_samples():
