@@ -1872,7 +1872,15 @@ Attempts at the 45-minute aim, each recorded with its figures:
   and the core count, and ``scripts/spice_parts.py`` takes one lock file of that folder for each
   process it starts and holds it until the process ends, across every bench and the fault runs.
   signoff's own deck benches (fullscale, tia) and the array's configuration run outside the slots;
-  they are short. Kept; its effect on the whole run is in the CI figures below.
+  they are short. The clean-clone run of commit 6af9f21 with the slots held about ten processes and
+  9 GB, but saved little CPU time: a sense process at tt took 28.6 CPU minutes (about 29.5 without
+  the slots), a ramp corner about 58, a mapping sample 14.5, and the run had used 498 CPU minutes
+  after 66 minutes, 7.4 a minute. The slots went to whichever bench asked first, so three of the
+  four ss_cold sense runs, 33 CPU minutes each, started only after 58 to 60 minutes, behind block
+  runs of a few minutes, and would have ended the spec check near 97 minutes. The run was stopped
+  after 71 minutes. The slots now go to the longest runs first: a bench that waits leaves a mark
+  with its priority (sense runs and tone halves 2, ramp parts 1, block runs 0), and no run takes a
+  slot while a live bench of a higher priority waits. Kept.
 - Attempt 9, shorter halves in the chain testbench, which runs in every mapping sample, in the
   sensor_model bench and in the fault run that CI ends with. With the flip at 0.52, 0.62 and 0.82 us
   in place of 1.02 us (run of the tt chain deck of ``signoff sim signoff/arrimap.toml sensor_model
@@ -1884,6 +1892,10 @@ Attempts at the 45-minute aim, each recorded with its figures:
   and 7.083 degrees. Kept: the sensor-model rows take the gain to 0.04%, well inside their 15 to 25 ps
   and 0.8 to 1.2% windows, and the Rf-halved fault halves it. The crossed-corner record
   (``doc/crossed_corners.txt``) was made before this change and was not run again.
+- Attempt 11, a coarser step cap (1 ns and 2 ns in place of 0.5 ns) in the two static parts of the
+  ramp bench, whose clocks stop between codes. The four runs at tt were started from the decks of the
+  stopped CI run and stopped unfinished after about 7 CPU minutes each, for time; they gave no figure,
+  and the cap stays 0.5 ns.
 
 The aim is therefore not met. Under the present circuit the sense bench alone needs about 250 CPU
 minutes over three corners, 31 minutes of eight cores, before any other bench runs.

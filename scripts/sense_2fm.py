@@ -116,7 +116,8 @@ def bench():
             parts[name, chop] = stimulus
     stimuli = list(parts.values())
     try:
-        spice_parts.run_parts(DECK, stimuli, folder, header, netlist, lanes=parallel)
+        spice_parts.run_parts(DECK, stimuli, folder, header, netlist, lanes=parallel,
+                              priority=spice_parts.PRIORITY_LONG)
     except spice_parts.PartError as error:
         sys.exit(f"error: {error}")
 

@@ -67,7 +67,8 @@ def main():
             stimulus.write_text(f".param clkt_skew={skew * 1e-12:.6g} chop_level={chop}\n")
             parts[name, chop] = stimulus
     try:
-        spice_parts.run_parts(DECK, list(parts.values()), folder, header, netlist)
+        spice_parts.run_parts(DECK, list(parts.values()), folder, header, netlist,
+                              priority=spice_parts.PRIORITY_LONG)
     except spice_parts.PartError as error:
         sys.exit(f"error: {error}")
 

@@ -28,23 +28,64 @@ class PartError(Exception):
 # Where ARRIMAP_SPICE_SLOTS is FOLDER:N (make check sets N to the core count), every run first takes
 # one of N lock files in FOLDER and holds it until it ends, across all benches at once. The lock is the
 # kernel's, so a bench that is stopped gives its slots back.
+#
+# The longest runs go first: a bench that waits leaves a mark with its priority in FOLDER/waiting, and
+# no run takes a slot while a live bench of a higher priority waits. Without that, the last sense runs
+# of a CI run took their slots after an hour, behind block runs of a few minutes, and ended the run.
 SLOTS = "ARRIMAP_SPICE_SLOTS"
+# Priorities: a sense run and a half of a tone's record take 16 to 35 CPU minutes, a ramp part about 13,
+# a block run of the mapping or sensor_model bench 1 to 7
+PRIORITY_LONG, PRIORITY_RAMP, PRIORITY_BLOCK = 2, 1, 0
 
 
 class Slots:
-    """N lock files in one folder; take() gives an open, locked file, or None while all are held."""
+    """N lock files in one folder; take() gives an open, locked file, or None while all are held or a
+    bench of a higher priority waits."""
 
     def __init__(self, value):
         folder, _, count = value.rpartition(":")
         if not folder or not count.isdigit() or int(count) < 1:
             raise PartError(f"{SLOTS} must be FOLDER:N with N at least 1, not '{value}'")
         self.folder, self.count = Path(folder), int(count)
+        self.waiting = self.folder / "waiting"
         try:
-            self.folder.mkdir(parents=True, exist_ok=True)
+            self.waiting.mkdir(parents=True, exist_ok=True)
         except OSError as error:
             raise PartError(f"{SLOTS}: cannot make {folder}: {error}") from error
+        self.mark = None
 
-    def take(self):
+    def wait(self, priority):
+        """Leave this bench's mark while it waits for a slot."""
+        if self.mark is None:
+            self.mark = self.waiting / f"{priority}-{os.getpid()}-{id(self)}"
+            self.mark.touch()
+
+    def done_waiting(self):
+        if self.mark is not None:
+            self.mark.unlink(missing_ok=True)
+            self.mark = None
+
+    def outranked(self, priority):
+        """Whether a live bench of a higher priority waits; marks of benches that died are removed."""
+        for mark in self.waiting.iterdir():
+            fields = mark.name.split("-")
+            if len(fields) != 3 or not fields[0].isdigit() or not fields[1].isdigit():
+                raise PartError(f"{SLOTS}: unknown file {mark}")
+            if int(fields[0]) <= priority or mark == self.mark:
+                continue
+            try:
+                os.kill(int(fields[1]), 0)
+            except ProcessLookupError:
+                mark.unlink(missing_ok=True)
+                continue
+            except PermissionError:
+                pass
+            return True
+        return False
+
+    def take(self, priority=PRIORITY_BLOCK):
+        if self.outranked(priority):
+            return None
         for index in range(self.count):
             handle = open(self.folder / f"slot{index}", "a")
             try:
@@ -106,28 +147,38 @@ def signoff_run():
         sys.exit(f"error: {name} not set: run this as a sign-off command bench")
 
 
-def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice", lanes=None):
+def run_parts(deck, stimuli, work, header, netlist, simulator="ngspice", lanes=None, priority=PRIORITY_BLOCK):
     """Run every part in its own folder under work, at most `lanes` at once; fail if any part fails."""
     run_decks([(deck, stimulus, Path(stimulus).stem) for stimulus in stimuli], work, header, netlist, simulator,
-              lanes)
+              lanes, priority)
 
 
-def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None):
+def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None, priority=PRIORITY_BLOCK):
     """Run each (deck, stimulus or None, folder name) job in work/NAME, at most `lanes` at once (all by
-    default); fail if any fails, and stop the others at the first failure, since none can save the bench."""
+    default) and, where the environment names machine-wide slots, each in a slot of the given priority;
+    fail if any fails, and stop the others at the first failure, since none can save the bench."""
     for deck, stimulus, name in jobs:
         if not Path(deck).is_file():
             raise PartError(f"{deck}: no such file")
         if stimulus is not None and not Path(stimulus).is_file():
             raise PartError(f"no such stimulus: {stimulus}")
     slots = machine_slots()
+    try:
+        run_jobs(jobs, work, header, netlist, simulator, lanes, slots, priority)
+    finally:
+        if slots:
+            slots.done_waiting()
+
+
+def run_jobs(jobs, work, header, netlist, simulator, lanes, slots, priority):
     waiting = list(jobs)
     running = []
     failed = []
     while waiting or running:
         while waiting and not failed and (lanes is None or len(running) < lanes):
-            slot = slots.take() if slots else None
+            slot = slots.take(priority) if slots else None
             if slots and slot is None:
+                slots.wait(priority)
                 break
             deck, stimulus, name = waiting.pop(0)
             deck = Path(deck)
@@ -140,6 +191,8 @@ def run_decks(jobs, work, header, netlist, simulator="ngspice", lanes=None):
             log = open(folder / "run.log", "w")
             running.append((folder, log, subprocess.Popen([simulator, "-b", "run.sp"], cwd=folder, stdout=log,
                                                           stderr=subprocess.STDOUT), slot))
+        if slots and (failed or not waiting):
+            slots.done_waiting()
         if not running and (failed or not waiting):
             break
         finished = next((entry for entry in running if entry[2].poll() is not None), None)
@@ -167,6 +220,8 @@ def main(argv=None):
     parser.add_argument("deck", help="the testbench deck, without its stimulus")
     parser.add_argument("stimuli", nargs="+", help="one stimulus include for each part")
     parser.add_argument("--lanes", type=int, help="parts run at once (all by default)")
+    parser.add_argument("--priority", type=int, default=PRIORITY_BLOCK, choices=range(3),
+                        help="priority for machine-wide slots: 2 long runs, 1 ramp parts, 0 block runs")
     args = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -176,7 +231,7 @@ def main(argv=None):
         if args.lanes is not None and args.lanes < 1:
             raise PartError("--lanes must be at least 1")
         run_parts(args.deck, args.stimuli, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                  os.environ["SIGNOFF_NETLIST"], lanes=args.lanes)
+                  os.environ["SIGNOFF_NETLIST"], lanes=args.lanes, priority=args.priority)
     except PartError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -103,7 +103,8 @@ def main(argv=None):
     stimuli = BENCHES / "stim"
     try:
         jobs = [(BENCHES / f"{name}.sp", stimuli / f"{part}.inc", part) for part in parts]
-        spice_parts.run_decks(jobs + [(DELAY_DECK, None, "cell_delay")], folder, header, netlist)
+        spice_parts.run_decks(jobs + [(DELAY_DECK, None, "cell_delay")], folder, header, netlist,
+                              priority=spice_parts.PRIORITY_LONG)
         spectrum_figures = dacmeasure.tone_figures([(folder / part / f"{name}.dat", stimuli / f"{part}.par")
                                                     for part in parts])
         power = None

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -165,3 +167,48 @@ def test_garbled_slot_setting_fails(tmp_path, monkeypatch, value):
     with pytest.raises(sp.PartError, match=sp.SLOTS):
         sp.run_parts(deck, stimuli, tmp_path / "work", "h", netlist, simulator=simulator)
     assert not (tmp_path / "counts").exists()
+
+
+def test_a_waiting_bench_of_higher_priority_goes_first(tmp_path):
+    slots = sp.Slots(f"{tmp_path / 'slots'}:2")
+    # A live bench (this test's own process) waits at priority 2
+    (tmp_path / "slots" / "waiting" / f"2-{os.getpid()}-1").touch()
+    assert slots.take(sp.PRIORITY_BLOCK) is None
+    assert slots.take(sp.PRIORITY_RAMP) is None
+    taken = slots.take(sp.PRIORITY_LONG)
+    assert taken is not None
+    taken.close()
+
+
+def test_a_lower_priority_waiter_does_not_hold_up_a_higher_one(tmp_path):
+    slots = sp.Slots(f"{tmp_path / 'slots'}:1")
+    (tmp_path / "slots" / "waiting" / f"0-{os.getpid()}-1").touch()
+    taken = slots.take(sp.PRIORITY_RAMP)
+    assert taken is not None
+    taken.close()
+
+
+def test_the_mark_of_a_bench_that_died_is_removed(tmp_path):
+    child = subprocess.Popen(["true"])
+    child.wait()
+    slots = sp.Slots(f"{tmp_path / 'slots'}:1")
+    mark = tmp_path / "slots" / "waiting" / f"2-{child.pid}-1"
+    mark.touch()
+    taken = slots.take(sp.PRIORITY_BLOCK)
+    assert taken is not None and not mark.exists()
+    taken.close()
+
+
+def test_unknown_file_among_the_marks_fails(tmp_path):
+    slots = sp.Slots(f"{tmp_path / 'slots'}:1")
+    (tmp_path / "slots" / "waiting" / "notes.txt").touch()
+    with pytest.raises(sp.PartError, match="unknown file"):
+        slots.take()
+
+
+def test_a_bench_that_waited_leaves_no_mark(tmp_path, monkeypatch):
+    deck, netlist, stimuli, simulator = stand_in_case(tmp_path, 3)
+    monkeypatch.setenv(sp.SLOTS, f"{tmp_path / 'slots'}:1")
+    sp.run_parts(deck, stimuli, tmp_path / "work", "h", netlist, simulator=simulator, priority=sp.PRIORITY_LONG)
+    assert [int(line) for line in (tmp_path / "counts").read_text().split()] == [1, 1, 1]
+    assert list((tmp_path / "slots" / "waiting").iterdir()) == []

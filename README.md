@@ -110,8 +110,10 @@ tone within 0.05 dB and with the 5 MHz tone within 0.08 dB. Over 200 dice the ma
 45.0 mV/uA. The digitised difference reads 10, 12 and 8 counts, where the voltages and ramps give
 about 11, 14 and 8, because the comparators sample TIA outputs that carry common-mode ripple from
 the commutating mixer (listed in `signoff/pending`). The TIA's input noise is an estimate from
-.noise, because ngspice has no periodic noise analysis. The power figure holds the supplies, loads,
-IREF and clock sources, not the logic, whose share is open.
+.noise, because ngspice has no periodic noise analysis. The power figure is the transistor power of
+the nyquist run (supplies, loads, IREF and clock sources) plus the routed logic's power from OpenSTA,
+which `make flow` records in `doc/logic_power.txt` with a digest of the logic, flow and tone files;
+the nyquist bench refuses the record once any of them has changed.
 
 Crossed corners (ss at 85 C and 1.71 V, ff at -20 C and 1.89 V, ff at 85 C and 1.71 V, sf, fs, and
 the resistor and capacitor corners crossed) run the fullscale, tia, chain and kick benches outside
