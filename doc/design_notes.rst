@@ -1802,7 +1802,20 @@ kick 3.4, offsets 1.9, DC sigma 1.4, cell delay 1.2). Its spec check passed all 
 macro, the flow rows and model_agreement among them, after 7963 s, past the 120 minutes after which a
 run does not land, so the 5 MHz tone and the flow (about 80 CPU minutes together, both late in the
 locked order) run outside CI again. The nyquist record was also tried as four quarters, which took
-about 45 CPU minutes against 31 for the halves, and was not kept.
+about 45 CPU minutes against 31 for the halves, and was not kept. That run ended SIGNOFF PASS for
+both configurations, with its faults caught, and exit 0 after 8938 s. The landing CI of the next
+submission, with the 5 MHz tone and the flow outside CI, passed in 6362 s.
+
+The clean-clone run of commit 1f642a2 (one slot per core, the longest runs first, bypass in the chain
+deck, sampled every 10 s) used about 670 CPU minutes in its spec check, which took 5943 s: sense 110,
+125 and 98 CPU minutes (tt, ss_cold, ff_hot), ramp about 55 to 58 a corner, a mapping sample about
+11 to 14, the two nyquist halves and their cell-delay run about 32, with at most ten ngspice processes
+and about 9 GB at once against 23 GB before. The macro ended SIGNOFF OPEN (the four rows outside CI
+open, its three faults caught in 478 s), the array SIGNOFF PASS, and the whole run took 6666 s. Its spec check ended on
+the last mapping sample, whose seven decks run one after the other at the lowest priority and whose
+timing deck started 88 minutes into the simulations. Nothing in this run is nearer the 100 minutes
+than the total: about 670 CPU minutes at 7.4 a minute on eight cores are 90 minutes before the
+faults, which took 478 s here.
 The sense bench cannot be shortened further without dropping a measurement or a latch clock: each
 of its four measurements needs the 1 us toggling of the specification and a conversion of about 120
 counts. A first clean-clone CI run started every bench and corner at once, about 28 ngspice
@@ -1938,6 +1951,13 @@ Design failures
   look for one shared marker file before touching it, so runs started in the same instant could
   miss each other, and a clean-clone CI run failed on it. Each run now marks itself with a file of
   its own, waits a second and counts the marks.
+- Waiting mark left standing (part runner). A bench that waited once for a machine-wide slot kept its
+  priority mark until its last part had started, also while it waited only for its own lane. In the
+  clean-clone CI run of commit 1f642a2 the tt ramp bench (priority 1, two lanes) held its mark from
+  its start, so the six mapping samples (priority 0) took no slot while only five to seven of the
+  eight were in use, from about 60 to 63 minutes into the simulations (before that the longer runs
+  held every slot); the mark was removed by hand at 63 minutes and the run went on. The mark now stands only while the bench waits for a slot, and a
+  test runs a bench that waited once through its lane and finds no mark while its parts run.
 - SFDR read from period means (measurement). The tone benches read SFDR from the mean of each clock
   period, which drops the hold's sinc and folds the images back: the 40 MHz tone read 57.84 dBc that
   way and 56.51 dBc from the spectrum of its continuous output. Every SFDR is now the continuous

@@ -246,7 +246,9 @@ spectrum was recomputed from the ``make demo`` run of a clean clone.
        sensor-model bench, which passes the chain bench's gain and rotation through the sensor model.
        The mapping bench takes sigma_t from one 32-cell run per sample and runs its decks one after the
        other, and the block decks use the KLU solver, which halves the timing deck. Both tones run as
-       two halves of their records. No fault names a sense, ramp, nyquist, tone or mapping row.
+       two halves of their records. The benches' ngspice processes share one slot per core, the
+       longest runs first, and the chain deck bypasses the static array's devices. No fault names a
+       sense, ramp, nyquist, tone or mapping row.
      - .ci/run prints its wall time; the design notes keep CPU minutes and peak memory per bench and
        corner.
    * - SFDR was read from the mean of each clock period, which drops the hold's sinc and folds the

@@ -180,6 +180,9 @@ def run_jobs(jobs, work, header, netlist, simulator, lanes, slots, priority):
             if slots and slot is None:
                 slots.wait(priority)
                 break
+            if slots:
+                # The mark stands only while the bench waits for a slot, not while it waits for a lane
+                slots.done_waiting()
             deck, stimulus, name = waiting.pop(0)
             deck = Path(deck)
             folder = Path(work) / name

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -212,3 +213,21 @@ def test_a_bench_that_waited_leaves_no_mark(tmp_path, monkeypatch):
     sp.run_parts(deck, stimuli, tmp_path / "work", "h", netlist, simulator=simulator, priority=sp.PRIORITY_LONG)
     assert [int(line) for line in (tmp_path / "counts").read_text().split()] == [1, 1, 1]
     assert list((tmp_path / "slots" / "waiting").iterdir()) == []
+
+
+def test_a_bench_that_has_its_slot_leaves_no_mark_while_it_runs(tmp_path, monkeypatch):
+    # A bench that waited once for a slot, and then waits only for its own lane, must not hold back
+    # benches of a lower priority while its parts run
+    deck, netlist, stimuli, _ = stand_in_case(tmp_path, 2)
+    lister = tmp_path / "lister"
+    lister.write_text(f"#!/bin/sh\nls {tmp_path}/slots/waiting >> {tmp_path}/seen\necho run >> {tmp_path}/seen\n"
+                      "sleep 0.2\n")
+    lister.chmod(0o755)
+    monkeypatch.setenv(sp.SLOTS, f"{tmp_path / 'slots'}:1")
+    held = sp.Slots(f"{tmp_path / 'slots'}:1").take()
+    release = threading.Timer(1.0, held.close)
+    release.start()
+    sp.run_parts(deck, stimuli, tmp_path / "work", "h", netlist, simulator=str(lister), lanes=1,
+                 priority=sp.PRIORITY_RAMP)
+    release.join()
+    assert (tmp_path / "seen").read_text().split() == ["run", "run"]

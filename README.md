@@ -56,11 +56,11 @@ The datasheet (`doc/datasheet.md`) holds every row with its source. The main one
 | Full-scale differential current (mA) | 1.8 to 2.2 | 1.997 | 1.996 | 1.999 |
 | Ramp settling error 8 ns after each step (LSB) | at most 0.5 | 0.01407 | 0.01816 | 0.02101 |
 | Ramp endpoint INL (LSB) | at most 0.5 | 0.03183 | 0.01866 | 0.0228 |
-| SFDR, full-scale tone at 40.2 MHz, continuous output (dBc) | at least 55 | 56.51 |  |  |
-| Model against transistors at 40.2 MHz (dB), own row | at most 3 | 0.04604 |  |  |
-| Supply power, same tone, sensor idle, without the logic (mW) | at most 12 | 4.808 |  |  |
-| Median mapping gain over 200 dice, samples 1, 2 (dB), model | at least 3 | 5.26, 6.035 | 4.879, 5.541 | 5.576, 5.084 |
-| Median mapped SFDR at 39.9 MHz (dBc), model, stretch (2) | at least 55 | 59.52, 61.31 | 58.32, 60.2 | 61.07, 61.13 |
+| SFDR, full-scale tone at 40.2 MHz, continuous output (dBc) | at least 55 | 56.5 |  |  |
+| Model against transistors at 40.2 MHz (dB), own row | at most 3 | 0.05475 |  |  |
+| Power, same tone, sensor idle, transistors and routed logic (mW) | at most 12 | 6.573 |  |  |
+| Median mapping gain over 200 dice, samples 1, 2 (dB), model | at least 3 | 5.759, 5.993 | 5, 5.541 | 5.135, 5.291 |
+| Median mapped SFDR at 39.9 MHz (dBc), model, stretch (2) | at least 55 | 60.53, 61.27 | 58.38, 60.2 | 60.45, 61.45 |
 | Skew estimate for +20 ps (ps) | 15 to 25 | 20.34 | 22.41 | 17.97 |
 | TIA quadrature difference for +20 ps (mV) | at least 3 | 11.56 | 12.74 | 10.22 |
 | Digitised quadrature difference, chopped (counts) | at least 4 | 10 | 12 | 8 |
@@ -73,38 +73,35 @@ The datasheet (`doc/datasheet.md`) holds every row with its source. The main one
 | TIA differential phase margin (deg) | at least 60 | 77.5 | 82.74 | 71.65 |
 | TIA common-mode phase margin (deg) | at least 60 | 83.19 | 81.73 | 75.08 |
 | Unary sigma(I)/I, samples 1, 2 (%), own row | at least 0.75 | 1.424, 1.33 | 1.532, 1.436 | 1.3, 1.204 |
-| Cell timing spread sigma_t, samples 1, 2 (ps), own row | at most 6.7 | 4.181, 3.788 | 5.038, 4.335 | 3.772, 3.091 |
+| Cell timing spread sigma_t, samples 1, 2 (ps), own row | at most 6.7 | 4.181, 3.788 | 5.038, 4.337 | 3.772, 3.291 |
 | sigma(I)/I that the window holds (%), samples 1, 2, own row | at least 1.65 | 2.547, 2.433 | 2.231, 2.11 | 2.821, 2.963 |
 | Logic bench failures, own RTL and model | at most 0 | 0 |  |  |
 | Unknown output bits after reset | at most 0 | 0 |  |  |
 
-Every figure is from the in-session clean-clone CI run of commit 531ea9e (`.ci/run`, `signoff run`,
+Every figure is from the in-session clean-clone CI run of commit 1f642a2 (`.ci/run`, `signoff run`,
 2026-12-21), on the extracted array (signoff's extraction with the parallel units merged, see
 `doc/design_notes.rst`), with every other block on its schematic, except where a row says model. tt
 is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and
-85 C with both low. Samples 1 and 2 are the kit's mismatch models with two fixed seeds. The macro
-ended SPEC OPEN with 25 of 28 items passed, the three open ones the flow rows of `signoff/pending`.
-That run took 9385 s, longer than the 120 minutes after which a CI run does not land, because its
-5 MHz and 40 MHz tones started last; the array's own configuration gave SIGNOFF PASS. Since then the
-block decks use the KLU solver (the same 128 delays of both samples at tt, to the printed digit), the
-logic's clocks are gated (the cosimulation's outputs are the same at every clock over 60000 clocks
-of codes and sense readings in Icarus), and the tones run as two halves of their records. Later
-runs at tt with `signoff sim` (commits 0118b77 and 3ab02cf): the 5 MHz tone 60.96 dBc on transistors
-and 61.03 dBc in the model (0.075 dB, row model_agreement), the mapping bench's two samples with the
-sigmas of the table and median gains of 5.77 and 5.99 dB (its cell-delay run of sample 1 gave
-595.3 and 608.1 ps against 594.3 and 611.4 ps in the run of commit 531ea9e, a change whose cause
-was not isolated), the fullscale bench 1.9971 mA, and the flow 0.358 ns of setup slack, 0.083 ns of hold slack, no
-routing markers and 1.77 mW of logic power. The 5 MHz tone and the flow run outside CI for time
-(`make tone`, `make flow`), and `signoff/pending` lists their rows as met outside it. The
-in-session clean-clone CI run of commit 3ab02cf, which still held both, passed all 28 spec items of
-the macro about 137 minutes after it started.
+85 C with both low. Samples 1 and 2 are the kit's mismatch models with two fixed seeds. The macro's
+spec check ended OPEN with 24 of 28 items passed, the four open ones the rows that run outside CI
+(`signoff/pending`): the 5 MHz tone with the model (`make tone`; 60.96 dBc on transistors and
+61.03 dBc in the model at tt on commit 0118b77, 0.075 dB) and the three flow rows (`make flow` on
+this revision's logic: 0.358 ns of setup slack at the slow corner, 0.083 ns of hold slack at the
+fast corner, no routing markers, 1.77 mW of logic power). The power row adds that logic power to the
+transistor power of the nyquist run (4.81 mW). All three faults were caught, the macro ended SIGNOFF
+OPEN and the array's own configuration SIGNOFF PASS. The spec check took 5943 s, and the whole run
+6666 s, over the 100 minutes aimed at (`signoff/pending`, ci_time). Against the CI run of commit
+531ea9e, the sense, ramp, fullscale, tia, kick and sigma(I)/I figures are the same to the printed
+digit; sigma_t reads 3.29 ps against 3.09 ps at ff_hot, sample 2, and the mapping gains moved (5.76
+and 5.99 dB at tt against 5.26 and 6.04) with the cell-delay run under mismatch, changes whose cause
+was not isolated.
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
 stops. The figures are those that the sampled runs print.
 
 The model takes each corner's delays from the cell-delay testbench as the centroids of the
 differential step, which carry the charge where the transistors put it. It agrees with the 40 MHz
-tone within 0.05 dB and with the 5 MHz tone within 0.08 dB. Over 200 dice the mapping gains 4.9 to
+tone within 0.06 dB and with the 5 MHz tone within 0.08 dB. Over 200 dice the mapping gains 5.0 to
 6.0 dB of median SFDR at 39.9 MHz. The skew estimate divides the TIA quadrature difference by S =
 0.5684 mV/ps, the ideal 0.6275 mV/ps scaled by the chain bench's Q gain at tt against its ideal
 45.0 mV/uA. The digitised difference reads 10, 12 and 8 counts, where the voltages and ramps give
@@ -134,9 +131,10 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
-or SIGNOFF OPEN. Its simulations take about 800 CPU minutes, about 100 to 115 minutes on eight
-cores, over the 45 minutes aimed at, most of it in the sense, ramp and mapping benches (CPU table in
-`doc/design_notes.rst`):
+or SIGNOFF OPEN. Its simulations take about 700 CPU minutes, and the whole run took 6666 s on
+eight cores, over the 30 minutes aimed at and the 100 asked, most of it in the sense, ramp and mapping
+benches (CPU table in `doc/design_notes.rst`). `make check` shares the cores among the benches'
+ngspice processes, one slot per core, the longest runs first:
 
     make check
 

@@ -54,19 +54,20 @@ A calibration takes about 76,000 clocks (0.76 ms at 100 MHz).
 
 ## Specification
 
-Every figure below is from the in-session clean-clone CI run of commit 531ea9e (`bash .ci/run`,
+Every figure below is from the in-session clean-clone CI run of commit 1f642a2 (`bash .ci/run`,
 2026-12-21), on the extracted array with every other block on its schematic. The table is written by
 `scripts/datasheet_table.py` from that run's values (`make datasheet RUN=FOLDER`). Samples 1 and 2
-are the kit's mismatch models with two fixed seeds. That run still held the 5 MHz tone (row
-model_agreement), which CI now leaves out to stay inside its time limit (`make tone`); a later run at
-tt read 60.96 dBc on transistors and 61.03 dBc in the model (0.075 dB). mapped_sfdr is
-a stretch row without samples, which the mapping bench cannot serve without mismatch; the sampled
-runs print it: 59.5 and 61.3 dBc at tt, 58.3 and 60.2 at ss_cold, 61.1 and 61.1 at ff_hot (model).
-The three flow rows were not run in that CI run. The flow (`make flow`, outside CI for time) routes
-the logic with 0.358 ns of setup slack at the slow corner, 0.083 ns of hold slack at the fast corner
-and no routing markers (`signoff sim` of the flow bench, commit 3ab02cf). The power holds the
-supplies, loads, IREF and clock sources, not the logic, whose routed share from OpenSTA with the
-40 MHz record's activity is 1.77 mW in the same flow run.
+are the kit's mismatch models with two fixed seeds. CI leaves out the 5 MHz tone (row
+model_agreement) to stay inside its time limit (`make tone`); a run at tt on commit 0118b77 read
+60.96 dBc on transistors and 61.03 dBc in the model (0.075 dB). mapped_sfdr is a stretch row without
+samples, which the mapping bench cannot serve without mismatch; the sampled runs print it: 60.5 and
+61.3 dBc at tt, 58.4 and 60.2 at ss_cold, 60.4 and 61.4 at ff_hot (model). The three flow rows are
+not run in CI either. The flow (`make flow`) routes the logic with 0.358 ns of setup slack at the
+slow corner, 0.083 ns of hold slack at the fast corner and no routing markers (`signoff sim` of the
+flow bench, commit 3ab02cf, and again on this logic on 2026-12-21). The power is the transistor power
+of the nyquist run (supplies, loads, IREF and clock sources, 4.81 mW) plus the routed logic's power
+from OpenSTA with the 40 MHz record's activity (1.77 mW), which `make flow` records in
+`doc/logic_power.txt`.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -75,11 +76,11 @@ supplies, loads, IREF and clock sources, not the logic, whose routed share from 
 | sensor_skew | 15 to 25 | ps | 20.34 | 22.41 | 17.97 | extracted array, other blocks schematic |
 | sensor_difference | at least 3 | mV | 11.56 | 12.74 | 10.22 | extracted array, other blocks schematic |
 | tia_phase_margin | at least 60 | deg | 77.5 | 82.74 | 71.65 | extracted array, other blocks schematic |
-| mapping_gain | at least 3 | dB | 5.26, 6.035 | 4.879, 5.541 | 5.576, 5.084 | model, with the extracted array's mismatch runs |
-| power | at most 12 | mW | 4.808 |  |  | extracted array, other blocks schematic |
-| model_agreement | at most 3 | dB | 0.07664 |  |  | extracted array and model |
+| mapping_gain | at least 3 | dB | 5.759, 5.993 | 5, 5.541 | 5.135, 5.291 | model, with the extracted array's mismatch runs |
+| power | at most 12 | mW | 6.573 |  |  | extracted array, other blocks schematic, and the routed logic in OpenSTA (make flow) |
+| model_agreement | at most 3 | dB | not measured |  |  | extracted array and model |
 | mapped_sfdr (stretch) | at least 55 | dBc | not measured |  |  | model, with the extracted array's mismatch runs |
-| nyquist_sfdr | at least 55 | dBc | 56.51 |  |  | extracted array, other blocks schematic |
+| nyquist_sfdr | at least 55 | dBc | 56.5 |  |  | extracted array, other blocks schematic |
 | ramp_inl | at most 0.5 | LSB | 0.03183 | 0.01866 | 0.0228 | extracted array, other blocks schematic |
 | sensor_chain | at least 4 | counts | 10 | 12 | 8 | extracted array, other blocks schematic |
 | tia_cm_phase_margin | at least 60 | deg | 83.19 | 81.73 | 75.08 | extracted array, other blocks schematic |
@@ -88,7 +89,7 @@ supplies, loads, IREF and clock sources, not the logic, whose routed share from 
 | flow_setup_slack | at least 0 | ns | not measured |  |  | routed logic, OpenROAD |
 | flow_hold_slack | at least 0 | ns | not measured |  |  | routed logic, OpenROAD |
 | flow_violations | at most 0 | markers | not measured |  |  | routed logic, OpenROAD |
-| model_agreement_40mhz | at most 3 | dB | 0.04604 |  |  | extracted array and model |
+| model_agreement_40mhz | at most 3 | dB | 0.05475 |  |  | extracted array and model |
 | sensor_model_skew | 15 to 25 | ps | 20.18 | 22.02 | 18.35 | model, with the chain run |
 | sensor_model_amplitude | 0.8 to 1.2 | % | 0.9545 | 1.101 | 0.8811 | model, with the chain run |
 | rtl_unit_benches | at most 0 | checks | 0 |  |  | RTL, Icarus |
@@ -97,12 +98,12 @@ supplies, loads, IREF and clock sources, not the logic, whose routed share from 
 | window_above_vcm | at least 192 | mV | 319.2 | 219.1 | 432.7 | extracted array, other blocks schematic |
 | comparator_kick | at most 0.5 | mV | 0.1756 | 0.1991 | 0.0668 | extracted array, other blocks schematic |
 | array_sigma_amp | at least 0.75 | % | 1.424, 1.33 | 1.532, 1.436 | 1.3, 1.204 | extracted array with the kit's mismatch models |
-| array_sigma_t | at most 6.7 | ps | 4.181, 3.788 | 5.038, 4.335 | 3.772, 3.091 | extracted array with the kit's mismatch models |
+| array_sigma_t | at most 6.7 | ps | 4.181, 3.788 | 5.038, 4.337 | 3.772, 3.291 | extracted array with the kit's mismatch models |
 | sensor_window_room | at least 1.65 | % | 2.547, 2.433 | 2.231, 2.11 | 2.821, 2.963 | extracted array and sensor with the kit's mismatch models |
 
 The 40 MHz spectrum of the whole DAC reads 56.5 dBc at tt with no mismatch. Over 200 dice of the model
-with the extracted array's sigmas, natural order gives a median of 53.4 to 56.0 dBc and dynamic-mismatch
-mapping 58.3 to 61.3 dBc. Static-mismatch mapping gains as much here, because at 3 to 5 ps of timing
+with the extracted array's sigmas, natural order gives a median of 53.4 to 56.2 dBc and dynamic-mismatch
+mapping 58.4 to 61.4 dBc. Static-mismatch mapping gains as much here, because at 3 to 5 ps of timing
 spread a cell's timing error at 40 MHz is about 0.1% against 1.2% to 1.5% of amplitude error.
 
 ## Curves
