@@ -102,6 +102,9 @@ def main(argv=None):
     name, parts = TONES[args.tone]
     stimuli = BENCHES / "stim"
     try:
+        # The routed logic's power record is checked before the simulations, so that a stale one
+        # stops the bench at once instead of after them
+        logic = logic_power.read_record() if args.tone == "nyquist" else None
         jobs = [(BENCHES / f"{name}.sp", stimuli / f"{part}.inc", part) for part in parts]
         spice_parts.run_decks(jobs + [(DELAY_DECK, None, "cell_delay")], folder, header, netlist,
                               priority=spice_parts.PRIORITY_LONG)
@@ -113,7 +116,7 @@ def main(argv=None):
             power = (record_power([(printed_values((folder / part / "run.log").read_text(errors="replace"),
                                                    ["power_mw"])["power_mw"],
                                     dacmeasure.read_parameters(stimuli / f"{part}.par")["count"]) for part in parts]),
-                     logic_power.read_record())
+                     logic)
         timing = cell_timing((folder / "cell_delay" / "run.log").read_text(errors="replace"))
         record = dacmeasure.read_parameters(stimuli / f"{name}.par")
         model = run_model("tone", {
