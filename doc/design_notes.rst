@@ -1703,21 +1703,22 @@ every crossing, two ngspice at a time, and stops before any run if a listed benc
 printed. A figure whose row in the locked limits holds at every corner is marked met or missed
 against it. Rows kept to tt, such as power, are not judged at the crossings.
 
-Results today (fullscale and tia, schematic, ``make crossed CROSSED_BENCHES="fullscale tia"``):
+Results in ``doc/crossed_corners.txt`` (``make crossed`` on commit a92f569):
 
-- ifs_ma lies between 2.005 mA (ss_hot_low) and 2.018 mA (ff_cold_high), within 1.8 to 2.2 mA at
+- ifs_ma lies between 2.000 mA (ss_hot_low) and 2.016 mA (ff_cold_high), within 1.8 to 2.2 mA at
   every crossing.
-- The TIA's differential phase margin is at least 81.9 degrees (ss_cold_rc_low) and its
-  common-mode margin at least 85.7 degrees. Both rows are met at every crossing.
-- With resistors low at ss_cold, VCM falls to 0.50 V and the TIA output common mode to 0.54 V. With
-  them high at ff_hot, VCM rises to 0.72 V. The TIA still keeps 354 mV of tail margin at the first.
-
-- The chain gain follows the resistor corner against the transistors: 20.2 mV/uA with resistors low at
-  ss_cold and 30.7 mV/uA with them high at ff_hot, against 25.4 at tt (extracted array). The skew
-  estimate with the tt scale would read about 15.9 ps and 24.2 ps there, inside 15 to 25 ps with
-  under 1 ps of margin. The sense bench itself is too long for the crossings and was not run there.
-- The comparator kick reads 3.3 to 5.0 mV at the crossings, as at the locked corners (row
-  comparator_kick, pending), and the ramp spans 419 to 506 mV over 256 counts.
+- The TIA's differential phase margin is at least 73.9 degrees (ss_cold_rc_low, mixer open) and its
+  common-mode margin at least 64.3 degrees (ss_cold_rc_low, mixer conducting). Both rows are met at
+  every crossing.
+- With resistors low at ss_cold, VCM and the TIA output common mode fall to 0.50 V, and the TIA
+  keeps 398 mV of tail margin. With them high at ff_hot, VCM rises to 0.72 V.
+- The chain gain follows the resistor corner against the transistors: 32.6 mV/uA with resistors low
+  at ss_cold and 49.2 mV/uA with them high at ff_hot, against 40.8 at tt. The skew estimate with the
+  tt scale would read about 16.0 ps and 24.2 ps there, inside 15 to 25 ps with about 1 ps of margin.
+  The sense bench itself is too long for the crossings and was not run there.
+- The comparator kick reads 0.13 to 0.26 mV at the crossings, and the ramp spans 488 to 586 mV over
+  256 counts. With resistors low at ss_cold, VCM sits 180 mV above VRST, under the 192 mV of row
+  window_below_vcm. The record does not judge that row, whose limit is not among the locked limits.
 
 The record holds fullscale, tia, chain and kick at every crossing, on the extracted array. The
 fullscale runs take about 2 CPU minutes a crossing, chain about 3.5, kick about 2 and tia a few

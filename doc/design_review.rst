@@ -310,3 +310,8 @@ spectrum was recomputed from the ``make demo`` run of a clean clone.
      - minor
      - The fullscale bench uses the same reference source as the others.
      - row full_scale_current and array_full_scale_current.
+   * - The datasheet omitted the lo_sync, LO and logic clock phases the sensor needs, and gave the TIA
+       common-mode margin with the mixer open.
+     - serious
+     - Phases and sign given. The table writer keeps each row's worst repeated figure.
+     - datasheet_table tests.

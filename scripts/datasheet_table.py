@@ -17,6 +17,8 @@ SOURCES = {
     "reset": "RTL, Icarus",
     "rtl": "RTL, Icarus",
     "flow": "routed logic, OpenROAD",
+    "tia": "schematic, the array as 1 pF on each MEAS node",
+    "kick": "schematic",
 }
 TRANSISTORS = "extracted array, other blocks schematic"
 # Figures whose source differs from their bench's
@@ -48,7 +50,7 @@ def rows_of(config):
 
 
 def read_values(path):
-    """{row: {where: value}} from values.csv; a row without a number fails."""
+    """{row: {where: [values in the order printed]}} from values.csv; a row without a number fails."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -59,7 +61,7 @@ def read_values(path):
                 value = float(record["value"])
             except (KeyError, TypeError, ValueError):
                 raise TableError(f"{path}: cannot read the value in {record}") from None
-            values.setdefault(record["row"], {})[record["where"]] = value
+            values.setdefault(record["row"], {}).setdefault(record["where"], []).append(value)
     if not values:
         raise TableError(f"{path}: no rows")
     return values
@@ -76,12 +78,31 @@ def limit_text(row):
     raise TableError(f"row {row['name']} has no bound")
 
 
-def cell(found, corner):
-    """The figure at a corner, or its samples in order, to three significant digits past the point."""
-    plain = [value for where, value in found.items() if where == corner]
-    sampled = sorted((where, value) for where, value in found.items() if where.startswith(f"{corner} sample"))
-    values = plain + [value for _, value in sampled]
-    return ", ".join(f"{value:.4g}" for value in values)
+def worst(row, values):
+    """The value with the least room to the row's bounds; a bench may print a figure in several states."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise TableError(f"row {row['name']} has no bound")
+
+    def room(value):
+        return min(value - low if low is not None else float("inf"), high - value if high is not None else float("inf"))
+    return min(values, key=room)
+
+
+def cell(row, found, corner):
+    """The worst figure at a corner, or at each of its samples in order, to four significant digits."""
+    plain = [values for where, values in found.items() if where == corner]
+    sampled = sorted((where, values) for where, values in found.items() if where.startswith(f"{corner} sample"))
+    figures = [worst(row, values) for values in plain + [values for _, values in sampled]]
+    return ", ".join(f"{value:.4g}" for value in figures)
+
+
+def single(values, name, where):
+    """The one figure of a row at a place; none or several fail."""
+    found = values.get(name, {}).get(where, [])
+    if len(found) != 1:
+        raise TableError(f"the run has {len(found)} values of {name} at {where}, not one")
+    return found[0]
 
 
 def table(rows, values):
@@ -89,7 +110,7 @@ def table(rows, values):
     for row in rows:
         bench = row["figure"].split(".")[0]
         found = values.get(row["name"], {})
-        cells = [cell(found, corner) for corner in CORNERS]
+        cells = [cell(row, found, corner) for corner in CORNERS]
         if not any(cells):
             cells[0] = "not measured"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

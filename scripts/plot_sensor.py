@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from datasheet_table import CORNERS, TableError, read_values
+from datasheet_table import CORNERS, TableError, read_values, single
 from sense_bench import S_MV_PER_PS, SKEW_PS
 
 
@@ -16,11 +16,8 @@ def transfer(values):
     """{corner: (model Q in mV per ps, transistor Q difference in mV at +20 ps)}."""
     result = {}
     for corner in CORNERS:
-        try:
-            model = values["sensor_model_skew"][corner]
-            measured = values["sensor_difference"][corner]
-        except KeyError as name:
-            raise TableError(f"the run has no {name} at {corner}") from None
+        model = single(values, "sensor_model_skew", corner)
+        measured = single(values, "sensor_difference", corner)
         result[corner] = (model * S_MV_PER_PS / SKEW_PS, measured)
     return result
 

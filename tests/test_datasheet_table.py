@@ -53,6 +53,35 @@ def test_row_without_values_is_said_plainly(tmp_path):
     assert "| gain | at least 3 | dB | not measured |" in dt.table(dt.rows_of(config), dt.read_values(values))
 
 
+@pytest.mark.parametrize("first, second", [(83.19, 73.7), (73.7, 83.19)])
+def test_a_figure_printed_twice_gives_its_worst_against_a_lower_bound(tmp_path, first, second):
+    config, values = write(tmp_path, f"margin,tt,{first},deg,schematic\nmargin,tt,{second},deg,schematic\n"
+                                     f"margin,ff_hot,{second - 8},deg,schematic\nmargin,ff_hot,{first - 8},deg,schematic\n")
+    rows = [{"name": "margin", "figure": "tia.cm_pm_deg", "min": 60, "unit": "deg"}]
+    line = dt.table(rows, dt.read_values(values)).splitlines()[2]
+    assert line == "| margin | at least 60 | deg | 73.7 |  | 65.7 | schematic, the array as 1 pF on each MEAS node |"
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
+def test_a_figure_printed_twice_gives_its_worst_against_an_upper_bound(tmp_path, first, second):
+    config, values = write(tmp_path, f"kick,tt,{first},mV,schematic\nkick,tt,{second},mV,schematic\n")
+    rows = [{"name": "kick", "figure": "kick.kick_mv", "max": 0.5, "unit": "mV"}]
+    assert "| kick | at most 0.5 | mV | 0.2 |" in dt.table(rows, dt.read_values(values))
+
+
+@pytest.mark.parametrize("values, expected", [([24.5, 16.0], 24.5), ([16.0, 24.5], 24.5), ([26.0, 20.0], 26.0),
+                                              ([20.0, 14.0], 14.0)])
+def test_worst_of_a_range_is_nearest_or_furthest_past_a_bound(values, expected):
+    assert dt.worst({"name": "skew", "min": 15, "max": 25}, values) == expected
+
+
+@pytest.mark.parametrize("first, second", [(5.5, 4.5), (4.5, 5.5)])
+def test_a_sample_printed_twice_gives_its_worst(tmp_path, first, second):
+    config, values = write(tmp_path, f"gain,tt sample 1,{first},dB,schematic\ngain,tt sample 1,{second},dB,schematic\n"
+                                     "gain,tt sample 2,6,dB,schematic\n")
+    assert "| gain | at least 3 | dB | 4.5, 6 |" in dt.table(dt.rows_of(config), dt.read_values(values))
+
+
 @pytest.mark.parametrize("text", ["span,tt,x,mV,schematic\n", ""])
 def test_garbled_or_empty_values_fail(tmp_path, text):
     config, values = write(tmp_path, text)
@@ -75,5 +104,8 @@ def test_sensor_transfer_reads_both_figures_at_every_corner(tmp_path):
     assert lines["tt"] == (pytest.approx(plot_sensor.S_MV_PER_PS), 11.5)
     assert lines["ss_cold"][0] == pytest.approx(22.0 / 20.0 * plot_sensor.S_MV_PER_PS)
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + rows.replace("sensor_difference,ff_hot", "x,ff_hot"))
+    with pytest.raises(dt.TableError):
+        plot_sensor.transfer(dt.read_values(tmp_path / "values.csv"))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + rows + "sensor_difference,tt,3.1,mV,schematic\n")
     with pytest.raises(dt.TableError):
         plot_sensor.transfer(dt.read_values(tmp_path / "values.csv"))

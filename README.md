@@ -71,7 +71,7 @@ The datasheet (`doc/datasheet.md`) holds every row with its source. The main one
 | Ramp top above VCM (mV), own row | at least 192 | 319.2 | 219.1 | 432.7 |
 | Comparator kick on the TIA outputs (mV), own row | at most 0.5 | 0.1756 | 0.1991 | 0.0668 |
 | TIA differential phase margin (deg) | at least 60 | 77.5 | 82.74 | 71.65 |
-| TIA common-mode phase margin (deg) | at least 60 | 83.19 | 81.73 | 75.08 |
+| TIA common-mode phase margin (deg) | at least 60 | 73.7 | 79.6 | 65.1 |
 | Unary sigma(I)/I, samples 1, 2 (%), own row | at least 0.75 | 1.424, 1.33 | 1.532, 1.436 | 1.3, 1.204 |
 | Cell timing spread sigma_t, samples 1, 2 (ps), own row | at most 6.7 | 4.181, 3.788 | 5.038, 4.337 | 3.772, 3.291 |
 | sigma(I)/I that the window holds (%), samples 1, 2, own row | at least 1.65 | 2.547, 2.433 | 2.231, 2.11 | 2.821, 2.963 |
@@ -80,21 +80,26 @@ The datasheet (`doc/datasheet.md`) holds every row with its source. The main one
 
 Every figure is from the in-session clean-clone CI run of commit 1f642a2 (`.ci/run`, `signoff run`,
 2026-12-21), on the extracted array (signoff's extraction with the parallel units merged, see
-`doc/design_notes.rst`), with every other block on its schematic, except where a row says model. tt
-is 1.80 V and 27 C, ss_cold 1.71 V and -20 C with resistors and capacitors high, ff_hot 1.89 V and
-85 C with both low. Samples 1 and 2 are the kit's mismatch models with two fixed seeds. The macro's
-spec check ended OPEN with 24 of 28 items passed, the four open ones the rows that run outside CI
-(`signoff/pending`): the 5 MHz tone with the model (`make tone`; 60.96 dBc on transistors and
-61.03 dBc in the model at tt on commit 0118b77, 0.075 dB) and the three flow rows (`make flow` on
-this revision's logic: 0.358 ns of setup slack at the slow corner, 0.083 ns of hold slack at the
-fast corner, no routing markers, 1.77 mW of logic power). The power row adds that logic power to the
-transistor power of the nyquist run (4.81 mW). All three faults were caught, the macro ended SIGNOFF
-OPEN and the array's own configuration SIGNOFF PASS. The spec check took 5943 s, and the whole run
-6666 s, over the 100 minutes aimed at (`signoff/pending`, ci_time). Against the CI run of commit
-531ea9e, the sense, ramp, fullscale, tia, kick and sigma(I)/I figures are the same to the printed
-digit; sigma_t reads 3.29 ps against 3.09 ps at ff_hot, sample 2, and the mapping gains moved (5.76
-and 5.99 dB at tt against 5.26 and 6.04) with the cell-delay run under mismatch, changes whose cause
-was not isolated.
+`doc/design_notes.rst`), with every other block on its schematic, except where a row says model. The
+TIA, VCM, ramp top and kick rows come from block testbenches on schematics that hold no array, the
+tia testbench with 1 pF for it on each MEAS node. That testbench prints each phase margin with the
+mixer conducting (LO0 held high) and open (every LO low), and both TIA rows give the lower of the
+two. The common-mode row's figures, with the mixer conducting, are those of the tia testbench in the
+design notes (TIA results, `signoff sim signoff/arrimap.toml tia --corner C` on commit 8313383,
+whose TIA, mixer, bias and testbench this revision keeps). tt is 1.80 V and 27 C, ss_cold 1.71 V and
+-20 C with resistors and capacitors high, ff_hot 1.89 V and 85 C with both low. Samples 1 and 2 are
+the kit's mismatch models with two fixed seeds. The macro's spec check ended OPEN with 24 of 28
+items passed, the four open ones the rows that run outside CI (`signoff/pending`): the 5 MHz tone
+with the model (`make tone`; 60.96 dBc on transistors and 61.03 dBc in the model at tt on commit
+0118b77, 0.075 dB) and the three flow rows (`make flow` on this revision's logic: 0.358 ns of setup
+slack at the slow corner, 0.083 ns of hold slack at the fast corner, no routing markers, 1.77 mW of
+logic power). The power row adds that logic power to the transistor power of the nyquist run
+(4.81 mW). All three faults were caught, the macro ended SIGNOFF OPEN and the array's own
+configuration SIGNOFF PASS. The spec check took 5943 s, and the whole run 6666 s, over the 100
+minutes aimed at (`signoff/pending`, ci_time). Against the CI run of commit 531ea9e, the sense,
+ramp, fullscale, tia, kick and sigma(I)/I figures are the same to the printed digit; sigma_t reads
+3.29 ps against 3.09 ps at ff_hot, sample 2, and the mapping gains moved (5.76 and 5.99 dB at tt
+against 5.26 and 6.04) with the cell-delay run under mismatch, changes whose cause was not isolated.
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
 stops. The figures are those that the sampled runs print.
@@ -114,7 +119,9 @@ the nyquist bench refuses the record once any of them has changed.
 
 Crossed corners (ss at 85 C and 1.71 V, ff at -20 C and 1.89 V, ff at 85 C and 1.71 V, sf, fs, and
 the resistor and capacitor corners crossed) run the fullscale, tia, chain and kick benches outside
-CI (`make crossed`), and `doc/crossed_corners.txt` records them, with nothing missed.
+CI (`make crossed`), and `doc/crossed_corners.txt` records them. No locked row is missed there. VCM
+sits 180 mV above VRST with resistors low at ss_cold, under the 192 mV of the project's own row
+window_below_vcm, which the record does not judge.
 
 ![Spectrum of the whole DAC at 40.2 MHz](doc/nyquist_spectrum.png)
 
@@ -129,6 +136,10 @@ spectrum as a PNG (`build/demo/nyquist_spectrum.png`):
 
     make demo
 
+In a system, the logic runs on CLK delayed by half a period, and the sensor needs lo_sync and the
+four LO phases in the timing that the datasheet gives (Clock and LO phases). An LO a quarter of its
+period off that timing moves a cell's skew from the Q outputs to the I outputs.
+
 The test command, run by CI (`.ci/run`), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. It passes on a last line of SIGNOFF PASS
 or SIGNOFF OPEN. Its simulations take about 700 CPU minutes, and the whole run took 6666 s on
@@ -141,7 +152,8 @@ ngspice processes, one slot per core, the longest runs first:
 Other targets: `make` builds the logic image for the co-simulation, the model with Verilator, the
 array's GDS from `layout/arrimap_array.tcl` and the merged extraction that the benches simulate;
 `make datasheet RUN=FOLDER` redraws the datasheet's curves and writes its table from a `signoff run`
-folder; `make tone` runs the 5 MHz tone beside the model at tt, the run of the model_agreement row,
+folder, with the worst figure where a testbench prints one more than once at a corner; `make tone`
+runs the 5 MHz tone beside the model at tt, the run of the model_agreement row,
 which CI leaves out for time; `make flow` runs the logic through the stock OpenROAD flow on sky130hd and OpenSTA's power,
 outside CI,
 with the 40 MHz tone's activity; `make sense-2fm` runs the sense testbench with the LO at 50 MHz at the
