@@ -67,22 +67,24 @@ def read_values(path):
     return values
 
 
-def limit_text(row):
+def bounds(row):
+    """The row's (min, max), either of them None; a row with neither fails."""
     low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise TableError(f"row {row['name']} has no bound")
+    return low, high
+
+
+def limit_text(row):
+    low, high = bounds(row)
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
-    if low is not None:
-        return f"at least {low:g}"
-    if high is not None:
-        return f"at most {high:g}"
-    raise TableError(f"row {row['name']} has no bound")
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
 def worst(row, values):
     """The value with the least room to the row's bounds; a bench may print a figure in several states."""
-    low, high = row.get("min"), row.get("max")
-    if low is None and high is None:
-        raise TableError(f"row {row['name']} has no bound")
+    low, high = bounds(row)
 
     def room(value):
         return min(value - low if low is not None else float("inf"), high - value if high is not None else float("inf"))

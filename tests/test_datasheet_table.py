@@ -109,3 +109,11 @@ def test_sensor_transfer_reads_both_figures_at_every_corner(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + rows + "sensor_difference,tt,3.1,mV,schematic\n")
     with pytest.raises(dt.TableError):
         plot_sensor.transfer(dt.read_values(tmp_path / "values.csv"))
+
+
+def test_a_row_without_a_bound_fails():
+    row = {"name": "loose", "figure": "tia.pm_deg"}
+    with pytest.raises(dt.TableError):
+        dt.limit_text(row)
+    with pytest.raises(dt.TableError):
+        dt.worst(row, [1.0, 2.0])
