@@ -315,3 +315,8 @@ spectrum was recomputed from the ``make demo`` run of a clean clone.
      - serious
      - Phases and sign given. The table writer keeps each row's worst repeated figure.
      - datasheet_table tests.
+   * - The documents called the routed logic unshown against the logic clock's 5 ns, though their
+       flow run puts its worst path about 2.6 ns late.
+     - minor
+     - The documents say that it misses.
+     - signoff/pending (logic_output_budget).

@@ -92,14 +92,15 @@ the kit's mismatch models with two fixed seeds. The macro's spec check ended OPE
 items passed, the four open ones the rows that run outside CI (`signoff/pending`): the 5 MHz tone
 with the model (`make tone`; 60.96 dBc on transistors and 61.03 dBc in the model at tt on commit
 0118b77, 0.075 dB) and the three flow rows (`make flow` on this revision's logic: 0.358 ns of setup
-slack at the slow corner, 0.083 ns of hold slack at the fast corner, no routing markers, 1.77 mW of
-logic power). The power row adds that logic power to the transistor power of the nyquist run
-(4.81 mW). All three faults were caught, the macro ended SIGNOFF OPEN and the array's own
-configuration SIGNOFF PASS. The spec check took 5943 s, and the whole run 6666 s, over the 100
-minutes aimed at (`signoff/pending`, ci_time). Against the CI run of commit 531ea9e, the sense,
-ramp, fullscale, tia, kick and sigma(I)/I figures are the same to the printed digit; sigma_t reads
-3.29 ps against 3.09 ps at ff_hot, sample 2, and the mapping gains moved (5.76 and 5.99 dB at tt
-against 5.26 and 6.04) with the cell-delay run under mismatch, changes whose cause was not isolated.
+slack at the slow corner, against 8 ns of output budget, 0.083 ns of hold slack at the fast corner,
+no routing markers, 1.77 mW of logic power). The power row adds that logic power to the transistor
+power of the nyquist run (4.81 mW). All three faults were caught, the macro ended SIGNOFF OPEN and
+the array's own configuration SIGNOFF PASS. The spec check took 5943 s, and the whole run 6666 s,
+over the 100 minutes aimed at (`signoff/pending`, ci_time). Against the CI run of commit 531ea9e,
+the sense, ramp, fullscale, tia, kick and sigma(I)/I figures are the same to the printed digit;
+sigma_t reads 3.29 ps against 3.09 ps at ff_hot, sample 2, and the mapping gains moved (5.76 and
+5.99 dB at tt against 5.26 and 6.04) with the cell-delay run under mismatch, changes whose cause was
+not isolated.
 
 (2) The stretch row gives no samples, so signoff runs it without mismatch, where the mapping bench
 stops. The figures are those that the sampled runs print.

@@ -72,8 +72,9 @@ the I outputs and half a period reverses its sign. No other phases were simulate
 
 The logic (`rtl/arrimap_logic.sv`) runs on its own clock, CLK delayed by half a period, so that its
 outputs settle before the next CLK edge, and has a synchronous active-low reset. The flow's
-constraints give its outputs 8 ns from that clock rather than 5 ns, so the routed logic is not yet
-shown to settle in time (`signoff/pending`, logic_output_budget).
+constraints give its outputs 8 ns from that clock rather than 5 ns. Against 5 ns, the routed logic's
+worst path (sensing state to the cell outputs) arrives about 2.6 ns late at the slow corner, so the
+outputs do not settle in time there (`signoff/pending`, logic_output_budget).
 
 | Signal | Direction | Description |
 |---|---|---|
@@ -98,16 +99,16 @@ at tt on commit 0118b77 read 60.96 dBc on transistors and 61.03 dBc in the model
 mapped_sfdr is a stretch row without samples, which the mapping bench cannot serve without mismatch;
 the sampled runs print it: 60.5 and 61.3 dBc at tt, 58.4 and 60.2 at ss_cold, 60.4 and 61.4 at
 ff_hot (model). The three flow rows are not run in CI either. The flow (`make flow`) routes the
-logic with 0.358 ns of setup slack at the slow corner, 0.083 ns of hold slack at the fast corner and
-no routing markers (`signoff sim` of the flow bench, commit 3ab02cf, and again on this logic on
-2026-12-21). The power is the transistor power of the nyquist run (supplies, loads, IREF and clock
-sources, 4.81 mW) plus the routed logic's power from OpenSTA with the 40 MHz record's activity
-(1.77 mW), which `make flow` records in `doc/logic_power.txt`. The tia testbench prints each phase
-margin twice, with LO0 held high (mixer conducting) and with every LO low (mixer open), and both TIA
-rows give the lower of the two. For the differential loop that is the open state of the CI run. For
-the common-mode loop it is the conducting state, whose figures are those of the tia testbench in the
-design notes (TIA results, `signoff sim signoff/arrimap.toml tia --corner C` on commit 8313383,
-whose TIA, mixer, bias and testbench this revision keeps).
+logic with 0.358 ns of setup slack at the slow corner, against 8 ns of output budget, 0.083 ns of
+hold slack at the fast corner and no routing markers (`signoff sim` of the flow bench, commit
+3ab02cf, and again on this logic on 2026-12-21). The power is the transistor power of the nyquist
+run (supplies, loads, IREF and clock sources, 4.81 mW) plus the routed logic's power from OpenSTA
+with the 40 MHz record's activity (1.77 mW), which `make flow` records in `doc/logic_power.txt`. The
+tia testbench prints each phase margin twice, with LO0 held high (mixer conducting) and with every
+LO low (mixer open), and both TIA rows give the lower of the two. For the differential loop that is
+the open state of the CI run. For the common-mode loop it is the conducting state, whose figures are
+those of the tia testbench in the design notes (TIA results,
+`signoff sim signoff/arrimap.toml tia --corner C` on commit 8313383, whose TIA, mixer, bias and testbench this revision keeps).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
