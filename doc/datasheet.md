@@ -108,7 +108,8 @@ tia testbench prints each phase margin twice, with LO0 held high (mixer conducti
 LO low (mixer open), and both TIA rows give the lower of the two. For the differential loop that is
 the open state of the CI run. For the common-mode loop it is the conducting state, whose figures are
 those of the tia testbench in the design notes (TIA results,
-`signoff sim signoff/arrimap.toml tia --corner C` on commit 8313383, whose TIA, mixer, bias and testbench this revision keeps).
+`signoff sim signoff/arrimap.toml tia --corner C` on commit 8313383, whose TIA, mixer, bias and
+testbench this revision keeps).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
